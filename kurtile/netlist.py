@@ -1,0 +1,36 @@
+"""SPICE writer."""
+
+from kurtile.circuit import MODELS
+
+
+def _device_line(dev, report=None):
+    """One subcircuit call; m is the finger count, so each finger is one device."""
+    line = (f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} {MODELS[dev.model]} "
+            f"w={dev.w:g} l={dev.l:g} m={dev.fingers}")
+    if report is not None:
+        rep = report.devices[dev.name]
+        per = 1.0 / dev.fingers
+        line += (f" ad={rep.ad * per:.6g} as={rep.as_ * per:.6g}"
+                 f" pd={rep.pd * per:.6g} ps={rep.ps * per:.6g}")
+    return line
+
+
+def schematic(circuit):
+    """The schematic that LVS compares the drawing with: devices and sizes only."""
+    lines = [f"* {circuit.name}: schematic written by kurtile.netlist from its circuit description",
+             f".subckt {circuit.name} {' '.join(circuit.ports)}"]
+    lines += [_device_line(d) for d in circuit.devices]
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def prelayout(circuit, report, ground="VSS"):
+    """The pre-layout netlist: drawn diffusion on every device and estimated wiring load on every net."""
+    lines = [f"* {circuit.name}: pre-layout netlist written by kurtile.netlist with the drawing's report",
+             f".subckt {circuit.name} {' '.join(circuit.ports)}"]
+    lines += [_device_line(d, report) for d in circuit.devices]
+    for k, (net, cap) in enumerate(sorted(report.wiring_ff.items())):
+        if net != ground and cap > 0:
+            lines.append(f"Cw{k} {net} {ground} {cap:.4g}f")
+    lines += [".ends", ""]
+    return "\n".join(lines)

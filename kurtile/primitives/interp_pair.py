@@ -1,0 +1,160 @@
+"""Interpolating input pair."""
+
+from kurtile.primitives import guard_ring
+from kurtile.primitives.shapes import Canvas, DrawError
+from kurtile.primitives.unit_mos import (Row, check_size, device_tallies, draw_row,
+                                         finish_report, head_y, row_rules, strip_x)
+
+COLUMNS = 16
+SWAP = {"DP": "DN", "DN": "DP", "VUP": "VUN", "VUN": "VUP", "VLP": "VLN", "VLN": "VLP",
+        "M1": "M3", "M3": "M1", "M2": "M4", "M4": "M2"}
+GATES = {"M1": "VUP", "M2": "VLP", "M3": "VUN", "M4": "VLN", "MD": "VSS"}
+DRAINS = {"M1": "DP", "M2": "DP", "M3": "DN", "M4": "DN"}
+
+# bus level of each gate above row 0; row 1 takes the swapped names
+LEVELS = {"VUP": 0, "VUN": 1, "VLP": 2, "VLN": 3, "VSS": 4}
+# tracks between the rows, from row 0 down: DP, DN, TAIL, DP, DN
+TRACKS = ("DP", "DN", "TAIL", "DP", "DN")
+
+
+def swap(name):
+    return SWAP.get(name, name)
+
+
+def units_of(circuit):
+    """Read m and n from the description and refuse a pair that can't be drawn."""
+    fingers = {d.name: d.fingers for d in circuit.devices}
+    for name in ("M1", "M2", "M3", "M4"):
+        if name not in fingers:
+            raise DrawError(f"{circuit.name} has no device {name}")
+        if fingers[name] % 2:
+            raise DrawError(f"{name} has {fingers[name]} fingers; a unit is two fingers, "
+                            "so every input device needs an even count")
+    if fingers["M1"] != fingers["M3"] or fingers["M2"] != fingers["M4"]:
+        raise DrawError("the positive and negative sides must hold equal devices")
+    m, n = fingers["M1"] // 2, fingers["M2"] // 2
+    if m + n != COLUMNS // 2:
+        raise DrawError(f"m + n = {m + n}; each side holds exactly {COLUMNS // 2} units")
+    if m < 1 or n < 1:
+        raise DrawError(f"m = {m}, n = {n}; both pairs need at least one unit")
+    sizes = {(d.w, d.l) for d in circuit.devices}
+    if len(sizes) != 1:
+        raise DrawError("every finger of the pair must have the same size")
+    return m, n
+
+
+def spread(m, slots):
+    """Slots taken by M1 on the positive half of row 0, spread evenly."""
+    return [s for s in range(slots) if (s + 1) * m // slots > s * m // slots]
+
+
+def placement(m):
+    """Device of each finger of both rows; a unit of M1 sits at (r, c) and (1 - r, 15 - c)."""
+    half = COLUMNS // 2
+    taken = set(spread(m, half))
+    row0 = ["M1" if c in taken else "M2" for c in range(half)]
+    row0 += [swap(row0[COLUMNS - 1 - c]) for c in range(half, COLUMNS)]
+    row1 = [swap(d) for d in row0]
+    return [row0, row1]
+
+
+def draw(circuit, tech=None, pattern=None):
+    """Draw the pair of comparator Qi in two rows of 16 fingers with end dummies."""
+    cv = Canvas(circuit.name, tech)
+    t = cv.tech
+    m, _ = units_of(circuit)
+    dev = circuit.device("M1")
+    w, l = round(dev.w * 1000), round(dev.l * 1000)
+    check_size(t, w, l, dev.fingers)
+    rules = row_rules(t, w, l)
+    pattern = pattern or placement(m)
+    tallies = device_tallies(circuit, w, l)
+
+    # track positions in row 0's frame, below its diffusion
+    track_pitch = rules.strip_w + t.nm("m2.2")
+    track_y = [-rules.endcap - 170 - k * track_pitch for k in range(len(TRACKS))]
+    mirror = 2 * track_y[2]
+
+    # row 0 as drawn, row 1 as its mirror with the sides swapped
+    x_first = -(COLUMNS + 1) * rules.pitch // 2
+    rows = []
+    for r in range(2):
+        names = pattern[r] if r == 0 else [swap(d) for d in pattern[r]]
+        fingers = [("MD", "VSS")] + [(d, GATES[d]) for d in names] + [("MD", "VSS")]
+        strips = ["TAIL"]
+        for s in range(1, len(fingers)):
+            left, right = fingers[s - 1][0], fingers[s][0]
+            if (s - 1) % 2 == 0:
+                strips.append("TAIL")
+            else:
+                if DRAINS[left] != DRAINS[right]:
+                    raise DrawError(f"fingers {s - 1} and {s} share a drain strip but not a drain")
+                strips.append(DRAINS[left])
+        strips.append("TAIL")
+        targets = {s: track_y[TRACKS.index(net)] for s, net in enumerate(strips)}
+        row = Row(fingers=[(d if r == 0 else swap(d), g if r == 0 else swap(g)) for d, g in fingers],
+                  strips=[n if r == 0 else swap(n) for n in strips],
+                  levels={(g if r == 0 else swap(g)): v for g, v in LEVELS.items()},
+                  targets=targets, x_first=x_first)
+        cv.frame = (0, 1) if r == 0 else (mirror, -1)
+        draw_row(cv, rules, row, "nfet", tallies)
+        rows.append(row)
+    cv.frame = (0, 1)
+
+    # strip and via positions
+    n_strips = len(rows[0].strips)
+    xs = [strip_x(rules, rows[0], s) for s in range(n_strips)]
+    half_w = rules.strip_w // 2
+    via = t.nm("via.1a_a")
+    reach = via // 2 + t.nm("m2.5")
+    x_join = xs[0] - half_w - t.nm("m1.2") - half_w
+    x_join_right = -x_join
+
+    # drain and tail tracks, the DP join on the left and the DN join on the right
+    def track(y, x1, x2, net):
+        cv.box("met2", x1, y - half_w, x2, y + half_w, net)
+
+    def drains(r, net):
+        return [xs[s] for s, n in enumerate(rows[r].strips) if n == net]
+
+    track(track_y[0], x_join - reach, max(drains(0, "DP")) + reach, "DP")
+    track(track_y[1], min(drains(0, "DN")) - reach, x_join_right + reach, "DN")
+    track(track_y[2], xs[0] - reach, xs[-1] + reach, "TAIL")
+    y3, y4 = mirror - track_y[1], mirror - track_y[0]
+    track(y3, x_join - reach, max(drains(1, "DP")) + reach, "DP")
+    track(y4, min(drains(1, "DN")) - reach, x_join_right + reach, "DN")
+    for x, ya, yb, net in ((x_join, track_y[0], y3, "DP"), (x_join_right, track_y[1], y4, "DN")):
+        cv.box("met1", x - half_w, yb - reach, x + half_w, ya + reach, net)
+        for y in (ya, yb):
+            cv.centred("via", x, y, via, via)
+
+    # gate verticals beside the joins: VUP and VLP left, VUN and VLN right
+    side = [x_join - reach - t.nm("m2.2") - half_w - k * track_pitch for k in range(2)]
+    verticals = {"VUP": side[0], "VLP": side[1], "VUN": -side[0], "VLN": -side[1]}
+    x_bus = max(abs(x) for x in verticals.values()) + reach
+    for net, x in verticals.items():
+        ya = head_y(rules, LEVELS[net])
+        yb = mirror - head_y(rules, LEVELS[swap(net)])
+        cv.box("met2", x - half_w, yb - reach, x + half_w, ya + reach, net)
+        cv.centred("via", x, ya, via, via)
+        cv.centred("via", x, yb, via, via)
+        cv.label("met2", x - half_w, yb - reach, x + half_w, ya + reach, net)
+
+    # gate buses of both rows, full width
+    for net, level in LEVELS.items():
+        if net == "VSS":
+            continue
+        for y, name in ((head_y(rules, level), net), (mirror - head_y(rules, level), swap(net))):
+            cv.box("met1", -x_bus, y - rules.bus_h // 2, x_bus, y + rules.bus_h // 2, name)
+
+    # guard ring, with the dummy gate buses run out to it
+    outer = guard_ring.draw(cv, cv.bbox(), "nfet", "VSS", label=True)
+    rw = guard_ring.ring_width(t)
+    for y in (head_y(rules, LEVELS["VSS"]), mirror - head_y(rules, LEVELS["VSS"])):
+        cv.box("met1", outer.left + rw, y - rules.bus_h // 2, outer.right - rw, y + rules.bus_h // 2, "VSS")
+
+    # ports on the tracks
+    for y, x1, net in ((track_y[0], x_join - reach, "DP"), (track_y[1], x_join_right + reach - 2 * half_w, "DN"),
+                       (track_y[2], xs[0] - reach, "TAIL")):
+        cv.label("met2", x1, y - half_w, x1 + 2 * half_w, y + half_w, net)
+    return cv, finish_report(cv, circuit.name, tallies)

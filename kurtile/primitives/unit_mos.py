@@ -1,0 +1,248 @@
+"""Unit MOS and shared-diffusion rows."""
+
+from dataclasses import dataclass, field
+
+from kurtile.primitives import guard_ring
+from kurtile.primitives.shapes import Canvas, DeviceReport, DrawError, Report
+
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+
+
+@dataclass
+class RowRules:
+    """Pitches of one row in nm, worked out from the kit's rules."""
+
+    w: int
+    l: int
+    pitch: int
+    end: int
+    gap: int
+    head_w: int
+    head_h: int
+    bus_pitch: int
+    bus_h: int
+    first_head: int
+    strip_w: int
+    endcap: int
+
+
+def row_rules(tech, w, l):
+    """Derive row pitches from the finger size and the kit's rules."""
+    licon = tech.nm("licon.3")
+    gap = 2 * tech.nm("licon.11") + licon
+    # keep half a pitch on the grid
+    if (l + gap) % 10:
+        gap += 5
+    end = max(tech.nm("poly.7"), tech.nm("licon.11") + licon + tech.nm("licon.5c"))
+    head_w = licon + 2 * tech.nm("licon.8")
+    head_h = licon + 2 * tech.nm("licon.8a")
+    bus_h = licon + 2 * round(tech.rule("m1.5") * 1000)
+    # keep diagonal poly heads of neighbouring fingers apart
+    pitch = l + gap
+    dx = pitch - head_w
+    dy = tech.nm("poly.2") ** 2 - dx ** 2
+    head_gap = 0 if dy <= 0 else int(dy ** 0.5) + 5
+    bus_pitch = max(bus_h + tech.nm("m1.2"), head_h + head_gap)
+    bus_pitch = (bus_pitch + 9) // 10 * 10
+    strip_w = tech.nm("via.1a_a") + 2 * tech.nm("m2.4")
+    # first head clear of the diffusion and of the implant over it
+    first_head = max(tech.nm("licon.14"), tech.nm("psd.5a") + tech.nm("licon.9"),
+                     tech.nm("li.3") + 60) + 20 + licon // 2
+    return RowRules(w=w, l=l, pitch=pitch, end=end, gap=gap, head_w=head_w, head_h=head_h,
+                    bus_pitch=bus_pitch, bus_h=bus_h, first_head=first_head,
+                    strip_w=strip_w, endcap=tech.nm("poly.8"))
+
+
+def check_size(tech, w, l, fingers):
+    """Refuse a finger size or count the kit can't build."""
+    if w < round(tech.wmin * 1000):
+        raise DrawError(f"finger width {w / 1000:.3f} um is under the kit's {tech.wmin} um")
+    if l < round(tech.lmin * 1000):
+        raise DrawError(f"gate length {l / 1000:.3f} um is under the kit's {tech.lmin} um")
+    if w % 5 or l % 5:
+        raise DrawError("finger width and length must lie on the 5 nm grid")
+    if fingers < 1:
+        raise DrawError("a device needs at least one finger")
+
+
+@dataclass
+class Row:
+    """One diffusion row: fingers, the nets of the strips between them and where each strip goes."""
+
+    fingers: list                       # (device, gate net) for each finger, left to right
+    strips: list                        # net of each strip, one more than fingers
+    levels: dict                        # gate net to bus level above the row
+    targets: dict = field(default_factory=dict)   # strip index to local y of its via
+    x_first: int = 0
+
+
+def head_y(rules, level):
+    """Local y of the head of a gate at one bus level."""
+    return rules.w + rules.first_head + level * rules.bus_pitch
+
+
+def strip_x(rules, row, s):
+    """Centre of the contacts in strip s."""
+    return row.x_first + s * rules.pitch - rules.pitch // 2
+
+
+def _contacts_along(length, size, space, margin):
+    """Centres of as many contacts as fit in a span, the group centred."""
+    count = max(1, (length - 2 * margin + space) // (size + space))
+    if size + 2 * margin > length:
+        return []
+    used = count * size + (count - 1) * space
+    start = (length - used) // 2 + size // 2
+    return [start + k * (size + space) for k in range(count)]
+
+
+def draw_row(cv, rules, row, model, devices):
+    """Draw one row in the canvas frame and add its diffusion to the device reports."""
+    t = cv.tech
+    w, l, pitch = rules.w, rules.l, rules.pitch
+    n = len(row.fingers)
+    licon = t.nm("licon.3")
+    x_left = row.x_first - l // 2 - rules.end
+    x_right = row.x_first + (n - 1) * pitch + l // 2 + rules.end
+
+    # diffusion and implant
+    cv.box("diff", x_left, 0, x_right, w)
+    implant = "nsdm" if model == "nfet" else "psdm"
+    enc = t.nm("nsd.5a")
+    cv.box(implant, x_left - enc, -enc, x_right + enc, w + enc)
+
+    # gates and their heads
+    for k, (device, net) in enumerate(row.fingers):
+        x = row.x_first + k * pitch
+        level = row.levels[net]
+        yh = head_y(rules, level)
+        cv.box("poly", x - l // 2, -rules.endcap, x + l // 2, yh + rules.head_h // 2, net)
+        cv.gate(device, x - l // 2, 0, x + l // 2, w)
+        cv.centred("poly", x, yh, max(rules.head_w, l), rules.head_h, net)
+        cv.centred("licon1", x, yh, licon, licon)
+        cv.centred("li1", x, yh, licon, licon + 2 * t.nm("li.5"), net)
+        cv.centred("mcon", x, yh, licon, licon)
+        if k + 1 < n and row.fingers[k + 1][1] == net:
+            cv.box("poly", x, yh - rules.head_h // 2, x + pitch, yh + rules.head_h // 2, net)
+
+    # npc over every head
+    levels = sorted({row.levels[net] for _, net in row.fingers})
+    npc = t.nm("licon.15")
+    cv.box("npc", row.x_first - rules.head_w // 2 - npc, head_y(rules, levels[0]) - licon // 2 - npc,
+           row.x_first + (n - 1) * pitch + rules.head_w // 2 + npc,
+           head_y(rules, levels[-1]) + licon // 2 + npc)
+
+    # source and drain strips
+    ys = _contacts_along(w, licon, t.nm("licon.2"), t.nm("licon.5c"))
+    if not ys:
+        raise DrawError(f"finger width {w} nm holds no contact")
+    li_bottom = ys[0] - licon // 2 - t.nm("li.5")
+    li_top = ys[-1] + licon // 2 + t.nm("li.5")
+    mcon_ys = [li_bottom + c for c in _contacts_along(li_top - li_bottom, licon, t.nm("ct.2"), 0)]
+    m1_top = mcon_ys[-1] + licon // 2 + round(t.rule("m1.5") * 1000)
+    via = t.nm("via.1a_a")
+    for s, net in enumerate(row.strips):
+        x = strip_x(rules, row, s)
+        for y in ys:
+            cv.centred("licon1", x, y, licon, licon)
+        cv.box("li1", x - licon // 2, li_bottom, x + licon // 2, li_top, net)
+        for y in mcon_ys:
+            cv.centred("mcon", x, y, licon, licon)
+        target = row.targets.get(s)
+        bottom = min(mcon_ys[0] - licon // 2 - round(t.rule("m1.5") * 1000),
+                     target - via // 2 - t.nm("m2.5") if target is not None else 10 ** 9)
+        cv.box("met1", x - rules.strip_w // 2, bottom, x + rules.strip_w // 2, m1_top, net)
+        if target is not None:
+            cv.centred("via", x, target, via, via)
+
+    # diffusion shares for AD, AS, PD and PS
+    for k, (device, _) in enumerate(row.fingers):
+        rep = devices[device]
+        drain, source = rep.drain, rep.source
+        for side, s in (("left", k), ("right", k + 1)):
+            net = row.strips[s]
+            end = s in (0, n)
+            width = rules.end if end else rules.gap
+            share = 1 if end else 2
+            area = width * w / share * 1e-6
+            perim = (2 * width + (w if end else 0)) / share * 1e-3
+            is_drain = net == drain and (net != source or side == "left")
+            if is_drain:
+                rep.ad += area
+                rep.pd += perim
+            else:
+                rep.as_ += area
+                rep.ps += perim
+    return x_left, x_right
+
+
+@dataclass
+class Tally(DeviceReport):
+    drain: str = ""
+    source: str = ""
+
+
+def device_tallies(circuit, w, l):
+    """Start an empty diffusion tally for each device of a circuit."""
+    return {d.name: Tally(model=d.model, w=w / 1000, l=l / 1000, fingers=d.fingers,
+                          drain=d.d, source=d.s) for d in circuit.devices}
+
+
+def finish_report(cv, name, tallies):
+    """Turn the tallies and drawn gates into the primitive's report."""
+    report = Report(cell=name)
+    for device, tally in tallies.items():
+        points = [(x, y) for d, x, y in cv.gates if d == device]
+        if len(points) != tally.fingers:
+            raise DrawError(f"{device} has {len(points)} drawn fingers, its description {tally.fingers}")
+        cx = sum(p[0] for p in points) / len(points)
+        cy = sum(p[1] for p in points) / len(points)
+        report.devices[device] = DeviceReport(
+            model=tally.model, w=tally.w, l=tally.l, fingers=tally.fingers,
+            ad=round(tally.ad, 6), as_=round(tally.as_, 6), pd=round(tally.pd, 6),
+            ps=round(tally.ps, 6), centroid=(round(cx, 4), round(cy, 4)), finger_centres=points)
+    box = cv.bbox()
+    report.width_um = box.width() / 1000
+    report.height_um = box.height() / 1000
+    report.wiring_ff = cv.wiring_ff()
+    return report
+
+
+def draw(circuit, tech=None):
+    """Draw a unit MOS cell: one device of nf fingers in its guard ring."""
+    cv = Canvas(circuit.name, tech)
+    t = cv.tech
+    (dev,) = [d for d in circuit.devices]
+    w, l = round(dev.w * 1000), round(dev.l * 1000)
+    check_size(t, w, l, dev.fingers)
+    rules = row_rules(t, w, l)
+    nf = dev.fingers
+
+    # strips alternate source and drain, starting with source
+    strips = [dev.s if k % 2 == 0 else dev.d for k in range(nf + 1)]
+    track_pitch = rules.strip_w + t.nm("m2.2")
+    y_drain = -rules.endcap - 2 * track_pitch // 2
+    y_source = y_drain - track_pitch
+    targets = {s: (y_source if net == dev.s else y_drain) for s, net in enumerate(strips)}
+    row = Row(fingers=[(dev.name, dev.g)] * nf, strips=strips, levels={dev.g: 0}, targets=targets)
+    tallies = device_tallies(circuit, w, l)
+    x_left, x_right = draw_row(cv, rules, row, dev.model, tallies)
+
+    # gate bus and the two strip tracks
+    yg = head_y(rules, 0)
+    reach = t.nm("via.1a_a") // 2 + t.nm("m2.5")
+    x_lo = strip_x(rules, row, 0) - reach
+    x_hi = strip_x(rules, row, nf) + reach
+    cv.box("met1", x_lo, yg - rules.bus_h // 2, x_hi, yg + rules.bus_h // 2, dev.g)
+    for y, net in ((y_drain, dev.d), (y_source, dev.s)):
+        cv.box("met2", x_lo, y - rules.strip_w // 2, x_hi, y + rules.strip_w // 2, net)
+
+    # ports
+    for y, net, layer, h in ((yg, dev.g, "met1", rules.bus_h), (y_drain, dev.d, "met2", rules.strip_w),
+                             (y_source, dev.s, "met2", rules.strip_w)):
+        cv.label(layer, x_lo, y - h // 2, x_lo + rules.strip_w, y + h // 2, net)
+
+    # guard ring around everything drawn
+    inner = cv.bbox()
+    guard_ring.draw(cv, inner, dev.model, dev.b, label=True)
+    return cv, finish_report(cv, circuit.name, tallies)

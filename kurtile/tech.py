@@ -1,0 +1,197 @@
+"""SKY130 layers and rules."""
+
+import os
+import re
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+KITS = ("sky130A",)
+
+# database unit and manufacturing grid, in nm
+DBU_UM = 0.001
+GRID = 5
+
+
+class KitError(RuntimeError):
+    """The process kit is missing or is not one that kurtile draws for."""
+
+
+# Rules that the generators use and that the kit's KLayout deck does not state
+# with a value in its messages. Values are the SKY130 periodic rules in um.
+RULES_NOT_IN_DECK = {
+    "poly.4": 0.075,    # poly spacing to diff
+    "poly.7": 0.25,     # diff extension beyond poly
+    "poly.8": 0.13,     # poly extension beyond diff
+    "licon.5a": 0.04,   # diff enclosure of licon
+    "licon.5c": 0.06,   # diff enclosure of licon, one pair of opposite sides
+    "licon.7": 0.12,    # tap enclosure of licon along the tap
+    "licon.8": 0.05,    # poly enclosure of licon
+    "licon.8a": 0.08,   # poly enclosure of licon, one pair of opposite sides
+    "licon.11": 0.055,  # licon on diff spacing to gate
+    "licon.9": 0.11,    # licon on poly spacing to psdm
+    "licon.14": 0.19,   # licon on poly spacing to diff
+    "licon.15": 0.1,    # npc enclosure of licon on poly
+    "ct.4": 0.0,        # li enclosure of mcon
+    "m1.4": 0.03,       # met1 enclosure of mcon
+    "m2.4": 0.055,      # met2 enclosure of via
+    "m2.5": 0.085,      # met2 enclosure of via, one pair of sides
+    "m2.6": 0.0676,     # met2 minimum area, um2
+    "m3.1": 0.3,        # met3 width
+    "m3.2": 0.3,        # met3 spacing
+    "m3.4": 0.065,      # met3 enclosure of via2
+    "m3.6": 0.24,       # met3 minimum area, um2
+    "nsd.5a": 0.125,    # nsdm enclosure of diff
+    "psd.5a": 0.125,    # psdm enclosure of diff
+    "nsd.5b": 0.125,    # nsdm enclosure of tap
+    "psd.5b": 0.125,    # psdm enclosure of tap
+    "difftap.8": 0.18,  # nwell enclosure of p-diff
+    "difftap.9": 0.34,  # nwell spacing to n-diff
+    "difftap.10": 0.18,  # nwell enclosure of n-tap
+    "difftap.11": 0.13,  # nwell spacing to p-tap
+    "m1.2": 0.14,       # met1 spacing
+    "m2.2": 0.14,       # met2 spacing
+}
+
+# Magic's extraction classes for the wiring layers
+CAP_CLASSES = {"poly": "*poly", "li1": "allli", "met1": "allm1", "met2": "allm2",
+               "met3": "allm3", "met4": "allm4", "met5": "allm5"}
+
+LAYER_NAMES = ("nwell", "diff", "tap", "poly", "licon1", "npc", "nsdm", "psdm",
+               "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3",
+               "met4", "via4", "met5", "prBoundary")
+
+
+@dataclass
+class Tech:
+    """Layer numbers, rules in um and wiring capacitance of one kit."""
+
+    name: str
+    root: Path
+    layers: dict = field(default_factory=dict)
+    labels: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
+    rules: dict = field(default_factory=dict)
+    area_cap: dict = field(default_factory=dict)
+    fringe_cap: dict = field(default_factory=dict)
+    wmin: float = 0.0
+    lmin: float = 0.0
+
+    def rule(self, name):
+        """Return one rule in um, refusing a name the table lacks."""
+        if name not in self.rules:
+            raise KeyError(f"rule {name} is not in the {self.name} rule table")
+        return self.rules[name]
+
+    def nm(self, name):
+        """Return one rule in database units."""
+        return round(self.rule(name) * 1000)
+
+
+def kit_root(kit="sky130A", pdk_root=None):
+    """Find the kit's folder, or stop naming what is missing."""
+    if kit not in KITS:
+        raise KitError(f"kit {kit!r} is not supported; kurtile draws for {', '.join(KITS)}")
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; point it at the folder that holds sky130A")
+    path = Path(root) / kit
+    if not path.is_dir():
+        raise KitError(f"PDK_ROOT={root} has no {kit} folder")
+    return path
+
+
+def _read(path):
+    if not path.is_file():
+        raise KitError(f"the kit file {path} is missing")
+    return path.read_text(errors="replace")
+
+
+def read_layers(lyp_text):
+    """Read name.purpose to (layer, datatype) from a KLayout layer-properties file."""
+    table = {}
+    for name, layer, datatype in re.findall(
+            r"<name>\s*([\w.]+)\s+-\s+(\d+)/(\d+)\s*</name>", lyp_text):
+        table.setdefault(name, (int(layer), int(datatype)))
+    return table
+
+
+def read_deck_rules(deck_text):
+    """Read rule values from the messages of the kit's KLayout DRC deck."""
+    rules = {}
+    for name, value in re.findall(
+            r'\.output\("([\w.]+)",\s*"[^"]*:\s*([0-9.]+)\s*um(?:²|2)?"\)', deck_text):
+        rules.setdefault(name, float(value))
+    return rules
+
+
+def read_wire_caps(tech_text):
+    """Read nominal area (aF/um2) and fringe (aF/um) coefficients from Magic's tech file."""
+    start = tech_text.find("\nextract")
+    if start < 0:
+        raise KitError("Magic's tech file has no extract section")
+    area, fringe = {}, {}
+    for line in tech_text[start:].splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] in ("defaultareacap", "defaultperimeter"):
+            table = area if words[0] == "defaultareacap" else fringe
+            table.setdefault(words[1], float(words[3]))
+    return area, fringe
+
+
+def read_size_limits(tcl_text, device):
+    """Read wmin and lmin of one device from the kit's Magic device generator defaults."""
+    body = re.search(r"proc sky130::%s_defaults \{\} \{(.*?)\n\}" % re.escape(device),
+                     tcl_text, re.S)
+    if not body:
+        raise KitError(f"the kit's Magic Tcl has no defaults for {device}")
+    values = dict(re.findall(r"\b(wmin|lmin)\s+([0-9.]+)", body.group(1)))
+    if set(values) != {"wmin", "lmin"}:
+        raise KitError(f"the defaults of {device} lack wmin or lmin")
+    return float(values["wmin"]), float(values["lmin"])
+
+
+@lru_cache(maxsize=4)
+def load(kit="sky130A", pdk_root=None):
+    """Build the Tech of a kit from its own files."""
+    root = kit_root(kit, pdk_root)
+    tech = Tech(name=kit, root=root)
+
+    # layers from the layer properties
+    table = read_layers(_read(root / "libs.tech/klayout/tech" / f"{kit}.lyp"))
+    for name in LAYER_NAMES:
+        purpose = "boundary" if name == "prBoundary" else "drawing"
+        key = f"{name}.{purpose}"
+        if key not in table:
+            raise KitError(f"the kit's layer properties lack {key}")
+        tech.layers[name] = table[key]
+    for name in ("li1", "met1", "met2", "met3", "met4", "met5"):
+        for purpose, target in (("label", tech.labels), ("pin", tech.pins)):
+            key = f"{name}.{purpose}"
+            if key not in table:
+                raise KitError(f"the kit's layer properties lack {key}")
+            target[name] = table[key]
+
+    # rules stated in the DRC deck, then the rest
+    tech.rules.update(read_deck_rules(_read(root / "libs.tech/klayout/drc" / f"{kit}_mr.drc")))
+    for name, value in RULES_NOT_IN_DECK.items():
+        tech.rules.setdefault(name, value)
+    missing = [r for r in ("poly.1a", "poly.2", "licon.3", "licon.2", "li.1", "li.3",
+                           "ct.2", "m1.1", "difftap.3", "via.1a_a", "via.2", "via2.1a_a",
+                           "via2.2", "npc.1", "npc.2", "nwell.1", "li.6", "m1.6")
+               if r not in tech.rules]
+    if missing:
+        raise KitError(f"the kit's DRC deck does not state {', '.join(missing)}")
+
+    # wiring capacitance to substrate
+    area, fringe = read_wire_caps(_read(root / "libs.tech/magic" / f"{kit}.tech"))
+    for layer, klass in CAP_CLASSES.items():
+        if klass not in area or klass not in fringe:
+            raise KitError(f"Magic's tech file has no capacitance for {klass}")
+        tech.area_cap[layer] = area[klass]
+        tech.fringe_cap[layer] = fringe[klass]
+
+    # smallest legal transistor
+    tcl = _read(root / "libs.tech/magic" / f"{kit}.tcl")
+    tech.wmin, tech.lmin = read_size_limits(tcl, "sky130_fd_pr__nfet_01v8")
+    return tech
