@@ -24,13 +24,24 @@ def schematic(circuit):
     return "\n".join(lines)
 
 
-def prelayout(circuit, report, ground="VSS"):
-    """The pre-layout netlist: drawn diffusion on every device and estimated wiring load on every net."""
+def prelayout(circuit, report):
+    """The pre-layout netlist: drawn diffusion on every device and estimated wiring on every net.
+
+    Capacitance to substrate goes to the body net of the first device, and
+    coupling between two nets stays between them.
+    """
+    ground = circuit.devices[0].b
     lines = [f"* {circuit.name}: pre-layout netlist written by kurtile.netlist with the drawing's report",
              f".subckt {circuit.name} {' '.join(circuit.ports)}"]
     lines += [_device_line(d, report) for d in circuit.devices]
-    for k, (net, cap) in enumerate(sorted(report.wiring_ff.items())):
+    count = 0
+    for net, cap in sorted(report.ground_ff.items()):
         if net != ground and cap > 0:
-            lines.append(f"Cw{k} {net} {ground} {cap:.4g}f")
+            lines.append(f"Cw{count} {net} {ground} {cap:.4g}f")
+            count += 1
+    for pair, cap in sorted(report.coupling_ff.items()):
+        if cap > 0:
+            lines.append(f"Cw{count} {pair} {cap:.4g}f")
+            count += 1
     lines += [".ends", ""]
     return "\n".join(lines)

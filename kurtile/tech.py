@@ -74,6 +74,8 @@ class Tech:
     rules: dict = field(default_factory=dict)
     area_cap: dict = field(default_factory=dict)
     fringe_cap: dict = field(default_factory=dict)
+    sidewall_cap: dict = field(default_factory=dict)
+    overlap_cap: dict = field(default_factory=dict)
     wmin: float = 0.0
     lmin: float = 0.0
 
@@ -126,17 +128,38 @@ def read_deck_rules(deck_text):
 
 
 def read_wire_caps(tech_text):
-    """Read nominal area (aF/um2) and fringe (aF/um) coefficients from Magic's tech file."""
+    """Read the nominal capacitance coefficients of the first extract style in Magic's tech file.
+
+    Returns area (aF/um2) and fringe (aF/um) to substrate by class, sidewall
+    (aF/um at 1 um, with its spacing offset) by class, and overlap (aF/um2)
+    by (upper class, lower class).
+    """
     start = tech_text.find("\nextract")
     if start < 0:
         raise KitError("Magic's tech file has no extract section")
-    area, fringe = {}, {}
-    for line in tech_text[start:].splitlines():
+    area, fringe, sidewall, overlap = {}, {}, {}, {}
+    body = tech_text[start:]
+    end = body.find("\nend")
+    variant = "*"
+    for line in body[:end if end > 0 else None].splitlines():
+        if line.strip().startswith("variants"):
+            variant = line.split(None, 1)[1].strip()
+            continue
+        # read the nominal variant only
+        if variant != "*" and "()" not in variant.split(","):
+            continue
         words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
         if len(words) == 4 and words[0] in ("defaultareacap", "defaultperimeter"):
             table = area if words[0] == "defaultareacap" else fringe
             table.setdefault(words[1], float(words[3]))
-    return area, fringe
+        elif words[0] == "defaultsidewall" and len(words) in (4, 5):
+            offset = float(words[4]) if len(words) == 5 else 0.0
+            sidewall.setdefault(words[1], (float(words[3]), offset))
+        elif words[0] == "defaultoverlap" and len(words) == 6:
+            overlap.setdefault((words[1], words[3]), float(words[5]))
+    return area, fringe, sidewall, overlap
 
 
 def read_size_limits(tcl_text, device):
@@ -184,12 +207,24 @@ def load(kit="sky130A", pdk_root=None):
         raise KitError(f"the kit's DRC deck does not state {', '.join(missing)}")
 
     # wiring capacitance to substrate
-    area, fringe = read_wire_caps(_read(root / "libs.tech/magic" / f"{kit}.tech"))
+    area, fringe, sidewall, overlap = read_wire_caps(_read(root / "libs.tech/magic" / f"{kit}.tech"))
     for layer, klass in CAP_CLASSES.items():
         if klass not in area or klass not in fringe:
             raise KitError(f"Magic's tech file has no capacitance for {klass}")
         tech.area_cap[layer] = area[klass]
         tech.fringe_cap[layer] = fringe[klass]
+        if klass != "*poly" and klass not in sidewall:
+            raise KitError(f"Magic's tech file has no sidewall capacitance for {klass}")
+        if klass in sidewall:
+            tech.sidewall_cap[layer] = sidewall[klass]
+    order = list(CAP_CLASSES)
+    for upper in order[1:]:
+        for lower in order[:order.index(upper)]:
+            lower_class = "allpolynonres" if lower == "poly" else CAP_CLASSES[lower]
+            key = (CAP_CLASSES[upper], lower_class)
+            if key not in overlap:
+                raise KitError(f"Magic's tech file has no overlap capacitance for {upper} over {lower}")
+            tech.overlap_cap[(upper, lower)] = overlap[key]
 
     # smallest legal transistor
     tcl = _read(root / "libs.tech/magic" / f"{kit}.tcl")

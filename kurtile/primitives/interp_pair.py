@@ -102,34 +102,32 @@ def draw(circuit, tech=None, pattern=None):
     cv.frame = (0, 1)
 
     # strip and via positions
-    n_strips = len(rows[0].strips)
-    xs = [strip_x(rules, rows[0], s) for s in range(n_strips)]
+    xs = [strip_x(rules, rows[0], s) for s in range(len(rows[0].strips))]
     half_w = rules.strip_w // 2
     via = t.nm("via.1a_a")
     reach = via // 2 + t.nm("m2.5")
-    x_join = xs[0] - half_w - t.nm("m1.2") - half_w
-    x_join_right = -x_join
+    inner = xs[0] - half_w - t.nm("m1.2") - half_w
+    outer = inner - track_pitch
 
-    # drain and tail tracks, the DP join on the left and the DN join on the right
+    # drain tracks of equal length and tail track; each side of the pair has one inner and one outer join
     def track(y, x1, x2, net):
         cv.box("met2", x1, y - half_w, x2, y + half_w, net)
 
-    def drains(r, net):
-        return [xs[s] for s, n in enumerate(rows[r].strips) if n == net]
-
-    track(track_y[0], x_join - reach, max(drains(0, "DP")) + reach, "DP")
-    track(track_y[1], min(drains(0, "DN")) - reach, x_join_right + reach, "DN")
-    track(track_y[2], xs[0] - reach, xs[-1] + reach, "TAIL")
     y3, y4 = mirror - track_y[1], mirror - track_y[0]
-    track(y3, x_join - reach, max(drains(1, "DP")) + reach, "DP")
-    track(y4, min(drains(1, "DN")) - reach, x_join_right + reach, "DN")
-    for x, ya, yb, net in ((x_join, track_y[0], y3, "DP"), (x_join_right, track_y[1], y4, "DN")):
-        cv.box("met1", x - half_w, yb - reach, x + half_w, ya + reach, net)
-        for y in (ya, yb):
-            cv.centred("via", x, y, via, via)
+    joins = {"DP": (outer, -inner), "DN": (inner, -outer)}
+    spans = {"DP": (track_y[0], y3), "DN": (track_y[1], y4)}
+    for net, (left, right) in joins.items():
+        for y in spans[net]:
+            track(y, left - reach, right + reach, net)
+        for x in (left, right):
+            ya, yb = spans[net]
+            cv.box("met1", x - half_w, yb - reach, x + half_w, ya + reach, net)
+            cv.centred("via", x, ya, via, via)
+            cv.centred("via", x, yb, via, via)
+    track(track_y[2], xs[0] - reach, xs[-1] + reach, "TAIL")
 
-    # gate verticals beside the joins: VUP and VLP left, VUN and VLN right
-    side = [x_join - reach - t.nm("m2.2") - half_w - k * track_pitch for k in range(2)]
+    # gate verticals outside the joins: VUP and VLP left, VUN and VLN right
+    side = [outer - reach - t.nm("m2.2") - half_w - k * track_pitch for k in range(2)]
     verticals = {"VUP": side[0], "VLP": side[1], "VUN": -side[0], "VLN": -side[1]}
     x_bus = max(abs(x) for x in verticals.values()) + reach
     for net, x in verticals.items():
@@ -148,13 +146,13 @@ def draw(circuit, tech=None, pattern=None):
             cv.box("met1", -x_bus, y - rules.bus_h // 2, x_bus, y + rules.bus_h // 2, name)
 
     # guard ring, with the dummy gate buses run out to it
-    outer = guard_ring.draw(cv, cv.bbox(), "nfet", "VSS", label=True)
+    ring = guard_ring.draw(cv, cv.bbox(), "nfet", "VSS", label=True)
     rw = guard_ring.ring_width(t)
     for y in (head_y(rules, LEVELS["VSS"]), mirror - head_y(rules, LEVELS["VSS"])):
-        cv.box("met1", outer.left + rw, y - rules.bus_h // 2, outer.right - rw, y + rules.bus_h // 2, "VSS")
+        cv.box("met1", ring.left + rw, y - rules.bus_h // 2, ring.right - rw, y + rules.bus_h // 2, "VSS")
 
     # ports on the tracks
-    for y, x1, net in ((track_y[0], x_join - reach, "DP"), (track_y[1], x_join_right + reach - 2 * half_w, "DN"),
+    for y, x1, net in ((track_y[0], outer - reach, "DP"), (track_y[1], -outer + reach - 2 * half_w, "DN"),
                        (track_y[2], xs[0] - reach, "TAIL")):
         cv.label("met2", x1, y - half_w, x1 + 2 * half_w, y + half_w, net)
     return cv, finish_report(cv, circuit.name, tallies)

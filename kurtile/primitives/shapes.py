@@ -36,6 +36,8 @@ class Report:
     cell: str
     devices: dict = field(default_factory=dict)
     wiring_ff: dict = field(default_factory=dict)
+    ground_ff: dict = field(default_factory=dict)
+    coupling_ff: dict = field(default_factory=dict)
     width_um: float = 0.0
     height_um: float = 0.0
 
@@ -51,6 +53,7 @@ class Canvas:
         self.nets = {}
         self.gates = []
         self.frame = (0, 1)
+        self.diffusion = kdb.Region()
 
     def _y(self, y):
         offset, sign = self.frame
@@ -69,6 +72,8 @@ class Canvas:
             raise DrawError(f"{layer} box ({x1},{y1},{x2},{y2}) is empty")
         shape = kdb.Box(x1, y1, x2, y2)
         self.cell.shapes(self._index(self.tech.layers[layer])).insert(shape)
+        if layer == "diff":
+            self.diffusion.insert(shape)
         if net is not None and layer in WIRING:
             self.nets.setdefault(net, {}).setdefault(layer, kdb.Region()).insert(shape)
         return shape
@@ -92,18 +97,56 @@ class Canvas:
     def bbox(self):
         return self.cell.bbox()
 
-    def wiring_ff(self, exclude=None):
-        """Estimate each net's capacitance to substrate from its drawn wires."""
-        result = {}
+    def wiring(self, halo=1000):
+        """Estimate wiring capacitance in fF from the kit's coefficients.
+
+        Returns each net's capacitance to substrate and the coupling of each
+        pair of nets: sidewall coupling on one layer (cap / (spacing + offset))
+        and overlap between layers. Poly over diffusion is gate, not wire.
+        """
+        t = self.tech
+        regions = {}
         for net, layers in self.nets.items():
-            total = 0.0
             for layer, region in layers.items():
                 merged = region.merged()
-                if exclude is not None and layer in exclude:
-                    merged = merged - exclude[layer]
-                area_um2 = merged.area() * 1e-6
-                perimeter_um = merged.perimeter() * 1e-3
-                total += (area_um2 * self.tech.area_cap[layer]
-                          + perimeter_um * self.tech.fringe_cap[layer])
-            result[net] = round(total * 1e-3, 4)
-        return result
+                if layer == "poly":
+                    merged = merged - self.diffusion
+                regions.setdefault(layer, {})[net] = merged
+
+        # substrate: area and fringe
+        ground = {}
+        for layer, by_net in regions.items():
+            for net, region in by_net.items():
+                af = (region.area() * 1e-6 * t.area_cap[layer]
+                      + region.perimeter() * 1e-3 * t.fringe_cap[layer])
+                ground[net] = ground.get(net, 0.0) + af
+
+        # sidewall coupling on each layer
+        coupling = {}
+
+        def add(a, b, af):
+            key = tuple(sorted((a, b)))
+            coupling[key] = coupling.get(key, 0.0) + af
+
+        for layer, by_net in regions.items():
+            cap, offset = t.sidewall_cap.get(layer, (0.0, 0.0))
+            nets = sorted(by_net)
+            for i, a in enumerate(nets):
+                for b in nets[i + 1:]:
+                    pairs = by_net[a].separation_check(by_net[b], halo, False, kdb.Metrics.Projection)
+                    for pair in pairs.each():
+                        length = pair.first.length() * 1e-3
+                        add(a, b, cap * length / (pair.distance() * 1e-3 + offset))
+
+        # overlap between layers
+        for (upper, lower), cap in t.overlap_cap.items():
+            for a, ra in regions.get(upper, {}).items():
+                for b, rb in regions.get(lower, {}).items():
+                    if a != b:
+                        area = (ra & rb).area() * 1e-6
+                        if area:
+                            add(a, b, cap * area)
+
+        ground_ff = {net: round(af * 1e-3, 4) for net, af in ground.items()}
+        coupling_ff = {f"{a} {b}": round(af * 1e-3, 4) for (a, b), af in sorted(coupling.items())}
+        return ground_ff, coupling_ff

@@ -165,7 +165,8 @@ def draw_row(cv, rules, row, model, devices):
             width = rules.end if end else rules.gap
             share = 1 if end else 2
             area = width * w / share * 1e-6
-            perim = (2 * width + (w if end else 0)) / share * 1e-3
+            # whole strip outline, gate edges included, as Magic reports it
+            perim = (2 * width + 2 * w) / share * 1e-3
             is_drain = net == drain and (net != source or side == "left")
             if is_drain:
                 rep.ad += area
@@ -204,7 +205,11 @@ def finish_report(cv, name, tallies):
     box = cv.bbox()
     report.width_um = box.width() / 1000
     report.height_um = box.height() / 1000
-    report.wiring_ff = cv.wiring_ff()
+    report.ground_ff, report.coupling_ff = cv.wiring()
+    report.wiring_ff = dict(report.ground_ff)
+    for pair, value in report.coupling_ff.items():
+        for net in pair.split():
+            report.wiring_ff[net] = round(report.wiring_ff.get(net, 0.0) + value, 4)
     return report
 
 
