@@ -81,7 +81,7 @@ def interp_pair(i, w=UNIT_W, l=UNIT_L, units=8, name=None):
         Device("M2", "nfet", "DP", "VLP", "TAIL", "VSS", w, l, f * n),
         Device("M3", "nfet", "DN", "VUN", "TAIL", "VSS", w, l, f * m),
         Device("M4", "nfet", "DN", "VLN", "TAIL", "VSS", w, l, f * n),
-        Device("MD", "nfet", "TAIL", "VSS", "TAIL", "VSS", w, l, 4, dummy=True),
+        Device("MD", "nfet", "TAIL", "VSS", "VSS", "VSS", w, l, 4, dummy=True),
     ]
     return Circuit(name=name or f"kt_interp_pair_{i}",
                    ports=["DP", "DN", "TAIL", "VUP", "VUN", "VLP", "VLN", "VSS"], devices=devices)

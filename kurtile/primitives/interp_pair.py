@@ -58,6 +58,22 @@ def placement(m):
     return [row0, row1]
 
 
+def centroid_faults(report, tolerance_um=0.005, devices=("M1", "M2", "M3", "M4")):
+    """Name each input device whose centroid lies off the others' common point."""
+    missing = [d for d in devices if d not in report.devices]
+    if missing:
+        raise DrawError(f"the report has no centroid for {', '.join(missing)}")
+    points = [report.devices[d].centroid for d in devices]
+    cx = sum(p[0] for p in points) / len(points)
+    cy = sum(p[1] for p in points) / len(points)
+    faults = []
+    for name, (x, y) in zip(devices, points):
+        off = max(abs(x - cx), abs(y - cy))
+        if off > tolerance_um + 1e-9:
+            faults.append(f"{name} centroid ({x:.4f}, {y:.4f}) lies {off * 1000:.1f} nm from the common point")
+    return faults
+
+
 def draw(circuit, tech=None, pattern=None):
     """Draw the pair of comparator Qi in two rows of 16 fingers with end dummies."""
     cv = Canvas(circuit.name, tech)
@@ -81,7 +97,7 @@ def draw(circuit, tech=None, pattern=None):
     for r in range(2):
         names = pattern[r] if r == 0 else [swap(d) for d in pattern[r]]
         fingers = [("MD", "VSS")] + [(d, GATES[d]) for d in names] + [("MD", "VSS")]
-        strips = ["TAIL"]
+        strips = ["VSS"]
         for s in range(1, len(fingers)):
             left, right = fingers[s - 1][0], fingers[s][0]
             if (s - 1) % 2 == 0:
@@ -90,8 +106,8 @@ def draw(circuit, tech=None, pattern=None):
                 if DRAINS[left] != DRAINS[right]:
                     raise DrawError(f"fingers {s - 1} and {s} share a drain strip but not a drain")
                 strips.append(DRAINS[left])
-        strips.append("TAIL")
-        targets = {s: track_y[TRACKS.index(net)] for s, net in enumerate(strips)}
+        strips.append("VSS")
+        targets = {s: track_y[TRACKS.index(net)] for s, net in enumerate(strips) if net in TRACKS}
         row = Row(fingers=[(d if r == 0 else swap(d), g if r == 0 else swap(g)) for d, g in fingers],
                   strips=[n if r == 0 else swap(n) for n in strips],
                   levels={(g if r == 0 else swap(g)): v for g, v in LEVELS.items()},
@@ -124,7 +140,7 @@ def draw(circuit, tech=None, pattern=None):
             cv.box("met1", x - half_w, yb - reach, x + half_w, ya + reach, net)
             cv.centred("via", x, ya, via, via)
             cv.centred("via", x, yb, via, via)
-    track(track_y[2], xs[0] - reach, xs[-1] + reach, "TAIL")
+    track(track_y[2], xs[1] - reach, xs[-2] + reach, "TAIL")
 
     # gate verticals outside the joins: VUP and VLP left, VUN and VLN right
     side = [outer - reach - t.nm("m2.2") - half_w - k * track_pitch for k in range(2)]
@@ -151,8 +167,13 @@ def draw(circuit, tech=None, pattern=None):
     for y in (head_y(rules, LEVELS["VSS"]), mirror - head_y(rules, LEVELS["VSS"])):
         cv.box("met1", ring.left + rw, y - rules.bus_h // 2, ring.right - rw, y + rules.bus_h // 2, "VSS")
 
+    # outer strips of the dummies run out to the ring beside each row
+    for y in (w // 2, mirror - w // 2):
+        for x1, x2 in ((ring.left + rw, xs[0]), (xs[-1], ring.right - rw)):
+            cv.box("met1", x1, y - rules.bus_h // 2, x2, y + rules.bus_h // 2, "VSS")
+
     # ports on the tracks
     for y, x1, net in ((track_y[0], outer - reach, "DP"), (track_y[1], -outer + reach - 2 * half_w, "DN"),
-                       (track_y[2], xs[0] - reach, "TAIL")):
+                       (track_y[2], xs[1] - reach, "TAIL")):
         cv.label("met2", x1, y - half_w, x1 + 2 * half_w, y + half_w, net)
     return cv, finish_report(cv, circuit.name, tallies)

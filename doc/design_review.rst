@@ -1,0 +1,346 @@
+Design review
+=============
+
+``kt_array`` samples the input once on four half-CDACs and compares it with
+seven thresholds twice in every conversion. The top plates move by a fraction
+k = 16C/(16C + Cp) of the bottom-plate steps, and the weighted input pairs of
+each comparator interpolate between the U and L plates. The same seven
+comparators therefore make the coarse decision and, once the coarse latches
+have chosen the bottom-plate levels, the fine decision (the paper "A 6-bit,
+1-GS/s, 9.9-mW, Interpolated Subranging ADC in 65-nm CMOS", Sections II-C and
+III). You build every part of the array from kurtile's primitives, and the
+tables below hold the rules those parts must keep. When you change a cell, a
+bench or a budget, look up the rows that name it. Each row gives the case that
+failed or could fail, the rule the design takes against it and the test or run
+that holds it.
+
+Findings of the first review
+----------------------------
+
+The first review of the plan was made before any cell existed. Its figures
+come from hand numbers and small ngspice decks on sky130A, with device sizes
+estimated where the plan gave none, so none of them is a result of a kurtile
+cell. At present only the interpolating pair cells (``kt_interp_pair_1`` to
+``kt_interp_pair_7``, ``kt_nmos_unit`` and ``kt_pmos_unit``) are being built.
+Every other test or run in the last column does not exist yet, and the column
+names the work it will come with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run that covers it
+   * - R1
+     - Q4 at trim code +31, with 62 minimum-size branches each on its own
+       PHIC switch, took 0.36 to 0.43 pJ a decision against 0.3 pJ, and one
+       branch moved the threshold by 80 to 146 mV against the 4 mV step. The
+       31 MPj gates on each of DP and DN cost about 0.1 pJ by themselves and
+       slowed clock-to-output to 525 to 536 ps at ss cold with a 1 mV input.
+       Counting net charge read 0.295 pJ and passed, because an ideal CLK or
+       PHIC source returns almost all of its charge within a period.
+     - high
+     - One PHIC foot switch for each side, pulsed only on the side that the
+       code's sign selects (0.304 pJ at tt with nothing else changed). The MPj
+       gates are taken off DP and DN. The 0.3 pJ is budgeted by part, and
+       energy counts the charge every source delivers while it drives high.
+     - ``energy`` row of the decision bench, to come with the decision and
+       interpolation benches issue. The test of the hand screen against one
+       simulated step comes with the sizing loop issue.
+   * - R2
+     - A 0.6 um unit drawn as two 0.30 um fingers is below the kit's 0.42 um
+       minimum width. The planned 30 fC of kick charge held only for a 1.65 V
+       gate at tt. Near the Q1 threshold VUP sits at 1.91 V, and with the MIM
+       11 % low at ff the planned units gave 18.7 mV. Legal units (two
+       0.42 um fingers) couple 50 to 56 fC from 28 units, so a 2.2 pF plate
+       dips 23 to 28 mV against 14 mV.
+     - high
+     - Units of two fingers of at least 0.42 um. The plate capacitance (about
+       4.5 pF) is set from the charge simulated at the highest gate voltage at
+       ff hot with the cap low, and every sizing trial runs a one-plate
+       kickback bench.
+     - The unit is drawn by the interpolating pair cells in progress, and its
+       width is to be checked by their DRC. ``kickback`` row of the thresholds
+       bench, to come with the array benches issue. The one-plate bench and
+       its single comparison with the thresholds bench come with the sizing
+       loop issue.
+   * - R3
+     - At k = 1/3 the coarse peak at VIP = 0 is exactly 1.95 V. Each of three
+       effects takes a 1.8 V device past its limit on its own: the cap-high
+       corner (k rises to 0.336 because gate and wiring load do not follow the
+       MIM), the turn-off injection of a reset switch wide enough to settle at
+       ss cold (about 20 um, 6 to 7 mV), and the tail's 66 mV dip below VSS at
+       the falling clock edge (2.02 V gate-source on M1). The node alone
+       reached 1.957 V.
+     - high
+     - k = 0.25. The row judges the largest voltage between any two
+       terminals, not the largest node voltage. The reset switch is sized for
+       settling at ss cold and its injection is budgeted at ff hot. Case C4
+       below shows that k = 0.25 alone still exceeds the limit.
+     - ``device_voltage`` row (``conversion.terminal_max_v``) of the
+       conversion bench, to come with the array benches issue.
+   * - R4
+     - A fine phase at VIP = 0 followed by sampling at VIP = VDD lifts the
+       CDACU_P top plate to VDD·(1 + k/2), 2.09 V at ss cold and 2.13 V if the
+       reset closes early. The stress case of the plan used fixed inputs only.
+     - high
+     - Break-before-make. The reset switch closes before any bottom plate
+       leaves its level and opens only while every comparator is in reset, and
+       the sample switches connect only after the top plate is clamped. The
+       array bench runs back-to-back conversions with full-scale steps in both
+       directions.
+     - ``device_voltage`` row on the step conversions of the conversion bench,
+       array benches issue. The switching order belongs to the phase logic,
+       which comes with the CDAC and array issue.
+   * - R5
+     - An imbalance of 25 to 45 aF between OP and ON, or DP and DN, gives
+       1 mV of offset. The decision bench's absolute ±1 mV and the 14 mV
+       coarse-threshold row therefore leave room for only tens of attofarads,
+       and interpolation nonlinearity alone took 8.6 mV of the 14 mV at Q1 and
+       Q7 at ss cold with k = 1/3.
+     - high
+     - The comparator is mirror-symmetric about its P/N axis, trim and
+       routing included. The project's own check compares the extracted OP/ON
+       and DP/DN capacitances within 20 aF, the decision bench prints each
+       cell's code-0 offset, and k = 0.25 keeps the input devices further into
+       strong inversion.
+     - Symmetry check and its tests, comparator cells issue.
+       ``clock_to_output`` and ``decision_errors`` rows, decision and
+       interpolation benches issue. ``coarse_threshold`` row, array benches
+       issue. The centroid test of the interpolating pair comes with those
+       cells.
+   * - R6
+     - Removing a unit capacitor from the shared half-CDAC description
+       removes it from all four halves. Every threshold stays at i/8·VDD, only
+       the gain drops 11 %, and the planted fault passes
+       ``coarse_threshold``.
+     - medium
+     - The array takes a unit list for each half-CDAC instance, and the fault
+       removes one unit from CDACU_P alone (29.5 mV at Q4).
+     - Fault ``cdac_unit_removed``, caught by the CDAC weight check, to come
+       with the CDAC and array issue and the faults issue.
+   * - R7
+     - An injection device on a dangling net gives a step of exactly zero,
+       which the bench reads as simulator residue of either sign, so
+       ``trim_monotonic`` catches the planted fault only by chance.
+     - medium
+     - A step counts as a reversal when it is negative or below a quarter of
+       the mean step at that corner. The fault is planted on the side that
+       Q4's full sweep covers, and the bench shows its resolution by repeating
+       one code.
+     - Fault ``trim_device_open`` and a test of the reversal count just below
+       and just above a quarter step, to come with the trim and mismatch
+       benches issue.
+   * - R8
+     - In the coarse phase OUTP of Qi is high when VIP lies below i/8·VDD.
+       Latching OUTP as Tk at VIP = 0.30 V gives p = 6, which puts the fine
+       thresholds five subranges off, and no bench ran a fine decision.
+     - medium
+     - Tk is set by OUTN and reset by OUTP, enabled only during PHIHC. A
+       binding row holds the code error of one coarse-and-fine conversion in
+       each subrange.
+     - ``conversion`` row (``conversion.code_error_max``), array benches
+       issue.
+   * - R9
+     - A whole sign-off run on 2 cores came to about 133 core-minutes against
+       120. Without wiring the array simulates at about 1.8 s per ns and one
+       comparator at 0.1 s per ns. The Q4 and CDAC-unit faults each re-ran the
+       array's threshold bench at six corners on a re-extracted copy
+       (38 core-minutes), and the noise bench was missing from the budget.
+     - high
+     - The Q4 fault is caught by the cell-level ``interpolation`` row, driven
+       with the coarse-phase top-plate voltages, and the CDAC-unit fault by the
+       weight check on the extracted capacitors. Threshold conversions end
+       after the coarse period. The budget counts simulated nanoseconds for
+       each bench, includes noise, and is rebuilt from the first timed
+       extracted array run with a 25 % reserve.
+     - CI time in every closing note, from the sign-off and CI issue on.
+       ``interpolation`` row, decision and interpolation benches issue. Weight
+       check and its tests, CDAC and array issue.
+   * - R10
+     - One branch of minimum devices with its gate on DP moves the threshold
+       by 40 mV at ss cold, 82 mV at tt and 131 mV at ff hot, and a 60 ps PHIC
+       still gave 100 mV. Lengthening MPj to 1, 2 or 4 um either kept a 10 mV
+       input from resolving in 1.25 ns or left the step near 10 to 31 mV at up
+       to 0.9 pJ. Range at ss cold and step at ff hot then leave a spread of
+       only 1.29.
+     - high
+     - Branch strength is set by a bias that tracks the input pair, such as a
+       replica-biased line on every MPj gate, and not by geometry. The hand
+       screen holds the one-branch step between 1 and 4 mV at ss cold and
+       ff hot. The chosen scheme departs from Section III-C of the paper and
+       gets review rows of its own.
+     - ``trim_step``, ``trim_range_positive`` and ``trim_range_negative``
+       rows, trim and mismatch benches issue. The hand screen's test against
+       one simulated step, sizing loop issue.
+   * - R11
+     - With the code switch next to OP or ON, as in the paper's branch order,
+       the switched capacitance of a branch moves the threshold by itself.
+       With the injection gate biased below threshold, one branch gave 0.9 mV
+       at ss cold, 3.3 mV at tt and 7.8 mV at ff hot, nearly the same for any
+       bias from 0.35 to 0.6 V. No bias can correct that corner spread of 8.6.
+     - high
+     - The enable switch sits between the injection device and the shared
+       foot, so the drains of all 31 branches stay on OP and ON at every code
+       and the load does not change with the code. The step then follows the
+       bias. At 0.45 V one branch gave 0.04 to 0.94 mV and 31 branches 0.7 to
+       17 mV from ss cold to ff hot, so the bias must be higher and must track
+       the input pair.
+     - ``trim_step`` and ``trim_monotonic`` rows at six corners, and a bench
+       case with PHIC held low in which every code must give the code-0
+       threshold within a tenth of a step, trim and mismatch benches issue.
+
+Cases from a second review of the plan
+--------------------------------------
+
+The second review found four cases by reading the plan, and nothing was
+simulated when they were found. Each case was then worked through with the
+shortest hand calculation that decides it. Two small ngspice decks, which are
+not part of the project, check the numbers where the algebra is easy to get
+wrong:
+
+* the charge-model deck holds the four half-CDACs with ideal capacitors at
+  k = 0.25 (C = 70 fF, Cp = 48C), ideal switches, the bottom-plate levels of
+  the CDAC table in the architecture, section CDACs, comparators taken as the
+  sign of the weighted input i·(VUP - VUN) + (8 - i)·(VLP - VLN), and sampled T
+  latches. The sample switches are set so that a stated fraction of each
+  bottom plate's step is left when the top plate opens.
+* the one-unit deck holds one input unit (``nfet_01v8``, two fingers of
+  0.42/0.15 um, the length being an estimate) at Vds = 1.8 V at tt, ss and ff,
+  -40 °C and 125 °C.
+
+No kurtile cell was simulated for these cases. In the table, p is the coarse
+code of a conversion and p' that of the conversion before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 30 14
+
+   * - \#
+     - Case
+     - Held?
+     - Rule the design takes
+     - Status
+   * - C1
+     - Sampling that leaves part of each bottom plate's previous level passes
+       both array benches. In the thresholds bench every conversion follows a
+       coarse phase, so the sampled signal is only scaled and every threshold
+       stays at i/8·VDD. The conversion bench takes the subranges in order,
+       one subrange a step, and the error stays within one code. In use, a
+       large step between subranges moves the thresholds by several codes.
+     - Held, with other numbers. The bottom plates start each sample from
+       their fine-phase VDD or VSS levels and not from the previous input,
+       because break-before-make holds them there until the top plate is
+       clamped. With a residual e = 10 %, every fine threshold moves by
+       e/(1 - e)·(p - p')·VDD/8 = 25 mV (0.89 LSB) for each subrange between
+       p' and p, and the coarse threshold of Qi by
+       e/(1 - e)·(7i - 8p')·VDD/64 = 3.1 mV·(7i - 8p') (hand calculation).
+       The charge-model deck at 10 % gave conversions that end after the
+       coarse period, as in the thresholds bench, within 0.004 mV of i/8·VDD,
+       and in-order conversions each one code low (largest error 1, which
+       passes). A step from subrange 0 to 4 gave 100 mV and up
+       to 4 codes, full-scale steps 176 mV and 6 codes, and the order 0, 7, 3,
+       6, 2, 5, 1, 4 gave 5 codes.
+     - The sample switches of C0 to C7, CM1 and CM2 settle from VDD or VSS to
+       VI within 0.4 % of the step (5.5 time constants) in the sample window
+       at ss cold. At 0.4 % the charge-model deck gave at most 6.5 mV on a fine
+       and 5.8 mV on a coarse threshold, below a quarter LSB, and no code error
+       in any sequence. The conversion bench takes its eight bin-centre
+       conversions in the order 0, 7, 3, 6, 2, 5, 1, 4, counts all eight in
+       ``code_error_max`` and prints the codes of the full-scale step
+       conversions. The code count only sees residuals above about 2.6 % (hand
+       calculation on the step from 0 to 7), so the settling itself is
+       measured on the half-CDAC at ss cold from a full VDD step.
+     - Not built yet. The rule is part of the block's description and the case
+       is on the pending list.
+   * - C2
+     - No row measures the trim with the PHIC pulse that ``kt_array`` makes.
+       The trim acts only while PHIC is high, so range and step depend on the
+       pulse's width and its delay from CLK. The decision, trim and mismatch
+       benches drive PHIC from a bench source, while in the array the phase
+       logic makes it, with a delay and width that change with corner and with
+       the load of seven cells.
+     - Held, from the plan's bench table and a hand estimate. The ten rows
+       that depend on the trim (four trim rows, ``energy``, three mismatch rows
+       and the two calibration rows) are measured on comparator cells with a
+       bench PHIC or built from those measurements, and the array benches run
+       untrimmed. A branch removes charge only while PHIC overlaps the
+       integration before regeneration, so range and step scale with that
+       overlap at each corner. To first order, a pulse narrower in the array
+       than on the bench by some fraction takes the same fraction off the
+       range, and the rows
+       leave a window of 31 × 4 mV / 30 mV = 4.13 between the largest step at
+       ff hot and the mean step that the range needs at ss cold.
+     - The PHIC pulse generator is a cell of its own, drawn from kurtile's
+       gates. The decision, trim and mismatch benches drive PHIC from its
+       extracted netlist at every corner, clocked by the bench CLK and loaded
+       with the extracted PHIC line and, as a lumped load, the PHIC input
+       capacitance of the six other comparator cells. The lumped load keeps
+       the trim bench near its 330 ns of one cell. The benches print the
+       pulse's delay from CLK and its width. The R11 case with PHIC held low
+       keeps its bench source.
+     - Not built yet. The rule is part of the block's description and the case
+       is on the pending list.
+   * - C3
+     - The phase logic has no reset, and START is not defined outside idle. A
+       three-bit one-hot ring can power up with two bits set that circulate
+       for ever, with PHIS and PHIHC on together. A START during a conversion
+       can be read as ignored until fine ends or as a restart after two
+       periods, which the thresholds bench needs.
+     - Held, from the plan and a hand count. ``kt_array`` has no reset port,
+       and the plan names START only as the conversion start input, with no
+       idle state and no effect during a conversion. The thresholds
+       bench's 70 ns is 14 conversions of two 2.5 ns periods, so it relies on
+       a START after coarse restarting the sequence (the conversion bench's
+       90 ns is 12 conversions of three periods). A three-bit register has 8
+       codes for 3 states. In a plain rotation 000 and 111 stay, and 011, 110
+       and 101 rotate among themselves, so 5 of the 8 power-up codes never
+       reach a legal state. Every two-hot code passes through PHIS with PHIHC,
+       which connects each CDACU bottom plate to VI and VDD at once and each
+       CDACL bottom plate to VI and VSS. The plan does not fix the state
+       encoding, and the case holds for any encoding with unused codes and no
+       reset.
+     - Idle, sample, coarse and fine are the only states of the phase logic,
+       and any other code goes to idle at the next falling CLK edge. Idle
+       keeps the top plates clamped to VDD and connects no bottom plate to VI,
+       and at most one of PHIS, PHIHC and PHIHF is high at any time. START is
+       read at every falling CLK edge. When it is high, the next period is
+       Sample from any state, with the top plates clamped before any bottom
+       plate leaves its level, and a START held high keeps the array
+       sampling. The phase-logic bench starts from every power-up code and
+       gives START after coarse and after fine.
+     - Not built yet. The rule is part of the block's description and the case
+       is on the pending list.
+   * - C4
+     - At k = 0.25 the plan's own figures exceed 1.95 V. At VIP = 0 the
+       CDACU_P top plate rises in coarse to VDD·(1 + k/4), and the 70 mV dip
+       of the comparator tails below VSS when CLK falls adds directly to the
+       gate-source voltage of the input devices.
+     - Held. From the CDAC table (16C a half plus Cp), the coarse top plate is
+       VDD + k·(VDD/4 - VI/2) for a CDACU half and VDD - k·(VDD/4 + VI/2) for a
+       CDACL half, so CDACU_P reaches 1.8 V × 1.0625 = 1.9125 V at VIP = 0.
+       With the 70 mV tail dip the input devices see 1.9825 V, and 1.9685 V
+       even after 14 mV of kickback (hand calculation). The charge-model deck
+       gave 1.9125 V and a coarse span of 1.4625 to 1.9125 V. The cap-high
+       corner and the reset switch's injection add to this.
+     - CM2 is connected to VDD while sampling in every mode (Sample and both
+       Calibrate rows of the CDAC table), as CM1 is, and like the other bottom
+       plates it leaves VSS only after the top plate is clamped. In coarse the
+       top plates then lie at VDD - k·VI/2 (CDACU) and VDD - k·(VDD + VI)/2
+       (CDACL), from 1.35 to 1.80 V, and no top plate rises above VDD in any
+       phase, whatever k or the cap corner. The differential voltages and k do
+       not change (charge-model deck: weighted inputs equal within 0.001 mV,
+       coarse span 1.35 to 1.80 V). With the tail dip the input devices see
+       1.87 V, which leaves 80 mV for injection. The common mode falls from
+       VDD·(1 - k/4) = 1.6875 V to VDD·(1 - k/2) = 1.575 V, where one input
+       unit carries 0.85 (ss cold) to 0.89 (ff hot) of its drain current with
+       gm unchanged within 1 % (one-unit deck). The input pairs, the
+       interpolation bench, the one-plate kickback bench and the calibration
+       at VCM therefore use 1.575 V, and clock-to-output at ss cold is sized
+       again for it. CM2's swing while the plate is clamped adds to the
+       current that the reset switch must carry without lifting the plate.
+     - Not built yet. The rule is part of the block's description and the case
+       is on the pending list.
