@@ -92,7 +92,7 @@ def _contacts_along(length, size, space, margin):
     if size + 2 * margin > length:
         return []
     used = count * size + (count - 1) * space
-    start = (length - used) // 2 + size // 2
+    start = (length - used) // 2 // 5 * 5 + size // 2
     return [start + k * (size + space) for k in range(count)]
 
 
@@ -102,8 +102,11 @@ def draw_row(cv, rules, row, model, devices):
     w, l, pitch = rules.w, rules.l, rules.pitch
     n = len(row.fingers)
     licon = t.nm("licon.3")
-    x_left = row.x_first - l // 2 - rules.end
-    x_right = row.x_first + (n - 1) * pitch + l // 2 + rules.end
+    # gate edges on the grid; an odd half goes to the right edge
+    left = l // 2 // 5 * 5
+    right = l - left
+    x_left = row.x_first - left - rules.end
+    x_right = row.x_first + (n - 1) * pitch + right + rules.end
 
     # diffusion and implant
     cv.box("diff", x_left, 0, x_right, w)
@@ -116,9 +119,12 @@ def draw_row(cv, rules, row, model, devices):
         x = row.x_first + k * pitch
         level = row.levels[net]
         yh = head_y(rules, level)
-        cv.box("poly", x - l // 2, -rules.endcap, x + l // 2, yh + rules.head_h // 2, net)
-        cv.gate(device, x - l // 2, 0, x + l // 2, w)
-        cv.centred("poly", x, yh, max(rules.head_w, l), rules.head_h, net)
+        cv.box("poly", x - left, -rules.endcap, x + right, yh + rules.head_h // 2, net)
+        cv.gate(device, x - left, 0, x + right, w)
+        if l > rules.head_w:
+            cv.box("poly", x - left, yh - rules.head_h // 2, x + right, yh + rules.head_h // 2, net)
+        else:
+            cv.centred("poly", x, yh, rules.head_w, rules.head_h, net)
         cv.centred("licon1", x, yh, licon, licon)
         cv.centred("li1", x, yh, licon, licon + 2 * t.nm("li.5"), net)
         cv.centred("mcon", x, yh, licon, licon)
@@ -138,7 +144,9 @@ def draw_row(cv, rules, row, model, devices):
         raise DrawError(f"finger width {w} nm holds no contact")
     li_bottom = ys[0] - licon // 2 - t.nm("li.5")
     li_top = ys[-1] + licon // 2 + t.nm("li.5")
-    mcon_ys = [li_bottom + c for c in _contacts_along(li_top - li_bottom, licon, t.nm("ct.2"), 0)]
+    # mcons within the licon span, so met1 stays clear of the gate buses
+    span_bottom = ys[0] - licon // 2
+    mcon_ys = [span_bottom + c for c in _contacts_along(ys[-1] + licon // 2 - span_bottom, licon, t.nm("ct.2"), 0)]
     m1_top = mcon_ys[-1] + licon // 2 + round(t.rule("m1.5") * 1000)
     via = t.nm("via.1a_a")
     for s, net in enumerate(row.strips):
