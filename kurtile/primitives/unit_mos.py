@@ -45,9 +45,10 @@ def row_rules(tech, w, l):
     bus_pitch = max(bus_h + tech.nm("m1.2"), head_h + head_gap)
     bus_pitch = (bus_pitch + 9) // 10 * 10
     strip_w = tech.nm("via.1a_a") + 2 * tech.nm("m2.4")
-    # first head clear of the diffusion and of the implant over it
-    first_head = max(tech.nm("licon.14"), tech.nm("psd.5a") + tech.nm("licon.9"),
-                     tech.nm("li.3") + 60) + 20 + licon // 2
+    # first head clear of the diffusion, of the implant over it and of the strips' li
+    li_over = tech.nm("li.5") - tech.nm("licon.5c")
+    first_head = max(tech.nm("licon.14") + 20, tech.nm("psd.5a") + tech.nm("licon.9") + 20,
+                     li_over + tech.nm("li.3") + tech.nm("li.5")) + licon // 2
     return RowRules(w=w, l=l, pitch=pitch, end=end, gap=gap, head_w=head_w, head_h=head_h,
                     bus_pitch=bus_pitch, bus_h=bus_h, first_head=first_head,
                     strip_w=strip_w, endcap=tech.nm("poly.8"))
