@@ -18,7 +18,7 @@ def _value(text):
 
 
 def read(path):
-    """Read devices and capacitors of one flat extracted subcircuit."""
+    """Read devices, capacitors and resistors of one flat extracted subcircuit."""
     path = Path(path)
     if not path.is_file():
         raise ExtractedError(f"no extracted netlist at {path}")
@@ -28,7 +28,7 @@ def read(path):
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
-    ports, devices, caps, inside = None, [], [], False
+    ports, devices, caps, resistors, inside = None, [], [], [], False
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -55,11 +55,15 @@ def read(path):
             if len(words) < 4:
                 raise ExtractedError(f"unreadable capacitor line: {line}")
             caps.append((words[1], words[2], _value(words[3])))
+        elif head.startswith("r"):
+            if len(words) < 4:
+                raise ExtractedError(f"unreadable resistor line: {line}")
+            resistors.append((words[1], words[2], _value(words[3])))
         else:
             raise ExtractedError(f"unexpected line in an extracted netlist: {line}")
     if ports is None:
         raise ExtractedError(f"{path} holds no subcircuit")
-    return {"ports": ports, "devices": devices, "caps": caps}
+    return {"ports": ports, "devices": devices, "caps": caps, "resistors": resistors}
 
 
 def net_capacitance_ff(netlist):

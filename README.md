@@ -1,0 +1,41 @@
+# kurtile
+
+kurtile draws matched SKY130 layout primitives with klayout.db and builds from them the interpolating comparator array of the interpolated subranging ADC of "A 6-bit, 1-GS/s, 9.9-mW, Interpolated Subranging ADC in 65-nm CMOS". Every cell is drawn from a circuit description, and its schematic is written from the same description by a separate netlist writer, so LVS checks that the drawing implements the circuit. The process is sky130A with `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1` at 1.8 V.
+
+The cells built so far are the unit MOS cells and the seven interpolating input pairs. The comparators, the CDAC, the array, the benches and the sizing loop are not built yet, and each of them has a row in `signoff/pending`.
+
+| Cell | Contents | Ports |
+|---|---|---|
+| `kt_nmos_unit`, `kt_pmos_unit` | one `nfet_01v8` or `pfet_01v8` of two 0.42/0.15 um fingers in its guard ring | D, G, S, B |
+| `kt_interp_pair_1` to `kt_interp_pair_7` | the four input devices of comparator Qi (M1 and M3 of i units, M2 and M4 of 8 - i units, two fingers a unit) with end dummies, in a p-tap ring | DP, DN, TAIL, VUP, VUN, VLP, VLN, VSS |
+
+## Set-up
+
+You need the sky130A kit under `PDK_ROOT`, Python 3.11 with klayout and numpy, Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
+
+To build every cell and sign it off, run:
+
+    make signoff
+
+To install kurtile with its test extra and pass the tests, run:
+
+    pip install -e ".[test]" && make test
+
+`make test` builds every cell, runs pytest, runs `signoff run signoff/kurtile.toml` whole and prints `signoff/pending`. `.ci/run` does the same from a clean clone.
+
+`make sweep` draws 24 unit MOS cells of random width, length, finger count and type (fixed seed) and checks that all are DRC and LVS clean. It is not part of CI.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `kurtile/tech.py` | layers from the kit's layer properties, rules from its DRC deck, wiring capacitance from Magic's tech file |
+| `kurtile/primitives/` | `unit_mos.py`, `guard_ring.py`, `interp_pair.py` and the drawing canvas `shapes.py` |
+| `kurtile/circuit.py`, `kurtile/netlist.py` | circuit descriptions and the SPICE writer |
+| `kurtile/extracted.py` | the reader of Magic's extracted netlists |
+| `kurtile/build.py`, `kurtile/sweep.py` | the cell build and the random sweep |
+| `signoff/` | `kurtile.toml`, the locked specification `kurtile.limits.toml` and `pending` |
+| `doc/` | the user guide and the design review |
+| `tests/` | pytest; `tests/cases/` holds inputs the project writes |
+
+The build writes `build/gds/CELL.gds`, the schematic `build/netlists/CELL.spice`, the pre-layout netlist `build/prelayout/CELL.spice` and the drawing's report `build/reports/CELL.json`.
