@@ -30,11 +30,15 @@ between its two nets.
 
 The estimate was compared with Magic's extraction of the same cells
 (``signoff extract signoff/kurtile.toml CELL``, read with
-``kurtile.extracted``). It lies 1.32 to 1.47 times above Magic's total on
-every signal net of ``kt_interp_pair_1`` to ``kt_interp_pair_7``, mostly
-because it does not shield the substrate capacitance of a wire under another
-one. The summed AD and AS of every net agree with Magic exactly
-(``tests/test_against_magic.py``).
+``kurtile.extracted``). Area and fringe capacitance to substrate count only
+where no lower conductor shields the wire. On ``kt_interp_pair_1``,
+``kt_interp_pair_4`` and ``kt_interp_pair_7`` the estimate lies between 0.94
+and 1.21 times Magic's total on every signal net, and the coupling terms agree
+within about 10 % where they are large (DP to TAIL 3.58 fF against Magic's
+3.57 fF). ``tests/test_against_magic.py`` holds DP, DN, TAIL, VUP and VLN of
+``kt_interp_pair_4`` between 0.8 and 1.25 times Magic's value and the summed AD
+and AS of DP, DN, TAIL and VSS within 2 %, and they agreed exactly on the
+last run.
 
 Unit MOS
 --------

@@ -11,7 +11,7 @@ class ExtractedError(ValueError):
 
 
 def _value(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([a-z]*)", text.lower())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", text.lower())
     if not match or match.group(2)[:1] not in SCALE:
         raise ExtractedError(f"unreadable value {text!r}")
     return float(match.group(1)) * SCALE[match.group(2)[:1]]

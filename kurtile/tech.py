@@ -121,8 +121,9 @@ def read_layers(lyp_text):
 def read_deck_rules(deck_text):
     """Read rule values from the messages of the kit's KLayout DRC deck."""
     rules = {}
-    for name, value in re.findall(
-            r'\.output\("([\w.]+)",\s*"[^"]*:\s*([0-9.]+)\s*um(?:²|2)?"\)', deck_text):
+    for name, value in re.findall(r'\.output\("([\w.]+)",\s*"[^"]*:\s*([^":]*?)\s*um(?:²|2)?"\)', deck_text):
+        if not re.fullmatch(r"\d+(?:\.\d+)?", value):
+            raise KitError(f"the DRC deck states rule {name} with the unreadable value {value!r}")
         rules.setdefault(name, float(value))
     return rules
 
@@ -168,7 +169,7 @@ def read_size_limits(tcl_text, device):
                      tcl_text, re.S)
     if not body:
         raise KitError(f"the kit's Magic Tcl has no defaults for {device}")
-    values = dict(re.findall(r"\b(wmin|lmin)\s+([0-9.]+)", body.group(1)))
+    values = dict(re.findall(r"\b(wmin|lmin)\s+(\d+(?:\.\d+)?)\b(?!\.)", body.group(1)))
     if set(values) != {"wmin", "lmin"}:
         raise KitError(f"the defaults of {device} lack wmin or lmin")
     return float(values["wmin"]), float(values["lmin"])

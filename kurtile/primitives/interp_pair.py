@@ -59,18 +59,17 @@ def placement(m):
 
 
 def centroid_faults(report, tolerance_um=0.005, devices=("M1", "M2", "M3", "M4")):
-    """Name each input device whose centroid lies off the others' common point."""
+    """Name each pair of input devices whose centroids lie more than the tolerance apart."""
     missing = [d for d in devices if d not in report.devices]
     if missing:
         raise DrawError(f"the report has no centroid for {', '.join(missing)}")
-    points = [report.devices[d].centroid for d in devices]
-    cx = sum(p[0] for p in points) / len(points)
-    cy = sum(p[1] for p in points) / len(points)
     faults = []
-    for name, (x, y) in zip(devices, points):
-        off = max(abs(x - cx), abs(y - cy))
-        if off > tolerance_um + 1e-9:
-            faults.append(f"{name} centroid ({x:.4f}, {y:.4f}) lies {off * 1000:.1f} nm from the common point")
+    for k, first in enumerate(devices):
+        for second in devices[k + 1:]:
+            (x1, y1), (x2, y2) = report.devices[first].centroid, report.devices[second].centroid
+            apart = ((x1 - x2) ** 2 + (y1 - y2) ** 2) ** 0.5
+            if apart > tolerance_um + 1e-9:
+                faults.append(f"{first} and {second} centroids lie {apart * 1000:.1f} nm apart")
     return faults
 
 

@@ -102,7 +102,9 @@ class Canvas:
 
         Returns each net's capacitance to substrate and the coupling of each
         pair of nets: sidewall coupling on one layer (cap / (spacing + offset))
-        and overlap between layers. Poly over diffusion is gate, not wire.
+        and overlap between layers. Area and fringe capacitance to substrate
+        count only where no lower conductor shields the wire. Poly over diffusion is gate,
+        not wire.
         """
         t = self.tech
         regions = {}
@@ -113,13 +115,19 @@ class Canvas:
                     merged = merged - self.diffusion
                 regions.setdefault(layer, {})[net] = merged
 
-        # substrate: area and fringe
+        # substrate: area where nothing lies below, and fringe
         ground = {}
-        for layer, by_net in regions.items():
+        below = self.diffusion.dup()
+        for layer in WIRING:
+            by_net = regions.get(layer, {})
             for net, region in by_net.items():
-                af = (region.area() * 1e-6 * t.area_cap[layer]
-                      + region.perimeter() * 1e-3 * t.fringe_cap[layer])
+                open_edges = region.edges().outside(below)
+                af = ((region - below).area() * 1e-6 * t.area_cap[layer]
+                      + open_edges.length() * 1e-3 * t.fringe_cap[layer])
                 ground[net] = ground.get(net, 0.0) + af
+            for region in by_net.values():
+                below += region
+            below.merge()
 
         # sidewall coupling on each layer
         coupling = {}

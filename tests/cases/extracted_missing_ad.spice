@@ -1,0 +1,5 @@
+* kt_small with a device line that lacks ad
+.subckt kt_small A B VSS
+X0 A VSS B VSS sky130_fd_pr__nfet_01v8 pd=1.4 as=0.1197 ps=1.41 w=0.42 l=0.15
+C1 A B 1.2f
+.ends kt_small

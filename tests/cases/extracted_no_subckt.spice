@@ -1,0 +1,3 @@
+* devices and capacitors with no subcircuit around them
+X0 A VSS B VSS sky130_fd_pr__nfet_01v8 ad=0.1176 pd=1.4 as=0.1197 ps=1.41 w=0.42 l=0.15
+C1 A B 1.2f
