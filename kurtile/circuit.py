@@ -85,3 +85,85 @@ def interp_pair(i, w=UNIT_W, l=UNIT_L, units=8, name=None):
     ]
     return Circuit(name=name or f"kt_interp_pair_{i}",
                    ports=["DP", "DN", "TAIL", "VUP", "VUN", "VLP", "VLN", "VSS"], devices=devices)
+
+
+@dataclass
+class Size:
+    """Finger width and length in um and finger count of one device."""
+
+    w: float
+    l: float
+    fingers: int
+
+
+@dataclass
+class ComparatorSizes:
+    """Device sizes of one comparator; the defaults are the library's current choice."""
+
+    unit_w: float = UNIT_W
+    unit_l: float = UNIT_L
+    tail: Size = field(default_factory=lambda: Size(1.0, 0.15, 4))
+    latch_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
+    latch_p: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
+    reset_out: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
+    reset_drain: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
+    inverter_n: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
+    inverter_p: Size = field(default_factory=lambda: Size(0.84, 0.15, 1))
+    inject: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
+    enable: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
+    foot: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
+    bias_source: Size = field(default_factory=lambda: Size(0.42, 4.0, 1))
+    bias_diode: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
+
+
+TRIM_BRANCHES = 31
+
+
+def trim_ports(side):
+    """Enable lines of one side, TP1 to TP31 or TN1 to TN31."""
+    return [f"T{side}{j}" for j in range(1, TRIM_BRANCHES + 1)]
+
+
+def comparator(i, sizes=None, name=None):
+    """Comparator Qi: interpolating pair, clocked tail, StrongARM latch, trim and output inverters."""
+    sizes = sizes or ComparatorSizes()
+    pair = interp_pair(i, w=sizes.unit_w, l=sizes.unit_l)
+    devices = list(pair.devices)
+
+    def add(name, model, d, g, s, size, b=None):
+        body = b or ("VSS" if model == "nfet" else "VDD")
+        devices.append(Device(name, model, d, g, s, body, size.w, size.l, size.fingers))
+
+    # clocked tail and latch
+    add("MT", "nfet", "TAIL", "CLK", "VSS", sizes.tail)
+    add("MN1", "nfet", "OP", "ON", "DP", sizes.latch_n)
+    add("MN2", "nfet", "ON", "OP", "DN", sizes.latch_n)
+    add("MP1", "pfet", "OP", "ON", "VDD", sizes.latch_p)
+    add("MP2", "pfet", "ON", "OP", "VDD", sizes.latch_p)
+
+    # precharge switches
+    add("MR1", "pfet", "OP", "CLK", "VDD", sizes.reset_out)
+    add("MR2", "pfet", "ON", "CLK", "VDD", sizes.reset_out)
+    add("MR3", "pfet", "DP", "CLK", "VDD", sizes.reset_drain)
+    add("MR4", "pfet", "DN", "CLK", "VDD", sizes.reset_drain)
+
+    # output inverters
+    add("MOPN", "nfet", "OUTP", "OP", "VSS", sizes.inverter_n)
+    add("MOPP", "pfet", "OUTP", "OP", "VDD", sizes.inverter_p)
+    add("MONN", "nfet", "OUTN", "ON", "VSS", sizes.inverter_n)
+    add("MONP", "pfet", "OUTN", "ON", "VDD", sizes.inverter_p)
+
+    # trim branches: injection device on the output, enable switch below it, one foot a side
+    for side, node, foot in (("P", "OP", "FP"), ("N", "ON", "FN")):
+        for j, enable in enumerate(trim_ports(side), start=1):
+            add(f"MI{side}{j}", "nfet", node, "VB", f"X{side}{j}", sizes.inject)
+            add(f"ME{side}{j}", "nfet", f"X{side}{j}", enable, foot, sizes.enable)
+        add(f"MF{side}", "nfet", foot, "PHIC", "VSS", sizes.foot)
+
+    # bias line of the injection devices
+    add("MBS", "pfet", "VB", "VSS", "VDD", sizes.bias_source)
+    add("MBD", "nfet", "VB", "VB", "VSS", sizes.bias_diode)
+
+    ports = (["VDD", "VSS", "CLK", "PHIC", "VUP", "VUN", "VLP", "VLN", "OUTP", "OUTN"]
+             + trim_ports("P") + trim_ports("N"))
+    return Circuit(name=name or f"kt_comparator_q{i}", ports=ports, devices=devices)

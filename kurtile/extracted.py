@@ -1,5 +1,6 @@
 """Reading extracted netlists."""
 
+import math
 import re
 from pathlib import Path
 
@@ -14,7 +15,10 @@ def _value(text):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", text.lower())
     if not match or match.group(2)[:1] not in SCALE:
         raise ExtractedError(f"unreadable value {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)[:1]]
+    value = float(match.group(1)) * SCALE[match.group(2)[:1]]
+    if not math.isfinite(value):
+        raise ExtractedError(f"value {text!r} is not finite")
+    return value
 
 
 def read(path):
@@ -28,14 +32,16 @@ def read(path):
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
-    ports, devices, caps, resistors, inside = None, [], [], [], False
+    name, ports, devices, caps, resistors, inside = None, None, [], [], [], False
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
         if head == ".subckt":
-            ports, inside = words[2:], True
+            if len(words) < 2:
+                raise ExtractedError(f"unreadable subcircuit line: {line}")
+            name, ports, inside = words[1], words[2:], True
         elif head == ".ends":
             inside = False
         elif not inside:
@@ -63,14 +69,14 @@ def read(path):
             raise ExtractedError(f"unexpected line in an extracted netlist: {line}")
     if ports is None:
         raise ExtractedError(f"{path} holds no subcircuit")
-    return {"ports": ports, "devices": devices, "caps": caps, "resistors": resistors}
+    return {"name": name, "ports": ports, "devices": devices, "caps": caps, "resistors": resistors}
 
 
 def net_capacitance_ff(netlist):
     """Total capacitance on each net, every capacitor counted at both ends, in fF."""
     totals = {}
     for a, b, farads in netlist["caps"]:
-        for net in (a, b):
+        for net in {a, b}:
             totals[net] = totals.get(net, 0.0) + farads * 1e15
     return totals
 

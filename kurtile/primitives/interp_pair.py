@@ -2,7 +2,7 @@
 
 from kurtile.primitives import guard_ring
 from kurtile.primitives.shapes import Canvas, DrawError
-from kurtile.primitives.unit_mos import (Row, check_size, device_tallies, draw_row,
+from kurtile.primitives.rows import (Row, check_size, device_tallies, draw_row,
                                          finish_report, head_y, row_rules, strip_x)
 
 COLUMNS = 16
@@ -83,7 +83,7 @@ def draw(circuit, tech=None, pattern=None):
     check_size(t, w, l, dev.fingers)
     rules = row_rules(t, w, l)
     pattern = pattern or placement(m)
-    tallies = device_tallies(circuit, w, l)
+    tallies = device_tallies(circuit)
 
     # track positions in row 0's frame, below its diffusion
     track_pitch = rules.strip_w + t.nm("m2.2")
@@ -111,10 +111,9 @@ def draw(circuit, tech=None, pattern=None):
                   strips=[n if r == 0 else swap(n) for n in strips],
                   levels={(g if r == 0 else swap(g)): v for g, v in LEVELS.items()},
                   targets=targets, x_first=x_first)
-        cv.frame = (0, 1) if r == 0 else (mirror, -1)
-        draw_row(cv, rules, row, "nfet", tallies)
+        with cv.placed(dy=0 if r == 0 else mirror, mirror_y=r == 1):
+            draw_row(cv, rules, row, "nfet", tallies)
         rows.append(row)
-    cv.frame = (0, 1)
 
     # strip and via positions
     xs = [strip_x(rules, rows[0], s) for s in range(len(rows[0].strips))]

@@ -1,5 +1,6 @@
 """Drawing canvas and contact stacks."""
 
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -52,19 +53,47 @@ class Canvas:
         self.cell = self.layout.create_cell(name)
         self.nets = {}
         self.gates = []
-        self.frame = (0, 1)
+        # frame maps local to cell coordinates: x -> dx + sx * x, y -> dy + sy * y
+        self.frame = (0, 1, 0, 1)
         self.diffusion = kdb.Region()
+        self.drawn = []
+
+    def _x(self, x):
+        dx, sx, _, _ = self.frame
+        return dx + sx * x
 
     def _y(self, y):
-        offset, sign = self.frame
-        return offset + sign * y
+        _, _, dy, sy = self.frame
+        return dy + sy * y
+
+    @contextmanager
+    def placed(self, dx=0, dy=0, mirror_x=False, mirror_y=False):
+        """Draw inside a frame moved by (dx, dy) and mirrored about its own axes."""
+        saved = self.frame
+        ox, sx, oy, sy = saved
+        self.frame = (ox + sx * dx, -sx if mirror_x else sx, oy + sy * dy, -sy if mirror_y else sy)
+        try:
+            yield self
+        finally:
+            self.frame = saved
+
+    def mark(self):
+        """Remember how many shapes are drawn, for the box of what follows."""
+        return len(self.drawn)
+
+    def bbox_since(self, mark):
+        """Box of the shapes drawn since a mark, in cell coordinates."""
+        box = kdb.Box()
+        for shape in self.drawn[mark:]:
+            box += shape
+        return box
 
     def _index(self, spec):
         return self.layout.layer(*spec)
 
     def box(self, layer, x1, y1, x2, y2, net=None):
         """Draw one rectangle in nm, refusing points off the grid."""
-        x1, x2 = sorted((int(x1), int(x2)))
+        x1, x2 = sorted((self._x(int(x1)), self._x(int(x2))))
         y1, y2 = sorted((self._y(int(y1)), self._y(int(y2))))
         if any(v % techmod.GRID for v in (x1, y1, x2, y2)):
             raise DrawError(f"{layer} box ({x1},{y1},{x2},{y2}) is off the {techmod.GRID} nm grid")
@@ -72,6 +101,7 @@ class Canvas:
             raise DrawError(f"{layer} box ({x1},{y1},{x2},{y2}) is empty")
         shape = kdb.Box(x1, y1, x2, y2)
         self.cell.shapes(self._index(self.tech.layers[layer])).insert(shape)
+        self.drawn.append(shape)
         if layer == "diff":
             self.diffusion.insert(shape)
         if net is not None and layer in WIRING:
@@ -85,6 +115,7 @@ class Canvas:
 
     def label(self, layer, x1, y1, x2, y2, text):
         """Mark a port with a pin shape and a text on one metal layer."""
+        x1, x2 = sorted((self._x(x1), self._x(x2)))
         y1, y2 = sorted((self._y(y1), self._y(y2)))
         self.cell.shapes(self._index(self.tech.pins[layer])).insert(kdb.Box(x1, y1, x2, y2))
         where = kdb.Trans((x1 + x2) // 2, (y1 + y2) // 2)
@@ -92,7 +123,8 @@ class Canvas:
 
     def gate(self, device, x1, y1, x2, y2):
         """Remember one drawn gate for the centroid report."""
-        self.gates.append((device, (x1 + x2) / 2000.0, (self._y(y1) + self._y(y2)) / 2000.0))
+        self.gates.append((device, (self._x(x1) + self._x(x2)) / 2000.0,
+                           (self._y(y1) + self._y(y2)) / 2000.0))
 
     def bbox(self):
         return self.cell.bbox()

@@ -1,0 +1,342 @@
+"""Shared-diffusion rows and blocks."""
+
+from dataclasses import dataclass, field
+
+from kurtile.primitives.shapes import DeviceReport, DrawError, Report
+
+
+@dataclass
+class RowRules:
+    """Pitches of one row in nm, worked out from the kit's rules."""
+
+    w: int
+    l: int
+    pitch: int
+    end: int
+    gap: int
+    head_w: int
+    head_h: int
+    bus_pitch: int
+    bus_h: int
+    first_head: int
+    strip_w: int
+    endcap: int
+
+
+def row_rules(tech, w, l):
+    """Derive row pitches from the finger size and the kit's rules."""
+    licon = tech.nm("licon.3")
+    gap = 2 * tech.nm("licon.11") + licon
+    # keep half a pitch on the grid
+    if (l + gap) % 10:
+        gap += 5
+    end = max(tech.nm("poly.7"), tech.nm("licon.11") + licon + tech.nm("licon.5c"))
+    head_w = licon + 2 * tech.nm("licon.8")
+    head_h = licon + 2 * tech.nm("licon.8a")
+    bus_h = licon + 2 * round(tech.rule("m1.5") * 1000)
+    # keep diagonal poly heads of neighbouring fingers apart
+    pitch = l + gap
+    dx = pitch - head_w
+    dy = tech.nm("poly.2") ** 2 - dx ** 2
+    head_gap = 0 if dy <= 0 else int(dy ** 0.5) + 5
+    bus_pitch = max(bus_h + tech.nm("m1.2"), head_h + head_gap)
+    bus_pitch = (bus_pitch + 9) // 10 * 10
+    strip_w = tech.nm("via.1a_a") + 2 * tech.nm("m2.4")
+    # first head clear of the diffusion, of the implant over it and of the strips' li
+    li_over = tech.nm("li.5") - tech.nm("licon.5c")
+    first_head = max(tech.nm("licon.14") + 20, tech.nm("psd.5a") + tech.nm("licon.9") + 20,
+                     li_over + tech.nm("li.3") + tech.nm("li.5")) + licon // 2
+    return RowRules(w=w, l=l, pitch=pitch, end=end, gap=gap, head_w=head_w, head_h=head_h,
+                    bus_pitch=bus_pitch, bus_h=bus_h, first_head=first_head,
+                    strip_w=strip_w, endcap=tech.nm("poly.8"))
+
+
+def check_size(tech, w, l, fingers):
+    """Refuse a finger size or count the kit can't build."""
+    if w < round(tech.wmin * 1000):
+        raise DrawError(f"finger width {w / 1000:.3f} um is under the kit's {tech.wmin} um")
+    if l < round(tech.lmin * 1000):
+        raise DrawError(f"gate length {l / 1000:.3f} um is under the kit's {tech.lmin} um")
+    if w % 5 or l % 5:
+        raise DrawError("finger width and length must lie on the 5 nm grid")
+    if fingers < 1:
+        raise DrawError("a device needs at least one finger")
+
+
+@dataclass
+class Row:
+    """One diffusion row: fingers, the nets of the strips between them and where each strip goes."""
+
+    fingers: list                       # (device, gate net) for each finger, left to right
+    strips: list                        # net of each strip, one more than fingers
+    levels: dict                        # gate net to bus level above the row
+    targets: dict = field(default_factory=dict)   # strip index to local y of its via
+    x_first: int = 0
+    bare: set = field(default_factory=set)        # strip indices drawn without contacts
+    own_layers: bool = True             # implant and npc drawn for this row alone
+
+
+def head_y(rules, level):
+    """Local y of the head of a gate at one bus level."""
+    return rules.w + rules.first_head + level * rules.bus_pitch
+
+
+def strip_x(rules, row, s):
+    """Centre of the contacts in strip s."""
+    return row.x_first + s * rules.pitch - rules.pitch // 2
+
+
+def _contacts_along(length, size, space, margin):
+    """Centres of as many contacts as fit in a span, the group centred."""
+    count = max(1, (length - 2 * margin + space) // (size + space))
+    if size + 2 * margin > length:
+        return []
+    used = count * size + (count - 1) * space
+    start = (length - used) // 2 // 5 * 5 + size // 2
+    return [start + k * (size + space) for k in range(count)]
+
+
+def draw_row(cv, rules, row, model, devices):
+    """Draw one row in the canvas frame and add its diffusion to the device reports."""
+    t = cv.tech
+    w, l, pitch = rules.w, rules.l, rules.pitch
+    n = len(row.fingers)
+    licon = t.nm("licon.3")
+    # gate edges on the grid; an odd half goes to the right edge
+    left = l // 2 // 5 * 5
+    right = l - left
+    x_left = row.x_first - left - rules.end
+    x_right = row.x_first + (n - 1) * pitch + right + rules.end
+
+    # diffusion and implant
+    cv.box("diff", x_left, 0, x_right, w)
+    implant = "nsdm" if model == "nfet" else "psdm"
+    enc = t.nm("nsd.5a")
+    if row.own_layers:
+        cv.box(implant, x_left - enc, -enc, x_right + enc, w + enc)
+
+    # gates and their heads
+    for k, (device, net) in enumerate(row.fingers):
+        x = row.x_first + k * pitch
+        level = row.levels[net]
+        yh = head_y(rules, level)
+        cv.box("poly", x - left, -rules.endcap, x + right, yh + rules.head_h // 2, net)
+        cv.gate(device, x - left, 0, x + right, w)
+        if l > rules.head_w:
+            cv.box("poly", x - left, yh - rules.head_h // 2, x + right, yh + rules.head_h // 2, net)
+        else:
+            cv.centred("poly", x, yh, rules.head_w, rules.head_h, net)
+        cv.centred("licon1", x, yh, licon, licon)
+        cv.centred("li1", x, yh, licon, licon + 2 * t.nm("li.5"), net)
+        cv.centred("mcon", x, yh, licon, licon)
+        if k + 1 < n and row.fingers[k + 1][1] == net:
+            cv.box("poly", x, yh - rules.head_h // 2, x + pitch, yh + rules.head_h // 2, net)
+
+    # npc over every head
+    levels = sorted({row.levels[net] for _, net in row.fingers})
+    npc = t.nm("licon.15")
+    if row.own_layers:
+        cv.box("npc", row.x_first - rules.head_w // 2 - npc, head_y(rules, levels[0]) - licon // 2 - npc,
+               row.x_first + (n - 1) * pitch + rules.head_w // 2 + npc,
+               head_y(rules, levels[-1]) + licon // 2 + npc)
+
+    # source and drain strips
+    ys = _contacts_along(w, licon, t.nm("licon.2"), t.nm("licon.5c"))
+    if not ys:
+        raise DrawError(f"finger width {w} nm holds no contact")
+    li_bottom = ys[0] - licon // 2 - t.nm("li.5")
+    li_top = ys[-1] + licon // 2 + t.nm("li.5")
+    # mcons within the licon span, so met1 stays clear of the gate buses
+    span_bottom = ys[0] - licon // 2
+    mcon_ys = [span_bottom + c for c in _contacts_along(ys[-1] + licon // 2 - span_bottom, licon, t.nm("ct.2"), 0)]
+    m1_top = mcon_ys[-1] + licon // 2 + round(t.rule("m1.5") * 1000)
+    via = t.nm("via.1a_a")
+    for s, net in enumerate(row.strips):
+        x = strip_x(rules, row, s)
+        if s in row.bare:
+            continue
+        for y in ys:
+            cv.centred("licon1", x, y, licon, licon)
+        cv.box("li1", x - licon // 2, li_bottom, x + licon // 2, li_top, net)
+        for y in mcon_ys:
+            cv.centred("mcon", x, y, licon, licon)
+        target = row.targets.get(s)
+        bottom = min(mcon_ys[0] - licon // 2 - round(t.rule("m1.5") * 1000),
+                     target - via // 2 - t.nm("m2.5") if target is not None else 10 ** 9)
+        cv.box("met1", x - rules.strip_w // 2, bottom, x + rules.strip_w // 2, m1_top, net)
+        if target is not None:
+            cv.centred("via", x, target, via, via)
+
+    # diffusion shares for AD, AS, PD and PS
+    for k, (device, _) in enumerate(row.fingers):
+        rep = devices[device]
+        drain, source = rep.drain, rep.source
+        for side, s in (("left", k), ("right", k + 1)):
+            net = row.strips[s]
+            end = s in (0, n)
+            width = rules.end if end else rules.gap
+            share = 1 if end else 2
+            area = width * w / share * 1e-6
+            # whole strip outline, gate edges included, as Magic reports it
+            perim = (2 * width + 2 * w) / share * 1e-3
+            is_drain = net == drain and (net != source or side == "left")
+            if is_drain:
+                rep.ad += area
+                rep.pd += perim
+            else:
+                rep.as_ += area
+                rep.ps += perim
+    return x_left, x_right
+
+
+@dataclass
+class Tally(DeviceReport):
+    drain: str = ""
+    source: str = ""
+
+
+def device_tallies(circuit):
+    """Start an empty diffusion tally for each device of a circuit."""
+    return {d.name: Tally(model=d.model, w=d.w, l=d.l, fingers=d.fingers,
+                          drain=d.d, source=d.s) for d in circuit.devices}
+
+
+def finish_report(cv, name, tallies):
+    """Turn the tallies and drawn gates into the primitive's report."""
+    report = Report(cell=name)
+    for device, tally in tallies.items():
+        points = [(x, y) for d, x, y in cv.gates if d == device]
+        if len(points) != tally.fingers:
+            raise DrawError(f"{device} has {len(points)} drawn fingers, its description {tally.fingers}")
+        cx = sum(p[0] for p in points) / len(points)
+        cy = sum(p[1] for p in points) / len(points)
+        report.devices[device] = DeviceReport(
+            model=tally.model, w=tally.w, l=tally.l, fingers=tally.fingers,
+            ad=round(tally.ad, 6), as_=round(tally.as_, 6), pd=round(tally.pd, 6),
+            ps=round(tally.ps, 6), centroid=(round(cx, 4), round(cy, 4)), finger_centres=points)
+    box = cv.bbox()
+    report.width_um = box.width() / 1000
+    report.height_um = box.height() / 1000
+    report.ground_ff, report.coupling_ff = cv.wiring()
+    report.wiring_ff = dict(report.ground_ff)
+    for pair, value in report.coupling_ff.items():
+        for net in pair.split():
+            report.wiring_ff[net] = round(report.wiring_ff.get(net, 0.0) + value, 4)
+    return report
+
+
+def island_width(rules, fingers):
+    """Width of the diffusion of one island of a number of fingers."""
+    return 2 * rules.end + fingers * rules.l + (fingers - 1) * rules.gap
+
+
+def place_islands(rules, islands, tech, right_edge):
+    """Set x_first of islands laid leftwards, the last one's diffusion ending at right_edge."""
+    space = tech.nm("difftap.3")
+    edge = right_edge
+    for row in reversed(islands):
+        n = len(row.fingers)
+        left = rules.l // 2 // 5 * 5
+        row.x_first = edge - island_width(rules, n) + rules.end + left
+        edge = edge - island_width(rules, n) - space
+    return edge + space
+
+
+@dataclass
+class Block:
+    """Where a drawn block put its buses, tracks and risers, in the block's frame."""
+
+    x_lo: int
+    x_hi: int
+    bus_y: dict
+    track_y: dict
+    rise_x: dict
+    top: int
+    bottom: int
+
+
+def draw_block(cv, rules, model, tallies, half, swap, levels, buses, tracks,
+               centre=(), rises=(), rise_to=None, extend=0):
+    """Draw one row of islands mirror-symmetric about x = 0, the right half with swapped nets.
+
+    half holds the left-half islands and centre the self-symmetric islands on
+    the axis. Gate nets in buses get a full-width met1 bus at their level, gate
+    nets in rises get a met2 line up to rise_to, and strips of a net in tracks
+    join that net's full-width met2 track below the row.
+    """
+    t = cv.tech
+    track_pitch = rules.strip_w + t.nm("m2.2")
+    track_y = {net: -rules.endcap - 170 - k * track_pitch for k, net in enumerate(tracks)}
+    flip = lambda net: swap.get(net, net)
+
+    # islands: centre ones around the axis, the half to its left
+    space = t.nm("difftap.3")
+    centre_half = 0
+    for row in centre:
+        n = len(row.fingers)
+        width = island_width(rules, n)
+        centre_half = width // 2
+        left = rules.l // 2 // 5 * 5
+        row.x_first = -width // 2 + rules.end + left
+    edge = -centre_half - space if centre else -space // 2 // 5 * 5
+    x_left = place_islands(rules, half, t, edge)
+
+    # draw both halves and the centre
+    via = t.nm("via.1a_a")
+    reach = via // 2 + t.nm("m2.5")
+    rise_x = {}
+
+    def draw_half(rows, mirrored):
+        for row in rows:
+            nets = (lambda n: flip(n)) if mirrored else (lambda n: n)
+            drawn = Row(fingers=[(flip(d) if mirrored else d, nets(g)) for d, g in row.fingers],
+                        strips=[nets(n) for n in row.strips], levels=levels,
+                        bare=set(row.bare), own_layers=False, x_first=row.x_first)
+            drawn.targets = {k: track_y[n] for k, n in enumerate(drawn.strips)
+                             if k not in drawn.bare and n in track_y}
+            missing = [n for k, n in enumerate(drawn.strips) if k not in drawn.bare and n not in track_y]
+            if missing:
+                raise DrawError(f"strips on {', '.join(sorted(set(missing)))} have no track")
+            draw_row(cv, rules, drawn, model, tallies)
+            for k, (_, net) in enumerate(drawn.fingers):
+                if net in rises:
+                    x = drawn.x_first + k * rules.pitch
+                    rise_x[net] = -x if mirrored else x
+
+    draw_half(half, False)
+    with cv.placed(mirror_x=True):
+        draw_half(half, True)
+    draw_half(centre, False)
+
+    # implant and npc over the whole row
+    x_lo, x_hi = x_left, -x_left
+    enc = t.nm("nsd.5a")
+    implant = "nsdm" if model == "nfet" else "psdm"
+    cv.box(implant, x_lo - enc, -enc, x_hi + enc, rules.w + enc)
+    used = sorted(set(levels[net] for net in levels))
+    npc = t.nm("licon.15")
+    licon = t.nm("licon.3")
+    cv.box("npc", x_lo, head_y(rules, used[0]) - licon // 2 - npc,
+           x_hi, head_y(rules, used[-1]) + licon // 2 + npc)
+
+    # gate buses and risers
+    span_lo, span_hi = x_lo - extend, x_hi + extend
+    bus_y = {}
+    for net in buses:
+        y = head_y(rules, levels[net])
+        bus_y[net] = y
+        cv.box("met1", span_lo, y - rules.bus_h // 2, span_hi, y + rules.bus_h // 2, net)
+    top = head_y(rules, used[-1]) + rules.head_h // 2
+    for net, x in rise_x.items():
+        y = head_y(rules, levels[net])
+        cv.centred("met1", x, y, rules.head_w, rules.bus_h, net)
+        cv.centred("via", x, y, via, via)
+        cv.box("met2", x - rules.strip_w // 2, y - reach, x + rules.strip_w // 2, rise_to, net)
+        top = max(top, rise_to)
+
+    # strip tracks
+    for net, y in track_y.items():
+        cv.box("met2", span_lo, y - rules.strip_w // 2, span_hi, y + rules.strip_w // 2, net)
+    bottom = min(track_y.values()) - rules.strip_w // 2 if track_y else -rules.endcap
+    return Block(x_lo=span_lo, x_hi=span_hi, bus_y=bus_y, track_y=track_y, rise_x=rise_x,
+                 top=top, bottom=bottom)
