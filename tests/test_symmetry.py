@@ -110,7 +110,7 @@ def test_imbalance_refuses_garbled(folder):
 def test_overflowing_value_fails(folder):
     faults = symmetry.check(folder / "overflowing_cap.spice")
     print(f"overflowing_cap: {faults}", flush=True)
-    assert any(fault.startswith("overflowing_cap: OP/ON") for fault in faults)
+    assert any("not finite" in fault for fault in faults)
 
 
 def test_command_passes(root, folder):
