@@ -2,6 +2,7 @@
 
 import math
 import numbers
+from collections.abc import Mapping
 from typing import NamedTuple
 
 # Quantities are in SI units (V, F, C, S, s, J) unless a name says otherwise.
@@ -11,8 +12,10 @@ VDD = 1.8
 UNITS_A_SIDE = 8
 UNITS_ON_PLATE = 28
 
-# unit capacitors of a half-CDAC: C0 to C7, CM1 and CM2 of 4C each
-CDAC_UNITS = 16
+# unit capacitors of a half-CDAC: C0 to C7, then CM1 and CM2 of 4C each
+DAC_UNITS = 8
+COMMON_MODE_UNITS = 4
+CDAC_UNITS = DAC_UNITS + 2 * COMMON_MODE_UNITS
 
 TRIM_BRANCHES = 31
 TRIM_CODE_LIMIT = 31
@@ -83,7 +86,22 @@ def _whole(name, value, least, greatest):
     return int(value)
 
 
+def _count(name, value):
+    """A whole number of at least one, or ValueError."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise ValueError(f"{name} must be a whole number of at least 1, got {value!r}")
+    return int(value)
+
+
+def _mapping(name, value):
+    """A mapping with at least one entry, or ValueError."""
+    if not isinstance(value, Mapping) or not value:
+        raise ValueError(f"{name} must map names to numbers, got {value!r}")
+    return value
+
+
 def _positive(name, value):
+    """A number above zero, or ValueError."""
     value = _number(name, value)
     if not value > 0:
         raise ValueError(f"{name} must be positive, got {value!r}")
@@ -91,6 +109,7 @@ def _positive(name, value):
 
 
 def _not_negative(name, value):
+    """A number of zero or more, or ValueError."""
     value = _number(name, value)
     if not value >= 0:
         raise ValueError(f"{name} must not be negative, got {value!r}")
@@ -98,6 +117,7 @@ def _not_negative(name, value):
 
 
 def _attenuation_factor(k):
+    """k within (0, 1], or ValueError."""
     k = _number("k", k)
     if not 0 < k <= 1:
         raise ValueError(f"k must lie in (0, 1], got {k!r}")
@@ -105,6 +125,7 @@ def _attenuation_factor(k):
 
 
 def _input(vip, vdd):
+    """VIP within [0, VDD], or ValueError."""
     vip = _number("VIP", vip)
     if not 0 <= vip <= vdd:
         raise ValueError(f"VIP must lie in [0, VDD] = [0, {vdd:g}] V, got {vip!r}")
@@ -112,6 +133,7 @@ def _input(vip, vdd):
 
 
 def _flag(cm2_sampled_at_vdd):
+    """The CM2 rule as True or False, or ValueError."""
     if not isinstance(cm2_sampled_at_vdd, bool):
         raise ValueError(f"cm2_sampled_at_vdd must be True or False, got {cm2_sampled_at_vdd!r}")
     return cm2_sampled_at_vdd
@@ -142,9 +164,9 @@ def _held_plate(vi, units_high, k, vdd, cm2_sampled_at_vdd):
     floating top plate is kept, so the plate moves by k times the
     capacitance-weighted bottom-plate step over 16C.
     """
-    units = units_high * vdd - (UNITS_A_SIDE * vi)
-    cm1 = 4 * (0 - vdd)
-    cm2 = 4 * (0 - (vdd if cm2_sampled_at_vdd else 0))
+    units = units_high * vdd - DAC_UNITS * vi
+    cm1 = COMMON_MODE_UNITS * (0 - vdd)
+    cm2 = COMMON_MODE_UNITS * (0 - (vdd if cm2_sampled_at_vdd else 0))
     return vdd + k * (units + cm1 + cm2) / CDAC_UNITS
 
 
@@ -236,6 +258,9 @@ def weighted_input(i, plates):
     Qi is high when it is positive.
     """
     i = _whole("i", i, 1, 7)
+    plates = tuple(plates)
+    if len(plates) != 4:
+        raise ValueError(f"plates must hold VUP, VUN, VLP and VLN, got {len(plates)} values")
     vup, vun, vlp, vln = (_number(name, value) for name, value in zip(TopPlates._fields, plates))
     return i * (vup - vun) + (UNITS_A_SIDE - i) * (vlp - vln)
 
@@ -265,8 +290,6 @@ def _crossing(i, plates_at, vdd):
     """
     low = weighted_input(i, plates_at(0.0))
     high = weighted_input(i, plates_at(vdd))
-    if low == high:
-        raise ValueError(f"the weighted input of Q{i} does not depend on VIP")
     return vdd * low / (low - high)
 
 
@@ -292,8 +315,8 @@ def fine_trim_code(coarse_code, vcm_code):
     coarse = _whole("DTCk", coarse_code, -TRIM_CODE_LIMIT, TRIM_CODE_LIMIT)
     vcm = _whole("DT0k", vcm_code, -TRIM_CODE_LIMIT, TRIM_CODE_LIMIT)
 
-    # scale by eight to keep it exact
-    eighths = coarse - vcm + 8 * vcm
+    # count in eighths to keep it exact
+    eighths = (coarse - vcm) + 8 * vcm
     whole, rest = divmod(abs(eighths), 8)
     return int(math.copysign(whole + (rest >= 4), eighths))
 
@@ -304,7 +327,8 @@ def kit_vt_coefficient(width, length):
     sigma(VT) of one device of width × length um is this over
     sqrt(width·length). It is the kit's constant times the kit's geometry
     factor, so it grows for short and narrow devices: at 0.42/0.15 um it is
-    about 13.9 mV·um against 3.4 mV·um for a large device.
+    about 13.9 mV·um against 3.2 mV·um for a large device (hand
+    calculation from the kit's expression).
     """
     width = _positive("width", width)
     length = _positive("length", length)
@@ -327,8 +351,8 @@ def offset_sigma(width, length, a_vt=None, units=UNITS_A_SIDE, fingers=2):
     """
     width = _positive("width", width)
     length = _positive("length", length)
-    units = _whole("units", units, 1, 1 << 16)
-    fingers = _whole("fingers", fingers, 1, 1 << 16)
+    units = _count("units", units)
+    fingers = _count("fingers", fingers)
     coefficient = kit_vt_coefficient(width, length) if a_vt is None else _positive("A_VT", a_vt)
     return math.sqrt(2) * coefficient / math.sqrt(units * fingers * width * length)
 
@@ -342,7 +366,7 @@ def kickback_dip(charge_per_unit, plate_capacitance, units=UNITS_ON_PLATE):
     """
     charge = _not_negative("charge per unit", charge_per_unit)
     capacitance = _positive("plate capacitance", plate_capacitance)
-    units = _whole("units", units, 1, 1 << 16)
+    units = _count("units", units)
     return units * charge / capacitance
 
 
@@ -367,7 +391,7 @@ def trim_step(branch_charge, gm, integration_time):
 def trim_range(step, branches=TRIM_BRANCHES):
     """Range of one sign of the trim, branches × step."""
     step = _not_negative("trim step", step)
-    branches = _whole("branches", branches, 1, 1 << 16)
+    branches = _count("branches", branches)
     return branches * step
 
 
@@ -378,8 +402,7 @@ def trim_screen(steps, least=STEP_LEAST, greatest=STEP_GREATEST, range_least=RAN
     Every step must lie in [least, greatest], and the range of the weakest
     corner, branches × its step, must reach range_least.
     """
-    if not steps:
-        raise ValueError("no corner listed for the trim screen")
+    steps = _mapping("trim steps by corner", steps)
     steps = {corner: _not_negative(f"trim step at {corner}", step) for corner, step in steps.items()}
 
     # find both ends
@@ -406,8 +429,7 @@ def switched_energy(capacitances, vdd=VDD):
     from its source while that source drives high, times VDD, as the decision
     bench counts it (kurtile architecture, section Benches and figures).
     """
-    if not capacitances:
-        raise ValueError("no node listed for the switched energy")
+    capacitances = _mapping("node capacitances", capacitances)
     vdd = _positive("VDD", vdd)
     total = sum(_not_negative(f"capacitance of {node}", value) for node, value in capacitances.items())
     return total * vdd ** 2
@@ -419,6 +441,7 @@ def energy_screen(by_part, budget=ENERGY_BUDGET):
     by_part must name exactly the parts of the budget: latch (latch, reset and
     output buffers), trim (branches and their foot), CLK and PHIC.
     """
+    by_part = _mapping("energy by part", by_part)
     missing = sorted(set(budget) - set(by_part))
     unknown = sorted(set(by_part) - set(budget))
     if missing or unknown:

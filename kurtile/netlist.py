@@ -4,9 +4,14 @@ from kurtile.circuit import MODELS
 
 
 def _device_line(dev, report=None):
-    """One subcircuit call; m is the finger count, so each finger is one device."""
+    """One subcircuit call for all fingers of a device.
+
+    m repeats the finger, and mult, which the kit's models read only in the
+    mismatch term, scales the threshold spread to that of all fingers together;
+    with m alone every finger would share one draw of a single finger's spread.
+    """
     line = (f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} {MODELS[dev.model]} "
-            f"w={dev.w:g} l={dev.l:g} m={dev.fingers}")
+            f"w={dev.w:g} l={dev.l:g} m={dev.fingers} mult={dev.fingers}")
     if report is not None:
         rep = report.devices[dev.name]
         per = 1.0 / dev.fingers

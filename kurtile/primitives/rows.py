@@ -340,3 +340,136 @@ def draw_block(cv, rules, model, tallies, half, swap, levels, buses, tracks,
     bottom = min(track_y.values()) - rules.strip_w // 2 if track_y else -rules.endcap
     return Block(x_lo=span_lo, x_hi=span_hi, bus_y=bus_y, track_y=track_y, rise_x=rise_x,
                  top=top, bottom=bottom)
+
+
+@dataclass
+class Mirrored:
+    """Where a two-row mirrored block put its parts, in the block's frame."""
+
+    x_lo: int
+    x_hi: int
+    row_y: int
+    bus_y: dict
+    column_x: dict
+    top: int
+    bottom: int
+
+
+def layout_row(rules, tech, islands, x_start=0):
+    """Set x_first of islands laid rightwards from x_start; return the right edge."""
+    space = tech.nm("difftap.3")
+    edge = x_start
+    for row in islands:
+        left = rules.l // 2 // 5 * 5
+        row.x_first = edge + rules.end + left
+        edge += island_width(rules, len(row.fingers)) + space
+    return edge - space
+
+
+def via_stack(cv, x, y, bottom, top, net):
+    """Draw vias from a metal up to a higher one at one point, with landing pads."""
+    t = cv.tech
+    order = ["met1", "met2", "met3", "met4"]
+    cuts = {"met1": ("via", t.nm("via.1a_a")), "met2": ("via2", t.nm("via2.1a_a")),
+            "met3": ("via3", t.nm("via3.1_a"))}
+    pad = {"met1": 290, "met2": 330, "met3": 360, "met4": 360}
+    for lower in order[order.index(bottom):order.index(top)]:
+        cut, size = cuts[lower]
+        cv.centred(cut, x, y, size, size)
+        upper = order[order.index(lower) + 1]
+        cv.centred(lower, x, y, pad[lower], pad[lower], net)
+        cv.centred(upper, x, y, pad[upper], pad[upper], net)
+
+
+def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, columns, ties=()):
+    """Draw row 0 above the axis and row 1 as its mirror below, the nets of row 1 swapped.
+
+    tracks maps each net of row 0's strips to the height of its met2 track
+    above the axis (0 for a net shared on the axis); row 1's strip of a net
+    X lands on the track of swap(X) mirrored below. levels gives each gate net
+    of row 0 its bus level above the row. columns lists (net, side) for met3
+    columns that join a net's tracks and buses; side is "left" or "right".
+    Nets in ties are tied to the ring by via1 where their tracks cross it.
+    """
+    t = cv.tech
+    flip = lambda net: swap.get(net, net)
+    half = rules.strip_w // 2
+    via = t.nm("via.1a_a")
+    reach = via // 2 + t.nm("m2.5")
+
+    # row 0 sits above its highest track
+    top_track = max(tracks.values())
+    row_y = top_track + half + rules.endcap + 170
+    right = layout_row(rules, t, islands)
+    width = right
+    shift = -width // 2 // 5 * 5
+    for row in islands:
+        row.x_first += shift
+    x_lo, x_hi = shift, shift + width
+
+    # both rows, strips to their tracks
+    for r in range(2):
+        nets = (lambda n: n) if r == 0 else flip
+        for row in islands:
+            drawn = Row(fingers=[(d if r == 0 else flip(d), nets(g)) for d, g in row.fingers],
+                        strips=[nets(n) for n in row.strips],
+                        levels={nets(g): v for g, v in levels.items()},
+                        bare=set(row.bare), own_layers=False, x_first=row.x_first)
+            drawn.targets = {k: tracks[row.strips[k]] - row_y for k in range(len(row.strips))
+                             if k not in row.bare}
+            with cv.placed(dy=row_y if r == 0 else -row_y, mirror_y=r == 1):
+                draw_row(cv, rules, drawn, model, tallies)
+
+    # implant and npc over both rows
+    enc = t.nm("nsd.5a")
+    implant = "nsdm" if model == "nfet" else "psdm"
+    licon = t.nm("licon.3")
+    npc = t.nm("licon.15")
+    used = sorted(set(levels.values()))
+    for sign in (1, -1):
+        with cv.placed(dy=sign * row_y, mirror_y=sign < 0):
+            cv.box(implant, x_lo - rules.end - enc, -enc, x_hi + rules.end + enc, rules.w + enc)
+            cv.box("npc", x_lo, head_y(rules, used[0]) - licon // 2 - npc,
+                   x_hi, head_y(rules, used[-1]) + licon // 2 + npc)
+
+    # columns beside the rows
+    pitch = 700
+    column_x = {}
+    sides = {"left": x_lo - 600, "right": x_hi + 600}
+    for net, side in columns:
+        x = sides[side]
+        column_x[net] = x
+        sides[side] += -pitch if side == "left" else pitch
+    span_lo = min([x_lo] + [x - 400 for x in column_x.values()])
+    span_hi = max([x_hi] + [x + 400 for x in column_x.values()])
+
+    # gate buses above row 0 and below row 1
+    bus_y = {}
+    for net, level in levels.items():
+        y = row_y + head_y(rules, level)
+        for name, height in ((net, y), (flip(net), -y)):
+            cv.box("met1", span_lo, height - rules.bus_h // 2, span_hi, height + rules.bus_h // 2, name)
+            bus_y.setdefault(name, []).append(height)
+
+    # tracks, mirrored below for row 1
+    track_at = {}
+    for net, y in tracks.items():
+        track_at.setdefault(net, set()).add(y)
+        track_at.setdefault(flip(net), set()).add(-y)
+    for net, heights in track_at.items():
+        for y in heights:
+            cv.box("met2", span_lo, y - half, span_hi, y + half, net)
+
+    # columns join tracks and buses of their net
+    for net, x in column_x.items():
+        points = [(y, "met2") for y in track_at.get(net, ())] + [(y, "met1") for y in bus_y.get(net, ())]
+        if not points:
+            raise DrawError(f"column {net} has nothing to join")
+        ys = [y for y, _ in points]
+        cv.box("met3", x - 165, min(ys) - 180, x + 165, max(ys) + 180, net)
+        for y, layer in points:
+            via_stack(cv, x, y, layer, "met3", net)
+
+    top = row_y + head_y(rules, used[-1]) + rules.head_h // 2
+    return Mirrored(x_lo=span_lo, x_hi=span_hi, row_y=row_y, bus_y=bus_y, column_x=column_x,
+                    top=top, bottom=-top)
