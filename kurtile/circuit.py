@@ -105,15 +105,15 @@ class ComparatorSizes:
     tail: Size = field(default_factory=lambda: Size(1.0, 0.15, 4))
     latch_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
     latch_p: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
-    reset_out: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
-    reset_drain: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
-    inverter_n: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
-    inverter_p: Size = field(default_factory=lambda: Size(0.84, 0.15, 1))
+    reset_out: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))
+    reset_drain: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))
+    inverter_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))
+    inverter_p: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))
     inject: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
     enable: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
     foot: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
-    bias_source: Size = field(default_factory=lambda: Size(0.42, 4.0, 1))
-    bias_diode: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
+    bias_source: Size = field(default_factory=lambda: Size(0.42, 4.0, 2))
+    bias_diode: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
 
 
 TRIM_BRANCHES = 31
@@ -124,7 +124,7 @@ def trim_ports(side):
     return [f"T{side}{j}" for j in range(1, TRIM_BRANCHES + 1)]
 
 
-def comparator(i, sizes=None, name=None):
+def comparator(i, sizes=None, name=None, bias=True):
     """Comparator Qi: interpolating pair, clocked tail, StrongARM latch, trim and output inverters."""
     sizes = sizes or ComparatorSizes()
     pair = interp_pair(i, w=sizes.unit_w, l=sizes.unit_l)
@@ -161,9 +161,10 @@ def comparator(i, sizes=None, name=None):
         add(f"MF{side}", "nfet", foot, "PHIC", "VSS", sizes.foot)
 
     # bias line of the injection devices
-    add("MBS", "pfet", "VB", "VSS", "VDD", sizes.bias_source)
-    add("MBD", "nfet", "VB", "VB", "VSS", sizes.bias_diode)
+    if bias:
+        add("MBS", "pfet", "VB", "VSS", "VDD", sizes.bias_source)
+        add("MBD", "nfet", "VB", "VB", "VSS", sizes.bias_diode)
 
     ports = (["VDD", "VSS", "CLK", "PHIC", "VUP", "VUN", "VLP", "VLN", "OUTP", "OUTN"]
-             + trim_ports("P") + trim_ports("N"))
+             + trim_ports("P") + trim_ports("N") + ([] if bias else ["VB"]))
     return Circuit(name=name or f"kt_comparator_q{i}", ports=ports, devices=devices)

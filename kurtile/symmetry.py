@@ -11,10 +11,23 @@ PAIRS = (("OP", "ON"), ("DP", "DN"))
 LIMIT_AF = 20.0
 
 
+def _fold(totals):
+    """Key totals by upper-case net name, refusing two nets that differ only in case."""
+    folded = {}
+    for net, value in totals.items():
+        key = net.upper()
+        if key in folded:
+            raise extracted.ExtractedError(f"nets {net} and another differ only in case")
+        folded[key] = value
+    return folded
+
+
 def imbalance(netlist, pairs=PAIRS):
     """Wiring capacitance (aF) and diffusion area (um2) of each net of each pair, with their differences."""
-    capacitance = extracted.net_capacitance_ff(netlist)
-    diffusion = extracted.net_diffusion_um2(netlist)
+    # match net names without case: Magic writes the schematic's inner nets in lower case
+    capacitance = _fold(extracted.net_capacitance_ff(netlist))
+    diffusion = _fold(extracted.net_diffusion_um2(netlist))
+    pairs = [(first.upper(), second.upper()) for first, second in pairs]
     table = {}
     for first, second in pairs:
         missing = tuple(net for net in (first, second) if net not in capacitance)

@@ -41,6 +41,7 @@ RULES_NOT_IN_DECK = {
     "m3.2": 0.3,        # met3 spacing
     "m3.4": 0.065,      # met3 enclosure of via2
     "m3.6": 0.24,       # met3 minimum area, um2
+    "via3.1_a": 0.2,    # via3 width
     "nsd.5a": 0.125,    # nsdm enclosure of diff
     "psd.5a": 0.125,    # psdm enclosure of diff
     "nsd.5b": 0.125,    # nsdm enclosure of tap

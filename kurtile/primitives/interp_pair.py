@@ -1,8 +1,12 @@
 """Interpolating input pair."""
 
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
 from kurtile.primitives import guard_ring
 from kurtile.primitives.shapes import Canvas, DrawError
-from kurtile.primitives.rows import (Row, check_size, device_tallies, draw_row,
+from kurtile.primitives.rows import (Row, check_size, device_tallies, draw_row, via_stack,
                                          finish_report, head_y, row_rules, strip_x)
 
 COLUMNS = 16
@@ -73,9 +77,26 @@ def centroid_faults(report, tolerance_um=0.005, devices=("M1", "M2", "M3", "M4")
     return faults
 
 
+@dataclass
+class Placed:
+    """Where the pair put what the comparator joins, with the axis at y = 0."""
+
+    ring: object
+    tail_x: tuple
+    verticals: dict
+    ends: dict
+
+
 def draw(circuit, tech=None, pattern=None):
-    """Draw the pair of comparator Qi in two rows of 16 fingers with end dummies."""
+    """Draw the pair of comparator Qi as a cell of its own."""
     cv = Canvas(circuit.name, tech)
+    tallies = device_tallies(circuit)
+    draw_into(cv, circuit, tallies, pattern)
+    return cv, finish_report(cv, circuit.name, tallies)
+
+
+def draw_into(cv, circuit, tallies, pattern=None, labels=("DP", "DN", "TAIL", "VUP", "VUN", "VLP", "VLN", "VSS")):
+    """Draw the pair in two rows of 16 fingers with end dummies, its tail track on y = 0."""
     t = cv.tech
     m, _ = units_of(circuit)
     dev = circuit.device("M1")
@@ -83,11 +104,18 @@ def draw(circuit, tech=None, pattern=None):
     check_size(t, w, l, dev.fingers)
     rules = row_rules(t, w, l)
     pattern = pattern or placement(m)
-    tallies = device_tallies(circuit)
-
-    # track positions in row 0's frame, below its diffusion
-    track_pitch = rules.strip_w + t.nm("m2.2")
+    track_pitch = rules.track_pitch
     track_y = [-rules.endcap - 170 - k * track_pitch for k in range(len(TRACKS))]
+    mark = cv.mark()
+    with cv.placed(dy=-track_y[2]):
+        placed = _draw_local(cv, rules, tallies, pattern, track_y, w, mark, labels)
+    return placed
+
+
+def _draw_local(cv, rules, tallies, pattern, track_y, w, mark, labels):
+    """Draw the pair in row 0's frame, the tail track at track_y[2]."""
+    t = cv.tech
+    track_pitch = rules.track_pitch
     mirror = 2 * track_y[2]
 
     # row 0 as drawn, row 1 as its mirror with the sides swapped
@@ -132,7 +160,7 @@ def draw(circuit, tech=None, pattern=None):
     spans = {"DP": (track_y[0], y3), "DN": (track_y[1], y4)}
     for net, (left, right) in joins.items():
         for y in spans[net]:
-            track(y, left - reach, right + reach, net)
+            track(y, outer - reach, -outer + reach, net)
         for x in (left, right):
             ya, yb = spans[net]
             cv.box("met1", x - half_w, yb - reach, x + half_w, ya + reach, net)
@@ -141,16 +169,18 @@ def draw(circuit, tech=None, pattern=None):
     track(track_y[2], xs[1] - reach, xs[-2] + reach, "TAIL")
 
     # gate verticals outside the joins: VUP and VLP left, VUN and VLN right
-    side = [outer - reach - t.nm("m2.2") - half_w - k * track_pitch for k in range(2)]
+    side = [outer - reach - 500 - k * 700 for k in range(2)]
     verticals = {"VUP": side[0], "VLP": side[1], "VUN": -side[0], "VLN": -side[1]}
     x_bus = max(abs(x) for x in verticals.values()) + reach
+    # on met3, so lines along the axis can leave the pair on met2
     for net, x in verticals.items():
         ya = head_y(rules, LEVELS[net])
         yb = mirror - head_y(rules, LEVELS[swap(net)])
-        cv.box("met2", x - half_w, yb - reach, x + half_w, ya + reach, net)
-        cv.centred("via", x, ya, via, via)
-        cv.centred("via", x, yb, via, via)
-        cv.label("met2", x - half_w, yb - reach, x + half_w, ya + reach, net)
+        cv.box("met3", x - 165, yb - 180, x + 165, ya + 180, net)
+        for y in (ya, yb):
+            via_stack(cv, x, y, "met1", "met3", net)
+        if net in labels:
+            cv.label("met3", x - 165, yb - 180, x + 165, ya + 180, net)
 
     # gate buses of both rows, full width
     for net, level in LEVELS.items():
@@ -160,7 +190,7 @@ def draw(circuit, tech=None, pattern=None):
             cv.box("met1", -x_bus, y - rules.bus_h // 2, x_bus, y + rules.bus_h // 2, name)
 
     # guard ring, with the dummy gate buses run out to it
-    ring = guard_ring.draw(cv, cv.bbox(), "nfet", "VSS", label=True)
+    ring = guard_ring.draw(cv, cv.local_bbox_since(mark), "nfet", "VSS", label="VSS" in labels)
     rw = guard_ring.ring_width(t)
     for y in (head_y(rules, LEVELS["VSS"]), mirror - head_y(rules, LEVELS["VSS"])):
         cv.box("met1", ring.left + rw, y - rules.bus_h // 2, ring.right - rw, y + rules.bus_h // 2, "VSS")
@@ -173,5 +203,9 @@ def draw(circuit, tech=None, pattern=None):
     # ports on the tracks
     for y, x1, net in ((track_y[0], outer - reach, "DP"), (track_y[1], -outer + reach - 2 * half_w, "DN"),
                        (track_y[2], xs[1] - reach, "TAIL")):
-        cv.label("met2", x1, y - half_w, x1 + 2 * half_w, y + half_w, net)
-    return cv, finish_report(cv, circuit.name, tallies)
+        if net in labels:
+            cv.label("met2", x1, y - half_w, x1 + 2 * half_w, y + half_w, net)
+    axis = track_y[2]
+    ends = {"DP": -outer + reach, "DN": -outer + reach}
+    return Placed(ring=kdb.Box(ring.left, ring.bottom - axis, ring.right, ring.top - axis),
+                  tail_x=(xs[1] - reach, xs[-2] + reach), verticals=verticals, ends=ends)

@@ -4,6 +4,9 @@ from dataclasses import dataclass, field
 
 from kurtile.primitives.shapes import DeviceReport, DrawError, Report
 
+# met2 track pitch in nm: a via2 landing pad (290 nm tall) beside a 260 nm track keeps 140 nm
+TRACK_PITCH = 420
+
 
 @dataclass
 class RowRules:
@@ -21,6 +24,7 @@ class RowRules:
     first_head: int
     strip_w: int
     endcap: int
+    track_pitch: int
 
 
 def row_rules(tech, w, l):
@@ -48,7 +52,7 @@ def row_rules(tech, w, l):
                      li_over + tech.nm("li.3") + tech.nm("li.5")) + licon // 2
     return RowRules(w=w, l=l, pitch=pitch, end=end, gap=gap, head_w=head_w, head_h=head_h,
                     bus_pitch=bus_pitch, bus_h=bus_h, first_head=first_head,
-                    strip_w=strip_w, endcap=tech.nm("poly.8"))
+                    strip_w=strip_w, endcap=tech.nm("poly.8"), track_pitch=TRACK_PITCH)
 
 
 def check_size(tech, w, l, fingers):
@@ -265,8 +269,7 @@ def draw_block(cv, rules, model, tallies, half, swap, levels, buses, tracks,
     join that net's full-width met2 track below the row.
     """
     t = cv.tech
-    track_pitch = rules.strip_w + t.nm("m2.2")
-    track_y = {net: -rules.endcap - 170 - k * track_pitch for k, net in enumerate(tracks)}
+    track_y = {net: -rules.endcap - 170 - k * rules.track_pitch for k, net in enumerate(tracks)}
     flip = lambda net: swap.get(net, net)
 
     # islands: centre ones around the axis, the half to its left
@@ -353,6 +356,7 @@ class Mirrored:
     column_x: dict
     top: int
     bottom: int
+    columns: list
 
 
 def layout_row(rules, tech, islands, x_start=0):
@@ -366,19 +370,24 @@ def layout_row(rules, tech, islands, x_start=0):
     return edge - space
 
 
+# pads of each cut, (width, height) in nm: the long side carries the larger enclosure
+CUT_PADS = {"via": ((320, 260), (320, 260)), "via2": ((370, 290), (370, 330)),
+            "via3": ((380, 320), (330, 330))}
+
+
 def via_stack(cv, x, y, bottom, top, net):
     """Draw vias from a metal up to a higher one at one point, with landing pads."""
     t = cv.tech
     order = ["met1", "met2", "met3", "met4"]
     cuts = {"met1": ("via", t.nm("via.1a_a")), "met2": ("via2", t.nm("via2.1a_a")),
             "met3": ("via3", t.nm("via3.1_a"))}
-    pad = {"met1": 290, "met2": 330, "met3": 360, "met4": 360}
     for lower in order[order.index(bottom):order.index(top)]:
         cut, size = cuts[lower]
-        cv.centred(cut, x, y, size, size)
         upper = order[order.index(lower) + 1]
-        cv.centred(lower, x, y, pad[lower], pad[lower], net)
-        cv.centred(upper, x, y, pad[upper], pad[upper], net)
+        (lw, lh), (uw, uh) = CUT_PADS[cut]
+        cv.centred(cut, x, y, size, size)
+        cv.centred(lower, x, y, lw, lh, net)
+        cv.centred(upper, x, y, uw, uh, net)
 
 
 def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, columns, ties=()):
@@ -434,14 +443,18 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
 
     # columns beside the rows
     pitch = 700
-    column_x = {}
+    column_x, placed, full = {}, [], set()
     sides = {"left": x_lo - 600, "right": x_hi + 600}
-    for net, side in columns:
+    for column in columns:
+        net, side = column[:2]
         x = sides[side]
-        column_x[net] = x
+        column_x.setdefault(net, x)
+        placed.append((net, x))
+        if len(column) > 2 and column[2] == "full":
+            full.add(x)
         sides[side] += -pitch if side == "left" else pitch
-    span_lo = min([x_lo] + [x - 400 for x in column_x.values()])
-    span_hi = max([x_hi] + [x + 400 for x in column_x.values()])
+    span_lo = min([x_lo - 300] + [x - 400 for _, x in placed])
+    span_hi = max([x_hi + 300] + [x + 400 for _, x in placed])
 
     # gate buses above row 0 and below row 1
     bus_y = {}
@@ -461,15 +474,18 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
             cv.box("met2", span_lo, y - half, span_hi, y + half, net)
 
     # columns join tracks and buses of their net
-    for net, x in column_x.items():
+    reach_y = max(abs(y) for heights in bus_y.values() for y in heights)
+    for net, x in placed:
         points = [(y, "met2") for y in track_at.get(net, ())] + [(y, "met1") for y in bus_y.get(net, ())]
         if not points:
             raise DrawError(f"column {net} has nothing to join")
         ys = [y for y, _ in points]
+        if x in full:
+            ys += [-reach_y, reach_y]
         cv.box("met3", x - 165, min(ys) - 180, x + 165, max(ys) + 180, net)
         for y, layer in points:
             via_stack(cv, x, y, layer, "met3", net)
 
     top = row_y + head_y(rules, used[-1]) + rules.head_h // 2
     return Mirrored(x_lo=span_lo, x_hi=span_hi, row_y=row_y, bus_y=bus_y, column_x=column_x,
-                    top=top, bottom=-top)
+                    top=top, bottom=-top, columns=placed)

@@ -81,6 +81,14 @@ class Canvas:
         """Remember how many shapes are drawn, for the box of what follows."""
         return len(self.drawn)
 
+    def local_bbox_since(self, mark):
+        """Box of the shapes drawn since a mark, in the current frame."""
+        box = self.bbox_since(mark)
+        dx, sx, dy, sy = self.frame
+        xs = sorted(((box.left - dx) * sx, (box.right - dx) * sx))
+        ys = sorted(((box.bottom - dy) * sy, (box.top - dy) * sy))
+        return kdb.Box(xs[0], ys[0], xs[1], ys[1])
+
     def bbox_since(self, mark):
         """Box of the shapes drawn since a mark, in cell coordinates."""
         box = kdb.Box()

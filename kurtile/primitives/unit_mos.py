@@ -18,7 +18,7 @@ def draw(circuit, tech=None):
 
     # strips alternate source and drain, starting with source
     strips = [dev.s if k % 2 == 0 else dev.d for k in range(nf + 1)]
-    track_pitch = rules.strip_w + t.nm("m2.2")
+    track_pitch = rules.track_pitch
     y_drain = -rules.endcap - 2 * track_pitch // 2
     y_source = y_drain - track_pitch
     targets = {s: (y_source if net == dev.s else y_drain) for s, net in enumerate(strips)}

@@ -1,0 +1,208 @@
+"""Comparator cell."""
+
+import copy
+
+import klayout.db as kdb
+
+from kurtile import circuit as circuits
+from kurtile.primitives import guard_ring, interp_pair, latch, trim_array
+from kurtile.primitives.rows import (TRACK_PITCH, Row, check_size, device_tallies, draw_mirrored, finish_report,
+                                     row_rules, via_stack)
+from kurtile.primitives.shapes import Canvas, DrawError
+
+# space between the guard rings of neighbouring blocks, in nm
+RING_GAP = 800
+# met3 columns left of the trim rows, from the edge inward
+EDGE_COLUMNS = ("PHIC", "VB")
+
+
+def _tail(cv, sizes, tallies):
+    """Clocked tail in two mirrored rows, TAIL on the axis."""
+    size = sizes.tail
+    if size.fingers % 2:
+        raise DrawError(f"the tail needs an even finger count, not {size.fingers}")
+    w, l = round(size.w * 1000), round(size.l * 1000)
+    check_size(cv.tech, w, l, size.fingers)
+    rules = row_rules(cv.tech, w, l)
+    half = size.fingers // 2
+    strips = ["VSS" if k % 2 == 0 else "TAIL" for k in range(half + 1)]
+    islands = [Row(fingers=[("MT", "CLK")] * half, strips=strips, levels={})]
+    return draw_mirrored(cv, rules, "nfet", tallies, islands, {}, {"CLK": 0},
+                         {"TAIL": 0, "VSS": TRACK_PITCH}, [("CLK", "left")])
+
+
+def _tie(cv, ring, heights, net):
+    """Run a block's met2 tracks of a supply out to its ring and via them down onto it."""
+    rw = guard_ring.ring_width(cv.tech)
+    for y in heights:
+        cv.box("met2", ring.left, y - 130, ring.right, y + 130, net)
+        for x in (ring.left + rw // 2, ring.right - rw // 2):
+            cv.centred("via", x, y, 150, 150)
+            cv.centred("met1", x, y, 320, 260, net)
+
+
+class Assembly:
+    """Places blocks left to right along the axis, each in its guard ring."""
+
+    def __init__(self, cv):
+        self.cv = cv
+        self.x = 0
+        self.rings = []
+
+    def place(self, draw, model, ring_net, ties=(), label=False, own_ring=False):
+        """Draw one block right of the last, ring included, and return its geometry and ring.
+
+        A block that draws its own ring (own_ring) is measured as drawn.
+        """
+        # measure the block in a scratch canvas first
+        scratch = Canvas("scratch", self.cv.tech)
+        geometry = draw(scratch, copy.deepcopy(self.tallies))
+        inner = scratch.bbox()
+        outer = inner if own_ring else guard_ring.outline(self.cv.tech, inner)[0]
+        well = self.cv.tech.nm("difftap.10") if model == "pfet" else 0
+        dx = self.x + well - outer.left
+
+        # draw it for real
+        mark = self.cv.mark()
+        with self.cv.placed(dx=dx):
+            geometry = draw(self.cv, self.tallies)
+            if own_ring:
+                ring = self.cv.local_bbox_since(mark)
+            else:
+                ring = guard_ring.draw(self.cv, self.cv.local_bbox_since(mark), model, ring_net, label=label)
+            for net, heights in ties:
+                _tie(self.cv, ring, heights, net)
+        placed = kdb.Box(ring.left + dx, ring.bottom, ring.right + dx, ring.top)
+        self.rings.append((placed, model))
+        self.x = placed.right + well + RING_GAP
+        return geometry, dx, placed
+
+
+def _bridge(cv, left, right, net):
+    """Join two neighbouring NMOS rings with met1 across the gap between them."""
+    rw = guard_ring.ring_width(cv.tech)
+    bottom = max(left.bottom, right.bottom) + rw
+    top = min(left.top, right.top) - rw
+    cv.box("met1", left.right - rw, bottom, right.left + rw, bottom + rw, net)
+    cv.box("met1", left.right - rw, top - rw, right.left + rw, top, net)
+
+
+def draw(circ, sizes=None, tech=None):
+    """Draw comparator Qi: tail, pair, latch, output inverters, trim rows and their rings."""
+    sizes = sizes or circuits.ComparatorSizes()
+    cv = Canvas(circ.name, tech)
+    tallies = device_tallies(circ)
+    assembly = Assembly(cv)
+    assembly.tallies = tallies
+    pair_circuit = circuits.interp_pair(int(circ.name.rsplit("q", 1)[1]), w=sizes.unit_w, l=sizes.unit_l)
+
+    # blocks along the axis
+    tail, tail_dx, tail_ring = assembly.place(lambda c, t: _tail(c, sizes, t), "nfet", "VSS",
+                                              ties=[("VSS", (TRACK_PITCH, -TRACK_PITCH))], label=True)
+    pair, pair_dx, pair_ring = assembly.place(
+        lambda c, t: interp_pair.draw_into(c, pair_circuit, t, labels=("VUP", "VUN", "VLP", "VLN")),
+        "nfet", "VSS", own_ring=True)
+    nmos, nmos_dx, nmos_ring = assembly.place(lambda c, t: latch.draw_nmos(c, sizes, t), "nfet", "VSS",
+                                              ties=[("VSS", (0,))])
+    pmos, pmos_dx, pmos_ring = assembly.place(lambda c, t: latch.draw_pmos(c, sizes, t), "pfet", "VDD",
+                                              ties=[("VDD", (0,))], label=True)
+    _bridge(cv, tail_ring, pair_ring, "VSS")
+    _bridge(cv, pair_ring, nmos_ring, "VSS")
+
+    # lines between the blocks
+    lines = latch.LINES
+    mirror = {"TAIL": "TAIL", "DN": "DP", "DP": "DN", "OP": "ON", "ON": "OP", "OUTP": "OUTN"}
+    ends = {"nmos": nmos_dx + nmos.x_lo, "pmos": pmos_dx + pmos.x_lo}
+    runs = [("TAIL", 0, tail_dx + tail.x_hi, pair_dx + pair.tail_x[0] + 200),
+            ("DN", lines["DN"], pair_dx + pair.ends["DN"] - 300, ends["nmos"]),
+            ("DP", -lines["DN"], pair_dx + pair.ends["DP"] - 300, ends["nmos"]),
+            ("DP", lines["DP"], pair_dx + pair.ends["DP"] - 300, ends["pmos"]),
+            ("DN", -lines["DP"], pair_dx + pair.ends["DN"] - 300, ends["pmos"])]
+    for net in ("OP", "ON", "OUTP"):
+        runs.append((net, lines[net], nmos_dx + nmos.x_hi, ends["pmos"]))
+        runs.append((mirror[net], -lines[net], nmos_dx + nmos.x_hi, ends["pmos"]))
+    for net, y, x1, x2 in runs:
+        cv.box("met2", x1, y - 130, x2, y + 130, net)
+
+    # clock on met4 along the axis, from the tail's column to the precharge column
+    clock_left = tail_dx + tail.column_x["CLK"]
+    clocks = [pmos_dx + x for net, x in pmos.columns if net == "CLK"]
+    clock_right = max(clocks + [pmos_dx + x for _, x in pmos.columns])
+    for x in [clock_left] + clocks:
+        via_stack(cv, x, 0, "met3", "met4", "CLK")
+    cv.box("met4", clock_left - 165, -165, clock_right + 165, 165, "CLK")
+
+    # trim rows above and below, the OP and ON columns of the latch reaching their tracks
+    top = max(box.top for box, _ in assembly.rings)
+    size = sizes.inject
+    w, l = round(size.w * 1000), round(size.l * 1000)
+    rules = row_rules(cv.tech, w, l)
+    row_y = top + RING_GAP + 2400
+    x_first = tail_ring.left + 1000
+    rise_to = row_y + 4200
+    edge_x = {net: tail_ring.left - 1400 + k * 700 for k, net in enumerate(EDGE_COLUMNS)}
+    rows, trim_rings = {}, {}
+    reach_to = nmos_dx + max(x for _, x in nmos.columns) + 400
+    rw = guard_ring.ring_width(cv.tech)
+    for side, node, foot, sign in (("P", "OP", "FP", 1), ("N", "ON", "FN", -1)):
+        mark = cv.mark()
+        with cv.placed(dy=sign * row_y, mirror_y=sign < 0):
+            row = trim_array.draw(cv, size, tallies, side, circuits.TRIM_BRANCHES, node, foot,
+                                  x_first, rise_to - row_y, reach_to=reach_to)
+
+            # buses out to the edge columns
+            for net in EDGE_COLUMNS:
+                y = row.bus_y[net]
+                cv.box("met1", edge_x[net] - 160, y - 145, row.x_lo + 10, y + 145, net)
+                via_stack(cv, edge_x[net], y, "met1", "met3", net)
+
+            # ring, with the row's VSS track tied to it
+            ring = guard_ring.draw(cv, cv.local_bbox_since(mark), "nfet", "VSS", label=False)
+            _tie(cv, ring, (row.track_y["VSS"],), "VSS")
+        rows[side] = row
+        trim_rings[side] = cv.bbox_since(mark)
+        assembly.rings.append((trim_rings[side], "nfet"))
+    trim = rows["P"]
+
+    # trim rings joined to the rings of the axis blocks
+    for side, sign in (("P", 1), ("N", -1)):
+        ring = trim_rings[side]
+        for block in (tail_ring, pair_ring, nmos_ring):
+            x = (block.left + block.right) // 2
+            y1, y2 = (block.top - rw, ring.bottom + rw) if sign > 0 else (ring.top - rw, block.bottom + rw)
+            cv.box("met1", x - 300, y1, x + 300, y2, "VSS")
+
+    # columns through the rings: edge columns, OP up and ON down
+    for net, x in edge_x.items():
+        cv.box("met3", x - 165, -(row_y + trim.bus_y[net]) - 180, x + 165, row_y + trim.bus_y[net] + 180, net)
+    for net, side, sign in (("OP", "P", 1), ("ON", "N", -1)):
+        x = nmos_dx + nmos.column_x[net]
+        y = sign * (row_y + rows[side].track_y[net])
+        cv.box("met3", x - 165, min(0, y) - 180 if sign < 0 else 0, x + 165, max(0, y) + 180 if sign > 0 else 0, net)
+        via_stack(cv, x, y, "met2", "met3", net)
+
+    # shields beside them reach the trim rows' VSS tracks
+    for net, x in nmos.columns:
+        if net == "VSS":
+            top_vss = row_y + trim.track_y["VSS"]
+            cv.box("met3", nmos_dx + x - 165, -top_vss - 180, nmos_dx + x + 165, top_vss + 180, "VSS")
+            for y in (top_vss, -top_vss):
+                via_stack(cv, nmos_dx + x, y, "met2", "met3", "VSS")
+
+    # enable lines out to the edges, named there
+    edge = rise_to + 1200
+    for side, sign in (("P", 1), ("N", -1)):
+        for net, x in rows[side].rise_x.items():
+            y1, y2 = sorted((sign * (rise_to - 200), sign * edge))
+            cv.box("met2", x - 130, y1, x + 130, y2, net)
+            cv.label("met2", x - 130, y2 - 260 if sign > 0 else y1, x + 130, y2 if sign > 0 else y1 + 260, net)
+
+    # ports on the axis blocks
+    cv.label("met3", edge_x["PHIC"] - 165, -200, edge_x["PHIC"] + 165, 200, "PHIC")
+    if "VB" in circ.ports:
+        cv.label("met3", edge_x["VB"] - 165, -200, edge_x["VB"] + 165, 200, "VB")
+    cv.label("met4", clock_left - 165, -165, clock_left + 165, 165, "CLK")
+    out_x = pmos_dx + pmos.x_hi - 400
+    for net, y in (("OUTP", lines["OUTP"]), ("OUTN", -lines["OUTP"])):
+        cv.label("met2", out_x - 260, y - 130, out_x, y + 130, net)
+    return cv, finish_report(cv, circ.name, tallies)
