@@ -4,7 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kurtile.toml
 
-.PHONY: all build signoff test sweep clean
+COMPARATORS := $(foreach i,1 2 3 4 5 6 7,kt_comparator_q$(i))
+
+.PHONY: all build signoff test sweep rules symmetry clean
 
 all: build
 
@@ -16,12 +18,22 @@ build:
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
-# build, run the tests, sign off whole and print the open work
+# build, run the tests, sign off whole, run the project's own checks and print the open work
 test: build
 	$(PYTHON) -m pytest
 	$(SIGNOFF) run $(CONFIG)
+	$(MAKE) rules symmetry
 	@echo "open work (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+# every NMOS diffusion in a closed p-tap ring, every PMOS diffusion in a closed n-well ring
+rules: build
+	$(PYTHON) rules/guard_ring.py $(foreach c,$(COMPARATORS),build/gds/$(c).gds)
+
+# extracted OP/ON and DP/DN capacitance of every comparator within 20 aF
+symmetry: build
+	$(SIGNOFF) extract $(CONFIG) $(COMPARATORS)
+	$(PYTHON) -m kurtile.symmetry $(foreach c,$(COMPARATORS),build/extracted/$(c).spice)
 
 # random unit MOS draws, each DRC and LVS clean
 sweep:

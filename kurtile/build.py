@@ -7,6 +7,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from kurtile import circuit, netlist, tech as techmod
+from kurtile.cells import comparator
 from kurtile.primitives import interp_pair, unit_mos
 
 
@@ -14,6 +15,7 @@ def cells():
     """Every signed-off cell: name, circuit description and drawing function."""
     table = [(circuit.unit_mos("nfet"), unit_mos.draw), (circuit.unit_mos("pfet"), unit_mos.draw)]
     table += [(circuit.interp_pair(i), interp_pair.draw) for i in range(1, 8)]
+    table += [(circuit.comparator(i), comparator.draw) for i in range(1, 8)]
     return table
 
 

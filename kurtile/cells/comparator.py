@@ -31,6 +31,34 @@ def _tail(cv, sizes, tallies):
                          {"TAIL": 0, "VSS": TRACK_PITCH}, [("CLK", "left")])
 
 
+def _bias_diode(cv, sizes, tallies):
+    """Diode-connected NMOS of the bias line in two mirrored rows, VB on the axis."""
+    size = sizes.bias_diode
+    rules = _size_rules(cv, size)
+    islands = [Row(fingers=[("MBD", "VB")] * (size.fingers // 2),
+                   strips=["VSS" if k % 2 == 0 else "VB" for k in range(size.fingers // 2 + 1)], levels={})]
+    return draw_mirrored(cv, rules, "nfet", tallies, islands, {}, {"VB": 0},
+                         {"VB": 0, "VSS": TRACK_PITCH}, [("VB", "left")])
+
+
+def _bias_source(cv, sizes, tallies):
+    """PMOS current source of the bias line in two mirrored rows, VB on the axis."""
+    size = sizes.bias_source
+    rules = _size_rules(cv, size)
+    islands = [Row(fingers=[("MBS", "VSS")] * (size.fingers // 2),
+                   strips=["VDD" if k % 2 == 0 else "VB" for k in range(size.fingers // 2 + 1)], levels={})]
+    return draw_mirrored(cv, rules, "pfet", tallies, islands, {}, {"VSS": 0},
+                         {"VB": 0, "VDD": TRACK_PITCH}, [("VSS", "right", "full")])
+
+
+def _size_rules(cv, size):
+    if size.fingers % 2:
+        raise DrawError(f"a device of two mirrored rows needs an even finger count, not {size.fingers}")
+    w, l = round(size.w * 1000), round(size.l * 1000)
+    check_size(cv.tech, w, l, size.fingers)
+    return row_rules(cv.tech, w, l)
+
+
 def _tie(cv, ring, heights, net):
     """Run a block's met2 tracks of a supply out to its ring and via them down onto it."""
     rw = guard_ring.ring_width(cv.tech)
@@ -87,7 +115,7 @@ def _bridge(cv, left, right, net):
     cv.box("met1", left.right - rw, top - rw, right.left + rw, top, net)
 
 
-def draw(circ, sizes=None, tech=None):
+def draw(circ, tech=None, sizes=None):
     """Draw comparator Qi: tail, pair, latch, output inverters, trim rows and their rings."""
     sizes = sizes or circuits.ComparatorSizes()
     cv = Canvas(circ.name, tech)
@@ -96,7 +124,11 @@ def draw(circ, sizes=None, tech=None):
     assembly.tallies = tallies
     pair_circuit = circuits.interp_pair(int(circ.name.rsplit("q", 1)[1]), w=sizes.unit_w, l=sizes.unit_l)
 
-    # blocks along the axis
+    # blocks along the axis: bias source and diode, tail, pair, NMOS latch, PMOS latch
+    source, source_dx, source_ring = assembly.place(lambda c, t: _bias_source(c, sizes, t), "pfet", "VDD",
+                                                    ties=[("VDD", (TRACK_PITCH, -TRACK_PITCH))])
+    diode, diode_dx, diode_ring = assembly.place(lambda c, t: _bias_diode(c, sizes, t), "nfet", "VSS",
+                                                 ties=[("VSS", (TRACK_PITCH, -TRACK_PITCH))])
     tail, tail_dx, tail_ring = assembly.place(lambda c, t: _tail(c, sizes, t), "nfet", "VSS",
                                               ties=[("VSS", (TRACK_PITCH, -TRACK_PITCH))], label=True)
     pair, pair_dx, pair_ring = assembly.place(
@@ -106,6 +138,7 @@ def draw(circ, sizes=None, tech=None):
                                               ties=[("VSS", (0,))])
     pmos, pmos_dx, pmos_ring = assembly.place(lambda c, t: latch.draw_pmos(c, sizes, t), "pfet", "VDD",
                                               ties=[("VDD", (0,))], label=True)
+    _bridge(cv, diode_ring, tail_ring, "VSS")
     _bridge(cv, tail_ring, pair_ring, "VSS")
     _bridge(cv, pair_ring, nmos_ring, "VSS")
 
@@ -113,7 +146,8 @@ def draw(circ, sizes=None, tech=None):
     lines = latch.LINES
     mirror = {"TAIL": "TAIL", "DN": "DP", "DP": "DN", "OP": "ON", "ON": "OP", "OUTP": "OUTN"}
     ends = {"nmos": nmos_dx + nmos.x_lo, "pmos": pmos_dx + pmos.x_lo}
-    runs = [("TAIL", 0, tail_dx + tail.x_hi, pair_dx + pair.tail_x[0] + 200),
+    runs = [("VB", 0, source_dx + source.x_hi - 300, diode_dx + diode.x_lo + 300),
+            ("TAIL", 0, tail_dx + tail.x_hi, pair_dx + pair.tail_x[0] + 200),
             ("DN", lines["DN"], pair_dx + pair.ends["DN"] - 300, ends["nmos"]),
             ("DP", -lines["DN"], pair_dx + pair.ends["DP"] - 300, ends["nmos"]),
             ("DP", lines["DP"], pair_dx + pair.ends["DP"] - 300, ends["pmos"]),
@@ -138,9 +172,9 @@ def draw(circ, sizes=None, tech=None):
     w, l = round(size.w * 1000), round(size.l * 1000)
     rules = row_rules(cv.tech, w, l)
     row_y = top + RING_GAP + 2400
-    x_first = tail_ring.left + 1000
+    x_first = source_ring.left + 1000
     rise_to = row_y + 4200
-    edge_x = {net: tail_ring.left - 1400 + k * 700 for k, net in enumerate(EDGE_COLUMNS)}
+    edge_x = {net: source_ring.left - 1400 + k * 700 for k, net in enumerate(EDGE_COLUMNS)}
     rows, trim_rings = {}, {}
     reach_to = nmos_dx + max(x for _, x in nmos.columns) + 400
     rw = guard_ring.ring_width(cv.tech)
@@ -181,13 +215,28 @@ def draw(circ, sizes=None, tech=None):
         cv.box("met3", x - 165, min(0, y) - 180 if sign < 0 else 0, x + 165, max(0, y) + 180 if sign > 0 else 0, net)
         via_stack(cv, x, y, "met2", "met3", net)
 
-    # shields beside them reach the trim rows' VSS tracks
-    for net, x in nmos.columns:
-        if net == "VSS":
-            top_vss = row_y + trim.track_y["VSS"]
-            cv.box("met3", nmos_dx + x - 165, -top_vss - 180, nmos_dx + x + 165, top_vss + 180, "VSS")
-            for y in (top_vss, -top_vss):
-                via_stack(cv, nmos_dx + x, y, "met2", "met3", "VSS")
+    # shields beside them and the bias source's gate reach the trim rows' VSS tracks
+    top_vss = row_y + trim.track_y["VSS"]
+    for dx, columns in ((nmos_dx, nmos.columns), (source_dx, source.columns)):
+        for net, x in columns:
+            if net == "VSS":
+                cv.box("met3", dx + x - 165, -top_vss - 180, dx + x + 165, top_vss + 180, "VSS")
+                for y in (top_vss, -top_vss):
+                    via_stack(cv, dx + x, y, "met2", "met3", "VSS")
+
+    # bias line: the source's VB track runs out to the VB column at the edge
+    cv.box("met2", edge_x["VB"] - 200, -130, source_dx + source.x_lo + 300, 130, "VB")
+    via_stack(cv, edge_x["VB"], 0, "met2", "met3", "VB")
+
+    # VDD of the bias source's well joins the PMOS block's ring on two mirrored met4 lines
+    rw = guard_ring.ring_width(cv.tech)
+    for sign in (1, -1):
+        ends = [((ring.left + ring.right) // 2 // 5 * 5, sign * (ring.top - rw // 2)) for ring in (source_ring, pmos_ring)]
+        y_line = sign * (max(source_ring.top, pmos_ring.top) - rw // 2)
+        for x, y in ends:
+            via_stack(cv, x, y, "met1", "met4", "VDD")
+            cv.box("met4", x - 165, min(y, y_line) - 165, x + 165, max(y, y_line) + 165, "VDD")
+        cv.box("met4", ends[0][0] - 165, y_line - 165, ends[1][0] + 165, y_line + 165, "VDD")
 
     # enable lines out to the edges, named there
     edge = rise_to + 1200

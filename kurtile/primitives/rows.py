@@ -388,6 +388,9 @@ def via_stack(cv, x, y, bottom, top, net):
         cv.centred(cut, x, y, size, size)
         cv.centred(lower, x, y, lw, lh, net)
         cv.centred(upper, x, y, uw, uh, net)
+        # a met3 pad that only passes the stack on keeps the layer's minimum area
+        if upper == "met3" and top != "met3":
+            cv.centred("met3", x, y, 490, 490, net)
 
 
 def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, columns, ties=()):
