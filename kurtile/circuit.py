@@ -105,16 +105,19 @@ class ComparatorSizes:
     tail: Size = field(default_factory=lambda: Size(1.0, 0.15, 4))
     latch_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
     latch_p: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
-    reset_out: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))
+    reset_out: Size = field(default_factory=lambda: Size(0.5, 0.15, 6))
     reset_drain: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))
     inverter_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))
     inverter_p: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))
     inject: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
     enable: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
-    foot: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
     bias_source: Size = field(default_factory=lambda: Size(0.42, 4.0, 2))
     bias_diode: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
-
+    bias_cap: Size = field(default_factory=lambda: Size(0.42, 5.0, 6))
+    gate_pass: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
+    gate_pull: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
+    gate_inv_n: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
+    gate_inv_p: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
 
 TRIM_BRANCHES = 31
 
@@ -153,18 +156,22 @@ def comparator(i, sizes=None, name=None, bias=True):
     add("MONN", "nfet", "OUTN", "ON", "VSS", sizes.inverter_n)
     add("MONP", "pfet", "OUTN", "ON", "VDD", sizes.inverter_p)
 
-    # trim branches: injection device on the output, enable switch below it, one foot a side
-    for side, node, foot in (("P", "OP", "FP"), ("N", "ON", "FN")):
+    # trim branches: injection device on the output, gate on the gated bias line, enable switch below
+    for side, node in (("P", "OP"), ("N", "ON")):
         for j, enable in enumerate(trim_ports(side), start=1):
-            add(f"MI{side}{j}", "nfet", node, "VB", f"X{side}{j}", sizes.inject)
-            add(f"ME{side}{j}", "nfet", f"X{side}{j}", enable, foot, sizes.enable)
-        add(f"MF{side}", "nfet", foot, "PHIC", "VSS", sizes.foot)
+            add(f"MI{side}{j}", "nfet", node, "VBL", f"X{side}{j}", sizes.inject)
+            add(f"ME{side}{j}", "nfet", f"X{side}{j}", enable, "VSS", sizes.enable)
 
-    # bias line of the injection devices
+    # bias: a static level VB on a reservoir, passed to the branches' gates only while PHIC is high
     if bias:
         add("MBS", "pfet", "VB", "VSS", "VDD", sizes.bias_source)
         add("MBD", "nfet", "VB", "VB", "VSS", sizes.bias_diode)
+        add("MBC", "nfet", "VSS", "VB", "VSS", sizes.bias_cap)
+        add("MGP", "nfet", "VB", "PHIC", "VBL", sizes.gate_pass)
+        add("MGD", "nfet", "VBL", "PHICB", "VSS", sizes.gate_pull)
+        add("MGIN", "nfet", "PHICB", "PHIC", "VSS", sizes.gate_inv_n)
+        add("MGIP", "pfet", "PHICB", "PHIC", "VDD", sizes.gate_inv_p)
 
     ports = (["VDD", "VSS", "CLK", "PHIC", "VUP", "VUN", "VLP", "VLN", "OUTP", "OUTN"]
-             + trim_ports("P") + trim_ports("N") + ([] if bias else ["VB"]))
+             + trim_ports("P") + trim_ports("N") + ([] if bias else ["VBL"]))
     return Circuit(name=name or f"kt_comparator_q{i}", ports=ports, devices=devices)

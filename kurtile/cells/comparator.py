@@ -12,51 +12,63 @@ from kurtile.primitives.shapes import Canvas, DrawError
 
 # space between the guard rings of neighbouring blocks, in nm
 RING_GAP = 800
-# met3 columns left of the trim rows, from the edge inward
-EDGE_COLUMNS = ("PHIC", "VB")
 
 
 def _tail(cv, sizes, tallies):
     """Clocked tail in two mirrored rows, TAIL on the axis."""
-    size = sizes.tail
-    if size.fingers % 2:
-        raise DrawError(f"the tail needs an even finger count, not {size.fingers}")
-    w, l = round(size.w * 1000), round(size.l * 1000)
-    check_size(cv.tech, w, l, size.fingers)
-    rules = row_rules(cv.tech, w, l)
-    half = size.fingers // 2
+    rules = _rules_of(cv, sizes.tail)
+    half = _halves(sizes.tail, "the tail")
     strips = ["VSS" if k % 2 == 0 else "TAIL" for k in range(half + 1)]
     islands = [Row(fingers=[("MT", "CLK")] * half, strips=strips, levels={})]
     return draw_mirrored(cv, rules, "nfet", tallies, islands, {}, {"CLK": 0},
                          {"TAIL": 0, "VSS": TRACK_PITCH}, [("CLK", "left")])
 
 
-def _bias_diode(cv, sizes, tallies):
-    """Diode-connected NMOS of the bias line in two mirrored rows, VB on the axis."""
-    size = sizes.bias_diode
-    rules = _size_rules(cv, size)
-    islands = [Row(fingers=[("MBD", "VB")] * (size.fingers // 2),
-                   strips=["VSS" if k % 2 == 0 else "VB" for k in range(size.fingers // 2 + 1)], levels={})]
-    return draw_mirrored(cv, rules, "nfet", tallies, islands, {}, {"VB": 0},
-                         {"VB": 0, "VSS": TRACK_PITCH}, [("VB", "left")])
-
-
-def _bias_source(cv, sizes, tallies):
-    """PMOS current source of the bias line in two mirrored rows, VB on the axis."""
-    size = sizes.bias_source
-    rules = _size_rules(cv, size)
-    islands = [Row(fingers=[("MBS", "VSS")] * (size.fingers // 2),
-                   strips=["VDD" if k % 2 == 0 else "VB" for k in range(size.fingers // 2 + 1)], levels={})]
-    return draw_mirrored(cv, rules, "pfet", tallies, islands, {}, {"VSS": 0},
-                         {"VB": 0, "VDD": TRACK_PITCH}, [("VSS", "right", "full")])
-
-
-def _size_rules(cv, size):
-    if size.fingers % 2:
-        raise DrawError(f"a device of two mirrored rows needs an even finger count, not {size.fingers}")
+def _rules_of(cv, size):
     w, l = round(size.w * 1000), round(size.l * 1000)
     check_size(cv.tech, w, l, size.fingers)
     return row_rules(cv.tech, w, l)
+
+
+def _halves(size, label):
+    if size.fingers % 2:
+        raise DrawError(f"{label} is drawn in two mirrored rows and needs an even finger count, not {size.fingers}")
+    return size.fingers // 2
+
+
+def _bias_pmos(cv, sizes, tallies):
+    """PMOS of the bias line: the current source of VB and the PHIC inverter's pull-up."""
+    rules = _rules_of(cv, sizes.gate_inv_p)
+    source = Row(fingers=[("MBS", "VSS")] * _halves(sizes.bias_source, "the bias source"),
+                 strips=[], levels={}, rules=_rules_of(cv, sizes.bias_source))
+    source.strips = ["VDD" if k % 2 == 0 else "VB" for k in range(len(source.fingers) + 1)]
+    inverter = Row(fingers=[("MGIP", "PHIC")] * _halves(sizes.gate_inv_p, "the PHIC inverter"), strips=[], levels={})
+    inverter.strips = ["VDD" if k % 2 == 0 else "PHICB" for k in range(len(inverter.fingers) + 1)]
+    tracks = {"VDD": 0, "VB": TRACK_PITCH, "PHICB": 2 * TRACK_PITCH}
+    return draw_mirrored(cv, rules, "pfet", tallies, [inverter, source], {}, {"VSS": 0, "PHIC": 1}, tracks,
+                         [("PHIC", "left"), ("VSS", "right", "full")])
+
+
+def _bias_nmos(cv, sizes, tallies):
+    """NMOS of the bias line: the diode, the reservoir, the pass and pull-down of VBL and the inverter."""
+    rules = _rules_of(cv, sizes.bias_diode)
+    for size, label in ((sizes.gate_pass, "the pass switch"), (sizes.gate_pull, "the pull-down"),
+                        (sizes.gate_inv_n, "the PHIC inverter")):
+        if _halves(size, label) != 1 or (size.w, size.l) != (sizes.bias_diode.w, sizes.bias_diode.l):
+            raise DrawError(f"{label} is drawn as one finger a row of the bias diode's size")
+    if _halves(sizes.bias_diode, "the bias diode") != 1:
+        raise DrawError("the bias diode is drawn as one finger a row")
+
+    # diode, pass, pull-down and inverter share one island: VSS VB VBL VSS PHICB
+    gates = Row(fingers=[("MBD", "VB"), ("MGP", "PHIC"), ("MGD", "PHICB"), ("MGIN", "PHIC")],
+                strips=["VSS", "VB", "VBL", "VSS", "PHICB"], levels={})
+    reservoir = Row(fingers=[("MBC", "VB")] * _halves(sizes.bias_cap, "the reservoir"), strips=[], levels={},
+                    rules=_rules_of(cv, sizes.bias_cap))
+    reservoir.strips = ["VSS"] * (len(reservoir.fingers) + 1)
+    tracks = {"VSS": 0, "VB": TRACK_PITCH, "PHICB": 2 * TRACK_PITCH, "VBL": 3 * TRACK_PITCH}
+    levels = {"VB": 0, "PHIC": 1, "PHICB": 2}
+    columns = [("PHIC", "left"), ("VB", "left"), ("PHICB", "right"), ("VBL", "right")]
+    return draw_mirrored(cv, rules, "nfet", tallies, [gates, reservoir], {}, levels, tracks, columns)
 
 
 def _tie(cv, ring, heights, net):
@@ -124,11 +136,11 @@ def draw(circ, tech=None, sizes=None):
     assembly.tallies = tallies
     pair_circuit = circuits.interp_pair(int(circ.name.rsplit("q", 1)[1]), w=sizes.unit_w, l=sizes.unit_l)
 
-    # blocks along the axis: bias source and diode, tail, pair, NMOS latch, PMOS latch
-    source, source_dx, source_ring = assembly.place(lambda c, t: _bias_source(c, sizes, t), "pfet", "VDD",
-                                                    ties=[("VDD", (TRACK_PITCH, -TRACK_PITCH))])
-    diode, diode_dx, diode_ring = assembly.place(lambda c, t: _bias_diode(c, sizes, t), "nfet", "VSS",
-                                                 ties=[("VSS", (TRACK_PITCH, -TRACK_PITCH))])
+    # blocks along the axis: bias PMOS and NMOS, tail, pair, NMOS latch, PMOS latch
+    bias_p, bias_p_dx, bias_p_ring = assembly.place(lambda c, t: _bias_pmos(c, sizes, t), "pfet", "VDD",
+                                                    ties=[("VDD", (0,))])
+    bias_n, bias_n_dx, bias_n_ring = assembly.place(lambda c, t: _bias_nmos(c, sizes, t), "nfet", "VSS",
+                                                    ties=[("VSS", (0,))])
     tail, tail_dx, tail_ring = assembly.place(lambda c, t: _tail(c, sizes, t), "nfet", "VSS",
                                               ties=[("VSS", (TRACK_PITCH, -TRACK_PITCH))], label=True)
     pair, pair_dx, pair_ring = assembly.place(
@@ -138,16 +150,14 @@ def draw(circ, tech=None, sizes=None):
                                               ties=[("VSS", (0,))])
     pmos, pmos_dx, pmos_ring = assembly.place(lambda c, t: latch.draw_pmos(c, sizes, t), "pfet", "VDD",
                                               ties=[("VDD", (0,))], label=True)
-    _bridge(cv, diode_ring, tail_ring, "VSS")
-    _bridge(cv, tail_ring, pair_ring, "VSS")
-    _bridge(cv, pair_ring, nmos_ring, "VSS")
+    for left, right in ((bias_n_ring, tail_ring), (tail_ring, pair_ring), (pair_ring, nmos_ring)):
+        _bridge(cv, left, right, "VSS")
 
     # lines between the blocks
     lines = latch.LINES
     mirror = {"TAIL": "TAIL", "DN": "DP", "DP": "DN", "OP": "ON", "ON": "OP", "OUTP": "OUTN"}
     ends = {"nmos": nmos_dx + nmos.x_lo, "pmos": pmos_dx + pmos.x_lo}
-    runs = [("VB", 0, source_dx + source.x_hi - 300, diode_dx + diode.x_lo + 300),
-            ("TAIL", 0, tail_dx + tail.x_hi, pair_dx + pair.tail_x[0] + 200),
+    runs = [("TAIL", 0, tail_dx + tail.x_hi, pair_dx + pair.tail_x[0] + 200),
             ("DN", lines["DN"], pair_dx + pair.ends["DN"] - 300, ends["nmos"]),
             ("DP", -lines["DN"], pair_dx + pair.ends["DP"] - 300, ends["nmos"]),
             ("DP", lines["DP"], pair_dx + pair.ends["DP"] - 300, ends["pmos"]),
@@ -155,6 +165,9 @@ def draw(circ, tech=None, sizes=None):
     for net in ("OP", "ON", "OUTP"):
         runs.append((net, lines[net], nmos_dx + nmos.x_hi, ends["pmos"]))
         runs.append((mirror[net], -lines[net], nmos_dx + nmos.x_hi, ends["pmos"]))
+    for net, height in (("VB", TRACK_PITCH), ("PHICB", 2 * TRACK_PITCH)):
+        for y in (height, -height):
+            runs.append((net, y, bias_p_dx + bias_p.x_hi, bias_n_dx + bias_n.x_lo))
     for net, y, x1, x2 in runs:
         cv.box("met2", x1, y - 130, x2, y + 130, net)
 
@@ -166,31 +179,26 @@ def draw(circ, tech=None, sizes=None):
         via_stack(cv, x, 0, "met3", "met4", "CLK")
     cv.box("met4", clock_left - 165, -165, clock_right + 165, 165, "CLK")
 
-    # trim rows above and below, the OP and ON columns of the latch reaching their tracks
+    # PHIC on met4 along the axis between the two bias blocks
+    phic = [bias_p_dx + bias_p.column_x["PHIC"], bias_n_dx + bias_n.column_x["PHIC"]]
+    for x in phic:
+        via_stack(cv, x, 0, "met3", "met4", "PHIC")
+    cv.box("met4", phic[0] - 165, -165, phic[1] + 165, 165, "PHIC")
+
+    # trim rows above and below
     top = max(box.top for box, _ in assembly.rings)
     size = sizes.inject
-    w, l = round(size.w * 1000), round(size.l * 1000)
-    rules = row_rules(cv.tech, w, l)
-    row_y = top + RING_GAP + 2400
-    x_first = source_ring.left + 1000
-    rise_to = row_y + 4200
-    edge_x = {net: source_ring.left - 1400 + k * 700 for k, net in enumerate(EDGE_COLUMNS)}
+    row_y = top + RING_GAP + 2000
+    x_first = bias_p_ring.left + 1000
+    rise_to = row_y + 3600
     rows, trim_rings = {}, {}
-    reach_to = nmos_dx + max(x for _, x in nmos.columns) + 400
+    reach_to = nmos_dx + max(x for _, x in nmos.columns) + 3400
     rw = guard_ring.ring_width(cv.tech)
-    for side, node, foot, sign in (("P", "OP", "FP", 1), ("N", "ON", "FN", -1)):
+    for side, node, sign in (("P", "OP", 1), ("N", "ON", -1)):
         mark = cv.mark()
         with cv.placed(dy=sign * row_y, mirror_y=sign < 0):
-            row = trim_array.draw(cv, size, tallies, side, circuits.TRIM_BRANCHES, node, foot,
+            row = trim_array.draw(cv, size, tallies, side, circuits.TRIM_BRANCHES, node,
                                   x_first, rise_to - row_y, reach_to=reach_to)
-
-            # buses out to the edge columns
-            for net in EDGE_COLUMNS:
-                y = row.bus_y[net]
-                cv.box("met1", edge_x[net] - 160, y - 145, row.x_lo + 10, y + 145, net)
-                via_stack(cv, edge_x[net], y, "met1", "met3", net)
-
-            # ring, with the row's VSS track tied to it
             ring = guard_ring.draw(cv, cv.local_bbox_since(mark), "nfet", "VSS", label=False)
             _tie(cv, ring, (row.track_y["VSS"],), "VSS")
         rows[side] = row
@@ -198,41 +206,41 @@ def draw(circ, tech=None, sizes=None):
         assembly.rings.append((trim_rings[side], "nfet"))
     trim = rows["P"]
 
-    # trim rings joined to the rings of the axis blocks
+    # trim rings joined to the rings of the NMOS blocks on the axis
     for side, sign in (("P", 1), ("N", -1)):
         ring = trim_rings[side]
-        for block in (tail_ring, pair_ring, nmos_ring):
+        for block in (bias_n_ring, tail_ring, pair_ring, nmos_ring):
             x = (block.left + block.right) // 2
             y1, y2 = (block.top - rw, ring.bottom + rw) if sign > 0 else (ring.top - rw, block.bottom + rw)
             cv.box("met1", x - 300, y1, x + 300, y2, "VSS")
 
-    # columns through the rings: edge columns, OP up and ON down
-    for net, x in edge_x.items():
-        cv.box("met3", x - 165, -(row_y + trim.bus_y[net]) - 180, x + 165, row_y + trim.bus_y[net] + 180, net)
+    # OP column up to the OP row's track, ON column down to the ON row's
     for net, side, sign in (("OP", "P", 1), ("ON", "N", -1)):
         x = nmos_dx + nmos.column_x[net]
         y = sign * (row_y + rows[side].track_y[net])
         cv.box("met3", x - 165, min(0, y) - 180 if sign < 0 else 0, x + 165, max(0, y) + 180 if sign > 0 else 0, net)
         via_stack(cv, x, y, "met2", "met3", net)
 
-    # shields beside them and the bias source's gate reach the trim rows' VSS tracks
+    # the gated bias line up and down to both rows' buses
+    x = bias_n_dx + bias_n.column_x["VBL"]
+    y = row_y + trim.bus_y["VBL"]
+    cv.box("met3", x - 165, -y - 180, x + 165, y + 180, "VBL")
+    for height in (y, -y):
+        via_stack(cv, x, height, "met1", "met3", "VBL")
+
+    # shields beside the outputs and the bias source's gate reach the rows' VSS tracks
     top_vss = row_y + trim.track_y["VSS"]
-    for dx, columns in ((nmos_dx, nmos.columns), (source_dx, source.columns)):
+    for dx, columns in ((nmos_dx, nmos.columns), (bias_p_dx, bias_p.columns)):
         for net, x in columns:
             if net == "VSS":
                 cv.box("met3", dx + x - 165, -top_vss - 180, dx + x + 165, top_vss + 180, "VSS")
                 for y in (top_vss, -top_vss):
                     via_stack(cv, dx + x, y, "met2", "met3", "VSS")
 
-    # bias line: the source's VB track runs out to the VB column at the edge
-    cv.box("met2", edge_x["VB"] - 200, -130, source_dx + source.x_lo + 300, 130, "VB")
-    via_stack(cv, edge_x["VB"], 0, "met2", "met3", "VB")
-
-    # VDD of the bias source's well joins the PMOS block's ring on two mirrored met4 lines
-    rw = guard_ring.ring_width(cv.tech)
+    # VDD of the bias PMOS well joins the PMOS block's ring on two mirrored met4 lines
     for sign in (1, -1):
-        ends = [((ring.left + ring.right) // 2 // 5 * 5, sign * (ring.top - rw // 2)) for ring in (source_ring, pmos_ring)]
-        y_line = sign * (max(source_ring.top, pmos_ring.top) - rw // 2)
+        ends = [((ring.left + ring.right) // 2 // 5 * 5, sign * (ring.top - rw // 2)) for ring in (bias_p_ring, pmos_ring)]
+        y_line = sign * (max(bias_p_ring.top, pmos_ring.top) - rw // 2)
         for x, y in ends:
             via_stack(cv, x, y, "met1", "met4", "VDD")
             cv.box("met4", x - 165, min(y, y_line) - 165, x + 165, max(y, y_line) + 165, "VDD")
@@ -247,10 +255,11 @@ def draw(circ, tech=None, sizes=None):
             cv.label("met2", x - 130, y2 - 260 if sign > 0 else y1, x + 130, y2 if sign > 0 else y1 + 260, net)
 
     # ports on the axis blocks
-    cv.label("met3", edge_x["PHIC"] - 165, -200, edge_x["PHIC"] + 165, 200, "PHIC")
-    if "VB" in circ.ports:
-        cv.label("met3", edge_x["VB"] - 165, -200, edge_x["VB"] + 165, 200, "VB")
+    cv.label("met4", phic[0] - 165, -165, phic[0] + 165, 165, "PHIC")
     cv.label("met4", clock_left - 165, -165, clock_left + 165, 165, "CLK")
+    if "VBL" in circ.ports:
+        x = bias_n_dx + bias_n.column_x["VBL"]
+        cv.label("met3", x - 165, -200, x + 165, 200, "VBL")
     out_x = pmos_dx + pmos.x_hi - 400
     for net, y in (("OUTP", lines["OUTP"]), ("OUTN", -lines["OUTP"])):
         cv.label("met2", out_x - 260, y - 130, out_x, y + 130, net)

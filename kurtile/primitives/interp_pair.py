@@ -173,14 +173,16 @@ def _draw_local(cv, rules, tallies, pattern, track_y, w, mark, labels):
     verticals = {"VUP": side[0], "VLP": side[1], "VUN": -side[0], "VLN": -side[1]}
     x_bus = max(abs(x) for x in verticals.values()) + reach
     # on met3, so lines along the axis can leave the pair on met2
+    # each line spans every gate level on both sides, so its shape is symmetric about the axis
+    reach_up = head_y(rules, max(v for n, v in LEVELS.items() if n != "VSS"))
     for net, x in verticals.items():
         ya = head_y(rules, LEVELS[net])
         yb = mirror - head_y(rules, LEVELS[swap(net)])
-        cv.box("met3", x - 165, yb - 180, x + 165, ya + 180, net)
+        cv.box("met3", x - 165, mirror - reach_up - 180, x + 165, reach_up + 180, net)
         for y in (ya, yb):
             via_stack(cv, x, y, "met1", "met3", net)
         if net in labels:
-            cv.label("met3", x - 165, yb - 180, x + 165, ya + 180, net)
+            cv.label("met3", x - 165, mirror - reach_up - 180, x + 165, reach_up + 180, net)
 
     # gate buses of both rows, full width
     for net, level in LEVELS.items():

@@ -13,12 +13,13 @@ LINES = {net: k * TRACK_PITCH for k, net in enumerate(("TAIL", "DN", "DP", "OP",
 
 
 def SIDE_BY_SIDE(supply):
-    """OP and ON columns next to each other on the right, a supply shield outside each.
+    """OP and ON columns on the right, each between two supply shields.
 
-    Each output then has one shield and its twin as neighbours, so the columns
-    that join OP and ON see the same surroundings.
+    Both outputs then see the same surroundings, and the shield between them
+    keeps the long columns from coupling OP to ON.
     """
-    return [(supply, "right", "full"), ("OP", "right"), ("ON", "right"), (supply, "right", "full")]
+    return [(supply, "right", "full"), ("OP", "right"), (supply, "right", "full"), ("ON", "right"),
+            (supply, "right", "full")]
 
 
 def _rules(cv, size):

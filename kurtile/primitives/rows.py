@@ -78,6 +78,7 @@ class Row:
     x_first: int = 0
     bare: set = field(default_factory=set)        # strip indices drawn without contacts
     own_layers: bool = True             # implant and npc drawn for this row alone
+    rules: object = None                # an island's own rules where its gate length differs
 
 
 def head_y(rules, level):
@@ -234,117 +235,6 @@ def island_width(rules, fingers):
     return 2 * rules.end + fingers * rules.l + (fingers - 1) * rules.gap
 
 
-def place_islands(rules, islands, tech, right_edge):
-    """Set x_first of islands laid leftwards, the last one's diffusion ending at right_edge."""
-    space = tech.nm("difftap.3")
-    edge = right_edge
-    for row in reversed(islands):
-        n = len(row.fingers)
-        left = rules.l // 2 // 5 * 5
-        row.x_first = edge - island_width(rules, n) + rules.end + left
-        edge = edge - island_width(rules, n) - space
-    return edge + space
-
-
-@dataclass
-class Block:
-    """Where a drawn block put its buses, tracks and risers, in the block's frame."""
-
-    x_lo: int
-    x_hi: int
-    bus_y: dict
-    track_y: dict
-    rise_x: dict
-    top: int
-    bottom: int
-
-
-def draw_block(cv, rules, model, tallies, half, swap, levels, buses, tracks,
-               centre=(), rises=(), rise_to=None, extend=0):
-    """Draw one row of islands mirror-symmetric about x = 0, the right half with swapped nets.
-
-    half holds the left-half islands and centre the self-symmetric islands on
-    the axis. Gate nets in buses get a full-width met1 bus at their level, gate
-    nets in rises get a met2 line up to rise_to, and strips of a net in tracks
-    join that net's full-width met2 track below the row.
-    """
-    t = cv.tech
-    track_y = {net: -rules.endcap - 170 - k * rules.track_pitch for k, net in enumerate(tracks)}
-    flip = lambda net: swap.get(net, net)
-
-    # islands: centre ones around the axis, the half to its left
-    space = t.nm("difftap.3")
-    centre_half = 0
-    for row in centre:
-        n = len(row.fingers)
-        width = island_width(rules, n)
-        centre_half = width // 2
-        left = rules.l // 2 // 5 * 5
-        row.x_first = -width // 2 + rules.end + left
-    edge = -centre_half - space if centre else -space // 2 // 5 * 5
-    x_left = place_islands(rules, half, t, edge)
-
-    # draw both halves and the centre
-    via = t.nm("via.1a_a")
-    reach = via // 2 + t.nm("m2.5")
-    rise_x = {}
-
-    def draw_half(rows, mirrored):
-        for row in rows:
-            nets = (lambda n: flip(n)) if mirrored else (lambda n: n)
-            drawn = Row(fingers=[(flip(d) if mirrored else d, nets(g)) for d, g in row.fingers],
-                        strips=[nets(n) for n in row.strips], levels=levels,
-                        bare=set(row.bare), own_layers=False, x_first=row.x_first)
-            drawn.targets = {k: track_y[n] for k, n in enumerate(drawn.strips)
-                             if k not in drawn.bare and n in track_y}
-            missing = [n for k, n in enumerate(drawn.strips) if k not in drawn.bare and n not in track_y]
-            if missing:
-                raise DrawError(f"strips on {', '.join(sorted(set(missing)))} have no track")
-            draw_row(cv, rules, drawn, model, tallies)
-            for k, (_, net) in enumerate(drawn.fingers):
-                if net in rises:
-                    x = drawn.x_first + k * rules.pitch
-                    rise_x[net] = -x if mirrored else x
-
-    draw_half(half, False)
-    with cv.placed(mirror_x=True):
-        draw_half(half, True)
-    draw_half(centre, False)
-
-    # implant and npc over the whole row
-    x_lo, x_hi = x_left, -x_left
-    enc = t.nm("nsd.5a")
-    implant = "nsdm" if model == "nfet" else "psdm"
-    cv.box(implant, x_lo - enc, -enc, x_hi + enc, rules.w + enc)
-    used = sorted(set(levels[net] for net in levels))
-    npc = t.nm("licon.15")
-    licon = t.nm("licon.3")
-    cv.box("npc", x_lo, head_y(rules, used[0]) - licon // 2 - npc,
-           x_hi, head_y(rules, used[-1]) + licon // 2 + npc)
-
-    # gate buses and risers
-    span_lo, span_hi = x_lo - extend, x_hi + extend
-    bus_y = {}
-    for net in buses:
-        y = head_y(rules, levels[net])
-        bus_y[net] = y
-        cv.box("met1", span_lo, y - rules.bus_h // 2, span_hi, y + rules.bus_h // 2, net)
-    top = head_y(rules, used[-1]) + rules.head_h // 2
-    for net, x in rise_x.items():
-        y = head_y(rules, levels[net])
-        cv.centred("met1", x, y, rules.head_w, rules.bus_h, net)
-        cv.centred("via", x, y, via, via)
-        cv.box("met2", x - rules.strip_w // 2, y - reach, x + rules.strip_w // 2, rise_to, net)
-        top = max(top, rise_to)
-
-    # strip tracks
-    for net, y in track_y.items():
-        cv.box("met2", span_lo, y - rules.strip_w // 2, span_hi, y + rules.strip_w // 2, net)
-    bottom = min(track_y.values()) - rules.strip_w // 2 if track_y else -rules.endcap
-    return Block(x_lo=span_lo, x_hi=span_hi, bus_y=bus_y, track_y=track_y, rise_x=rise_x,
-                 top=top, bottom=bottom)
-
-
 @dataclass
 class Mirrored:
     """Where a two-row mirrored block put its parts, in the block's frame."""
@@ -364,9 +254,12 @@ def layout_row(rules, tech, islands, x_start=0):
     space = tech.nm("difftap.3")
     edge = x_start
     for row in islands:
-        left = rules.l // 2 // 5 * 5
-        row.x_first = edge + rules.end + left
-        edge += island_width(rules, len(row.fingers)) + space
+        own = row.rules or rules
+        if own.w != rules.w:
+            raise DrawError("islands of one row must share the finger width")
+        left = own.l // 2 // 5 * 5
+        row.x_first = edge + own.end + left
+        edge += island_width(own, len(row.fingers)) + space
     return edge - space
 
 
@@ -430,7 +323,7 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
             drawn.targets = {k: tracks[row.strips[k]] - row_y for k in range(len(row.strips))
                              if k not in row.bare}
             with cv.placed(dy=row_y if r == 0 else -row_y, mirror_y=r == 1):
-                draw_row(cv, rules, drawn, model, tallies)
+                draw_row(cv, row.rules or rules, drawn, model, tallies)
 
     # implant and npc over both rows
     enc = t.nm("nsd.5a")
@@ -440,7 +333,7 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
     used = sorted(set(levels.values()))
     for sign in (1, -1):
         with cv.placed(dy=sign * row_y, mirror_y=sign < 0):
-            cv.box(implant, x_lo - rules.end - enc, -enc, x_hi + rules.end + enc, rules.w + enc)
+            cv.box(implant, x_lo - enc, -enc, x_hi + enc, rules.w + enc)
             cv.box("npc", x_lo, head_y(rules, used[0]) - licon // 2 - npc,
                    x_hi, head_y(rules, used[-1]) + licon // 2 + npc)
 

@@ -5,8 +5,8 @@ from dataclasses import dataclass
 from kurtile.primitives.rows import Row, check_size, draw_row, head_y, row_rules, strip_x
 from kurtile.primitives.shapes import DrawError
 
-# bus levels above the row: the bias line, odd and even enables, the foot's PHIC
-LEVEL_BIAS, LEVEL_ODD, LEVEL_EVEN, LEVEL_FOOT = 0, 1, 2, 3
+# bus levels above the row: the gated bias line, then odd and even enables
+LEVEL_BIAS, LEVEL_ODD, LEVEL_EVEN = 0, 1, 2
 
 
 @dataclass
@@ -21,36 +21,33 @@ class TrimRow:
     top: int
 
 
-def branches(side, count, node, foot):
-    """Fingers and strips of one side: the foot switch, then pairs of branches sharing foot strips.
+def branches(side, count, node):
+    """Fingers and strips of one side's branches, in pairs sharing VSS strips.
 
     A branch is the injection device (drain on the output node, gate on the
-    bias line) over its enable switch, so the output node sees every branch's
-    drain whatever the code. The strip between the two devices of a branch
-    carries no contact.
+    gated bias line) over its enable switch, so the output node sees every
+    branch's drain whatever the code. The strip between the two devices of a
+    branch carries no contact.
     """
-    fingers = [(f"MF{side}", "PHIC"), (f"MF{side}", "PHIC")]
-    strips = [foot, "VSS", foot]
-    bare = set()
+    fingers, strips, bare = [], ["VSS"], set()
     j = 1
     while j <= count:
-        pair = [j] if j == count else [j, j + 1]
-        first = pair[0]
-        fingers += [(f"ME{side}{first}", f"T{side}{first}"), (f"MI{side}{first}", "VB")]
+        first = j
+        fingers += [(f"ME{side}{first}", f"T{side}{first}"), (f"MI{side}{first}", "VBL")]
         strips += [f"X{side}{first}", node]
         bare.add(len(strips) - 2)
-        if len(pair) == 2:
-            second = pair[1]
-            fingers += [(f"MI{side}{second}", "VB"), (f"ME{side}{second}", f"T{side}{second}")]
-            strips += [f"X{side}{second}", foot]
+        if j + 1 <= count:
+            second = j + 1
+            fingers += [(f"MI{side}{second}", "VBL"), (f"ME{side}{second}", f"T{side}{second}")]
+            strips += [f"X{side}{second}", "VSS"]
             bare.add(len(strips) - 2)
-        j += len(pair)
+        j += 2
     return Row(fingers=fingers, strips=strips, levels={}, bare=bare)
 
 
 def levels_of(row):
     """Bus level of every gate of a trim row."""
-    levels = {"VB": LEVEL_BIAS, "PHIC": LEVEL_FOOT}
+    levels = {"VBL": LEVEL_BIAS}
     for _, gate in row.fingers:
         if gate not in levels:
             index = int("".join(ch for ch in gate if ch.isdigit()))
@@ -58,19 +55,18 @@ def levels_of(row):
     return levels
 
 
-def draw(cv, size, tallies, side, count, node, foot, x_first, rise_to, reach_to=None):
+def draw(cv, size, tallies, side, count, node, x_first, rise_to, reach_to=None):
     """Draw one side's trim row in the current frame, tracks below and enable lines rising above."""
     t = cv.tech
     w, l = round(size.w * 1000), round(size.l * 1000)
     check_size(t, w, l, 1)
     rules = row_rules(t, w, l)
-    row = branches(side, count, node, foot)
+    row = branches(side, count, node)
     row.levels = levels_of(row)
     row.x_first = x_first
     row.own_layers = True
     pitch = rules.track_pitch
-    track_y = {node: -rules.endcap - 170, foot: -rules.endcap - 170 - pitch,
-               "VSS": -rules.endcap - 170 - 2 * pitch}
+    track_y = {node: -rules.endcap - 170, "VSS": -rules.endcap - 170 - pitch}
     row.targets = {k: track_y[net] for k, net in enumerate(row.strips) if k not in row.bare}
     draw_row(cv, rules, row, "nfet", tallies)
 
@@ -84,10 +80,8 @@ def draw(cv, size, tallies, side, count, node, foot, x_first, rise_to, reach_to=
         x_hi = max(x_hi, reach_to)
     for net, y in track_y.items():
         cv.box("met2", x_lo, y - half, x_hi, y + half, net)
-    bus_y = {"VB": head_y(rules, LEVEL_BIAS), "PHIC": head_y(rules, LEVEL_FOOT)}
-    cv.box("met1", x_lo, bus_y["VB"] - rules.bus_h // 2, x_hi, bus_y["VB"] + rules.bus_h // 2, "VB")
-    foot_end = row.x_first + rules.pitch + rules.head_w // 2 + 60
-    cv.box("met1", x_lo, bus_y["PHIC"] - rules.bus_h // 2, foot_end, bus_y["PHIC"] + rules.bus_h // 2, "PHIC")
+    bus_y = {"VBL": head_y(rules, LEVEL_BIAS)}
+    cv.box("met1", x_lo, bus_y["VBL"] - rules.bus_h // 2, x_hi, bus_y["VBL"] + rules.bus_h // 2, "VBL")
 
     # enable lines up from their heads
     rise_x = {}
@@ -101,5 +95,5 @@ def draw(cv, size, tallies, side, count, node, foot, x_first, rise_to, reach_to=
             rise_x[gate] = x
     if len(rise_x) != count:
         raise DrawError(f"trim row {side} has {len(rise_x)} enable lines, not {count}")
-    top = head_y(rules, LEVEL_FOOT) + rules.head_h // 2
+    top = head_y(rules, LEVEL_EVEN) + rules.head_h // 2
     return TrimRow(x_lo=x_lo, x_hi=x_hi, track_y=track_y, bus_y=bus_y, rise_x=rise_x, top=top)

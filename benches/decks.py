@@ -1,0 +1,198 @@
+"""Bench deck writer."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kurtile import circuit, equations  # noqa: E402
+
+CELLS = [f"kt_comparator_q{i}" for i in range(1, 8)]
+PERIOD_NS = 2.5
+FIRST_RISE_NS = 0.5
+HIGH_NS = 1.22
+EDGE_PS = 30
+# trim pulse: rises with CLK and lasts this long
+PHIC_WIDTH_NS = 0.2
+COMMON_MODE = equations.common_mode(0.25)
+LOAD_FF = 10
+# print step, which ngspice also takes as the largest time step
+STEP_PS = 20
+# input levels of the decision bench, differential at the comparator
+SMALL_MV = 1.0
+LARGE_MV = 200.0
+# the outputs are compared when their common mode has fallen this far, before regeneration
+SAMPLE_DROP_V = 0.3
+K = 0.25
+
+
+def rise(cycle):
+    """Time of CLK's rising edge of one cycle, in ns."""
+    return FIRST_RISE_NS + cycle * PERIOD_NS
+
+
+def header(title, stop_ns):
+    lines = [f"* {title}",
+             "* written by benches/decks.py from the project's constants; edit that file, not this one",
+             f".param vcm={COMMON_MODE:.6g}",
+             "Vdd vdd 0 {vdd}",
+             f"Vclk clk 0 pulse(0 {{vdd}} {FIRST_RISE_NS}n {EDGE_PS}p {EDGE_PS}p {HIGH_NS}n {PERIOD_NS}n)",
+             f"Vphic phic 0 pulse(0 {{vdd}} {FIRST_RISE_NS}n {EDGE_PS}p {EDGE_PS}p {PHIC_WIDTH_NS}n {PERIOD_NS}n)"]
+    return lines
+
+
+def pwl(levels, lead_ns, edge_ps=50, scale=""):
+    """A piecewise-linear source that takes levels[k] from lead_ns before cycle k's rising edge."""
+    points = [f"0 {levels[0]}{scale}"]
+    for cycle in range(1, len(levels)):
+        start = rise(cycle) - lead_ns
+        points += [f"{start:.4f}n {levels[cycle - 1]}{scale}",
+                   f"{start + edge_ps / 1000:.4f}n {levels[cycle]}{scale}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def sample(index, cycle):
+    """Measure OP - ON of a cell once the outputs' common mode has fallen by SAMPLE_DROP_V."""
+    t = rise(cycle)
+    return [f"let cm{index} = v(x{index}.op) + v(x{index}.on)",
+            f"let level = 2 * (v(vdd)[0] - {SAMPLE_DROP_V})",
+            f"meas tran ts{index}_{cycle} when cm{index}=$&level fall=1 td={t}n",
+            f"let diff{index} = v(x{index}.op) - v(x{index}.on)",
+            f"meas tran d{index}_{cycle} find diff{index} at=$&ts{index}_{cycle}"]
+
+
+def instance(name, index, vup, vun, vlp, vln, tp, tn):
+    ports = ["vdd", "0", "clk", "phic", vup, vun, vlp, vln, f"outp{index}", f"outn{index}"]
+    ports += [tp] * circuit.TRIM_BRANCHES + [tn] * circuit.TRIM_BRANCHES
+    return [f"X{index} " + " ".join(ports[:10]), "+ " + " ".join(ports[10:41]),
+            "+ " + " ".join(ports[41:]) + f" {name}",
+            f"Cp{index} outp{index} 0 {LOAD_FF}f", f"Cn{index} outn{index} 0 {LOAD_FF}f"]
+
+
+# code changes come this long before a rising edge, while the comparators reset
+CODE_LEAD_NS = 0.3
+# energy is counted over four whole periods from this long before a rising edge
+WINDOW_LEAD_NS = 0.4
+# a measure that finds no edge keeps this time, in s, so its figure fails plainly
+NO_EDGE_S = 1
+
+
+def may_fail():
+    """Measures of output edges that a wrong or late decision leaves without a value."""
+    return [f"tout{index}_{cycle}" for index in range(1, len(CELLS) + 1) for cycle in (1, 3)]
+
+
+def decision():
+    """All seven cells at 400 MHz: code-0 decisions at small and large inputs, then full codes for energy."""
+    # cycles: -L, +s, +L, -s at code 0, five at +31 and five at -31 with no input
+    inputs = [-LARGE_MV, SMALL_MV, LARGE_MV, -SMALL_MV] + [0.0] * 10
+    expect = [-1, 1, 1, -1]
+    codes = [0, 0, 0, 0] + [31] * 5 + [-31] * 5
+    windows = [(rise(5) - WINDOW_LEAD_NS, rise(9) - WINDOW_LEAD_NS),
+               (rise(10) - WINDOW_LEAD_NS, rise(14) - WINDOW_LEAD_NS)]
+    stop = windows[-1][1] + 0.1
+    lines = header("kurtile decision bench: seven comparators at 400 MHz", stop)
+    lines += [f"Vin vin 0 {pwl([v for v in inputs], 0.6, scale='m')}",
+              "Eup vup 0 vol='vcm+v(vin)/2'", "Eun vun 0 vol='vcm-v(vin)/2'",
+              "Elp vlp 0 vol='vcm+v(vin)/2'", "Eln vln 0 vol='vcm-v(vin)/2'",
+              f"Vtn tn 0 {pwl(['{vdd}' if c > 0 else '0' for c in codes], CODE_LEAD_NS)}",
+              f"Vtp tp 0 {pwl(['{vdd}' if c < 0 else '0' for c in codes], CODE_LEAD_NS)}"]
+    for index, name in enumerate(CELLS, start=1):
+        lines += instance(name, index, "vup", "vun", "vlp", "vln", "tp", "tn")
+
+    # measurements
+    control = [".control", "set num_threads=1", f"tran {STEP_PS}p {stop:.3f}n",
+               "let vhalf = v(vdd)[0] / 2", "let errors = 0"]
+    for index in range(1, len(CELLS) + 1):
+        for cycle, edge in ((1, "outp"), (3, "outn")):
+            t = rise(cycle)
+            control += [f"let tout{index}_{cycle} = {NO_EDGE_S}",
+                        f"meas tran tout{index}_{cycle} when v({edge}{index})=$&vhalf rise=1 td={t}n",
+                        f"let delay = (tout{index}_{cycle} - {t + EDGE_PS / 2000:.4f}e-9) * 1e12",
+                        'echo "clock_to_output_ps = $&delay"']
+        for cycle, sign in enumerate(expect):
+            at = rise(cycle) + 1.1
+            control += [f"meas tran vp{index}_{cycle} find v(outp{index}) at={at:.4f}n",
+                        f"meas tran vn{index}_{cycle} find v(outn{index}) at={at:.4f}n"]
+            right = (f"(vp{index}_{cycle} gt vhalf) * (vn{index}_{cycle} lt vhalf)" if sign > 0
+                     else f"(vn{index}_{cycle} gt vhalf) * (vp{index}_{cycle} lt vhalf)")
+            control.append(f"let errors = errors + 1 - {right}")
+        for cycle in (1, 3):
+            control += sample(index, cycle)
+        # OP falls first for a positive input, so OP - ON falls as the input rises
+        control += [f"let offset = -{SMALL_MV} * (d{index}_1 + d{index}_3) / (d{index}_1 - d{index}_3)",
+                    'echo "offset_mv = $&offset"']
+    control.append('echo "errors = $&errors"')
+
+    # energy: positive charge of every source over whole periods at full code
+    control.append("let energy = 0")
+    for source in ("vdd", "vclk", "vphic", "vtp", "vtn"):
+        control += [f"let out_{source} = -i({source})", f"let pos_{source} = out_{source} * (out_{source} gt 0)"]
+        for k, (start, end) in enumerate(windows):
+            control += [f"meas tran q_{source}_{k} integ pos_{source} from={start:.4f}n to={end:.4f}n",
+                        f"let energy = energy + q_{source}_{k} * v(vdd)[0]"]
+    decisions = 8 * len(CELLS)
+    control += [f"let energy_pj = energy / {decisions} * 1e12", 'echo "energy_pj = $&energy_pj"',
+                f'echo "simulated_ns = {stop:.3f}"', ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def interpolation():
+    """Each cell driven with the coarse-phase top plates just above and below its threshold."""
+    step_mv = 2.0
+    cycles = 3
+    stop = rise(cycles) + 0.1
+    lines = header("kurtile interpolation bench: coarse thresholds of the seven cells", stop)
+    lines += ["Vtn tn 0 0", "Vtp tp 0 0"]
+    for index, name in enumerate(CELLS, start=1):
+        threshold = equations.coarse_threshold(index)
+        plates = []
+        # warm-up, then the input step_mv above and below the threshold
+        for vip in (threshold, threshold + step_mv / 1000, threshold - step_mv / 1000):
+            plates.append(equations.coarse_top_plates(vip, K))
+        nodes = []
+        for node in ("vup", "vun", "vlp", "vln"):
+            levels = [f"{getattr(p, node):.7f}" for p in plates]
+            lines.append(f"V{node}{index} {node}{index} 0 {pwl(levels, 0.6)}")
+            nodes.append(f"{node}{index}")
+        lines += instance(name, index, *nodes, "tp", "tn")
+    control = [".control", "set num_threads=1", f"tran {STEP_PS}p {stop:.3f}n"]
+    for index in range(1, len(CELLS) + 1):
+        threshold = equations.coarse_threshold(index)
+        for cycle in (1, 2):
+            control += sample(index, cycle)
+        # zero of the line through both samples, at VIP = threshold + step and threshold - step
+        control += [f"let cross = {threshold * 1000:.4f} - {step_mv} * (d{index}_1 + d{index}_2) / (d{index}_1 - d{index}_2)",
+                    f"let error = abs(cross - {threshold * 1000:.4f})",
+                    'echo "threshold_mv = $&cross"', 'echo "threshold_error_mv = $&error"']
+    control += [f'echo "simulated_ns = {stop:.3f}"', ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+DECKS = {"decision": decision, "interpolation": interpolation}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the bench decks.")
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent))
+    parser.add_argument("--check", action="store_true", help="fail if a committed deck differs")
+    args = parser.parse_args(argv)
+    stale = []
+    for name, writer in DECKS.items():
+        path = Path(args.out) / f"{name}.sp"
+        text = writer()
+        if args.check:
+            if not path.is_file() or path.read_text() != text:
+                stale.append(path.name)
+            continue
+        path.write_text(text)
+        print(f"wrote {path}")
+    if stale:
+        print(f"decks differ from their writer: {', '.join(stale)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
