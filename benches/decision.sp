@@ -50,27 +50,18 @@ Cn7 outn7 0 10f
 set num_threads=1
 tran 20p 35.200n
 let vhalf = v(vdd)[0] / 2
-let errors = 0
-let tout1_1 = 1
+let vdd_v = v(vdd)[0]
+echo "vdd_v = $&vdd_v"
 meas tran tout1_1 when v(outp1)=$&vhalf rise=1 td=3.0n
-let delay = (tout1_1 - 3.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
-let tout1_3 = 1
 meas tran tout1_3 when v(outn1)=$&vhalf rise=1 td=8.0n
-let delay = (tout1_3 - 8.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
 meas tran vp1_0 find v(outp1) at=1.6000n
 meas tran vn1_0 find v(outn1) at=1.6000n
-let errors = errors + 1 - (vn1_0 gt vhalf) * (vp1_0 lt vhalf)
 meas tran vp1_1 find v(outp1) at=4.1000n
 meas tran vn1_1 find v(outn1) at=4.1000n
-let errors = errors + 1 - (vp1_1 gt vhalf) * (vn1_1 lt vhalf)
 meas tran vp1_2 find v(outp1) at=6.6000n
 meas tran vn1_2 find v(outn1) at=6.6000n
-let errors = errors + 1 - (vp1_2 gt vhalf) * (vn1_2 lt vhalf)
 meas tran vp1_3 find v(outp1) at=9.1000n
 meas tran vn1_3 find v(outn1) at=9.1000n
-let errors = errors + 1 - (vn1_3 gt vhalf) * (vp1_3 lt vhalf)
 let cm1 = v(x1.op) + v(x1.on)
 let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts1_1 when cm1=$&level fall=1 td=3.0n
@@ -81,28 +72,16 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts1_3 when cm1=$&level fall=1 td=8.0n
 let diff1 = v(x1.op) - v(x1.on)
 meas tran d1_3 find diff1 at=$&ts1_3
-let offset = -1.0 * (d1_1 + d1_3) / (d1_1 - d1_3)
-echo "offset_mv = $&offset"
-let tout2_1 = 1
 meas tran tout2_1 when v(outp2)=$&vhalf rise=1 td=3.0n
-let delay = (tout2_1 - 3.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
-let tout2_3 = 1
 meas tran tout2_3 when v(outn2)=$&vhalf rise=1 td=8.0n
-let delay = (tout2_3 - 8.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
 meas tran vp2_0 find v(outp2) at=1.6000n
 meas tran vn2_0 find v(outn2) at=1.6000n
-let errors = errors + 1 - (vn2_0 gt vhalf) * (vp2_0 lt vhalf)
 meas tran vp2_1 find v(outp2) at=4.1000n
 meas tran vn2_1 find v(outn2) at=4.1000n
-let errors = errors + 1 - (vp2_1 gt vhalf) * (vn2_1 lt vhalf)
 meas tran vp2_2 find v(outp2) at=6.6000n
 meas tran vn2_2 find v(outn2) at=6.6000n
-let errors = errors + 1 - (vp2_2 gt vhalf) * (vn2_2 lt vhalf)
 meas tran vp2_3 find v(outp2) at=9.1000n
 meas tran vn2_3 find v(outn2) at=9.1000n
-let errors = errors + 1 - (vn2_3 gt vhalf) * (vp2_3 lt vhalf)
 let cm2 = v(x2.op) + v(x2.on)
 let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts2_1 when cm2=$&level fall=1 td=3.0n
@@ -113,28 +92,16 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts2_3 when cm2=$&level fall=1 td=8.0n
 let diff2 = v(x2.op) - v(x2.on)
 meas tran d2_3 find diff2 at=$&ts2_3
-let offset = -1.0 * (d2_1 + d2_3) / (d2_1 - d2_3)
-echo "offset_mv = $&offset"
-let tout3_1 = 1
 meas tran tout3_1 when v(outp3)=$&vhalf rise=1 td=3.0n
-let delay = (tout3_1 - 3.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
-let tout3_3 = 1
 meas tran tout3_3 when v(outn3)=$&vhalf rise=1 td=8.0n
-let delay = (tout3_3 - 8.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
 meas tran vp3_0 find v(outp3) at=1.6000n
 meas tran vn3_0 find v(outn3) at=1.6000n
-let errors = errors + 1 - (vn3_0 gt vhalf) * (vp3_0 lt vhalf)
 meas tran vp3_1 find v(outp3) at=4.1000n
 meas tran vn3_1 find v(outn3) at=4.1000n
-let errors = errors + 1 - (vp3_1 gt vhalf) * (vn3_1 lt vhalf)
 meas tran vp3_2 find v(outp3) at=6.6000n
 meas tran vn3_2 find v(outn3) at=6.6000n
-let errors = errors + 1 - (vp3_2 gt vhalf) * (vn3_2 lt vhalf)
 meas tran vp3_3 find v(outp3) at=9.1000n
 meas tran vn3_3 find v(outn3) at=9.1000n
-let errors = errors + 1 - (vn3_3 gt vhalf) * (vp3_3 lt vhalf)
 let cm3 = v(x3.op) + v(x3.on)
 let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts3_1 when cm3=$&level fall=1 td=3.0n
@@ -145,28 +112,16 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts3_3 when cm3=$&level fall=1 td=8.0n
 let diff3 = v(x3.op) - v(x3.on)
 meas tran d3_3 find diff3 at=$&ts3_3
-let offset = -1.0 * (d3_1 + d3_3) / (d3_1 - d3_3)
-echo "offset_mv = $&offset"
-let tout4_1 = 1
 meas tran tout4_1 when v(outp4)=$&vhalf rise=1 td=3.0n
-let delay = (tout4_1 - 3.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
-let tout4_3 = 1
 meas tran tout4_3 when v(outn4)=$&vhalf rise=1 td=8.0n
-let delay = (tout4_3 - 8.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
 meas tran vp4_0 find v(outp4) at=1.6000n
 meas tran vn4_0 find v(outn4) at=1.6000n
-let errors = errors + 1 - (vn4_0 gt vhalf) * (vp4_0 lt vhalf)
 meas tran vp4_1 find v(outp4) at=4.1000n
 meas tran vn4_1 find v(outn4) at=4.1000n
-let errors = errors + 1 - (vp4_1 gt vhalf) * (vn4_1 lt vhalf)
 meas tran vp4_2 find v(outp4) at=6.6000n
 meas tran vn4_2 find v(outn4) at=6.6000n
-let errors = errors + 1 - (vp4_2 gt vhalf) * (vn4_2 lt vhalf)
 meas tran vp4_3 find v(outp4) at=9.1000n
 meas tran vn4_3 find v(outn4) at=9.1000n
-let errors = errors + 1 - (vn4_3 gt vhalf) * (vp4_3 lt vhalf)
 let cm4 = v(x4.op) + v(x4.on)
 let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts4_1 when cm4=$&level fall=1 td=3.0n
@@ -177,28 +132,16 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts4_3 when cm4=$&level fall=1 td=8.0n
 let diff4 = v(x4.op) - v(x4.on)
 meas tran d4_3 find diff4 at=$&ts4_3
-let offset = -1.0 * (d4_1 + d4_3) / (d4_1 - d4_3)
-echo "offset_mv = $&offset"
-let tout5_1 = 1
 meas tran tout5_1 when v(outp5)=$&vhalf rise=1 td=3.0n
-let delay = (tout5_1 - 3.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
-let tout5_3 = 1
 meas tran tout5_3 when v(outn5)=$&vhalf rise=1 td=8.0n
-let delay = (tout5_3 - 8.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
 meas tran vp5_0 find v(outp5) at=1.6000n
 meas tran vn5_0 find v(outn5) at=1.6000n
-let errors = errors + 1 - (vn5_0 gt vhalf) * (vp5_0 lt vhalf)
 meas tran vp5_1 find v(outp5) at=4.1000n
 meas tran vn5_1 find v(outn5) at=4.1000n
-let errors = errors + 1 - (vp5_1 gt vhalf) * (vn5_1 lt vhalf)
 meas tran vp5_2 find v(outp5) at=6.6000n
 meas tran vn5_2 find v(outn5) at=6.6000n
-let errors = errors + 1 - (vp5_2 gt vhalf) * (vn5_2 lt vhalf)
 meas tran vp5_3 find v(outp5) at=9.1000n
 meas tran vn5_3 find v(outn5) at=9.1000n
-let errors = errors + 1 - (vn5_3 gt vhalf) * (vp5_3 lt vhalf)
 let cm5 = v(x5.op) + v(x5.on)
 let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts5_1 when cm5=$&level fall=1 td=3.0n
@@ -209,28 +152,16 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts5_3 when cm5=$&level fall=1 td=8.0n
 let diff5 = v(x5.op) - v(x5.on)
 meas tran d5_3 find diff5 at=$&ts5_3
-let offset = -1.0 * (d5_1 + d5_3) / (d5_1 - d5_3)
-echo "offset_mv = $&offset"
-let tout6_1 = 1
 meas tran tout6_1 when v(outp6)=$&vhalf rise=1 td=3.0n
-let delay = (tout6_1 - 3.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
-let tout6_3 = 1
 meas tran tout6_3 when v(outn6)=$&vhalf rise=1 td=8.0n
-let delay = (tout6_3 - 8.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
 meas tran vp6_0 find v(outp6) at=1.6000n
 meas tran vn6_0 find v(outn6) at=1.6000n
-let errors = errors + 1 - (vn6_0 gt vhalf) * (vp6_0 lt vhalf)
 meas tran vp6_1 find v(outp6) at=4.1000n
 meas tran vn6_1 find v(outn6) at=4.1000n
-let errors = errors + 1 - (vp6_1 gt vhalf) * (vn6_1 lt vhalf)
 meas tran vp6_2 find v(outp6) at=6.6000n
 meas tran vn6_2 find v(outn6) at=6.6000n
-let errors = errors + 1 - (vp6_2 gt vhalf) * (vn6_2 lt vhalf)
 meas tran vp6_3 find v(outp6) at=9.1000n
 meas tran vn6_3 find v(outn6) at=9.1000n
-let errors = errors + 1 - (vn6_3 gt vhalf) * (vp6_3 lt vhalf)
 let cm6 = v(x6.op) + v(x6.on)
 let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts6_1 when cm6=$&level fall=1 td=3.0n
@@ -241,28 +172,16 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts6_3 when cm6=$&level fall=1 td=8.0n
 let diff6 = v(x6.op) - v(x6.on)
 meas tran d6_3 find diff6 at=$&ts6_3
-let offset = -1.0 * (d6_1 + d6_3) / (d6_1 - d6_3)
-echo "offset_mv = $&offset"
-let tout7_1 = 1
 meas tran tout7_1 when v(outp7)=$&vhalf rise=1 td=3.0n
-let delay = (tout7_1 - 3.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
-let tout7_3 = 1
 meas tran tout7_3 when v(outn7)=$&vhalf rise=1 td=8.0n
-let delay = (tout7_3 - 8.0150e-9) * 1e12
-echo "clock_to_output_ps = $&delay"
 meas tran vp7_0 find v(outp7) at=1.6000n
 meas tran vn7_0 find v(outn7) at=1.6000n
-let errors = errors + 1 - (vn7_0 gt vhalf) * (vp7_0 lt vhalf)
 meas tran vp7_1 find v(outp7) at=4.1000n
 meas tran vn7_1 find v(outn7) at=4.1000n
-let errors = errors + 1 - (vp7_1 gt vhalf) * (vn7_1 lt vhalf)
 meas tran vp7_2 find v(outp7) at=6.6000n
 meas tran vn7_2 find v(outn7) at=6.6000n
-let errors = errors + 1 - (vp7_2 gt vhalf) * (vn7_2 lt vhalf)
 meas tran vp7_3 find v(outp7) at=9.1000n
 meas tran vn7_3 find v(outn7) at=9.1000n
-let errors = errors + 1 - (vn7_3 gt vhalf) * (vp7_3 lt vhalf)
 let cm7 = v(x7.op) + v(x7.on)
 let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts7_1 when cm7=$&level fall=1 td=3.0n
@@ -273,42 +192,26 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts7_3 when cm7=$&level fall=1 td=8.0n
 let diff7 = v(x7.op) - v(x7.on)
 meas tran d7_3 find diff7 at=$&ts7_3
-let offset = -1.0 * (d7_1 + d7_3) / (d7_1 - d7_3)
-echo "offset_mv = $&offset"
-echo "errors = $&errors"
-let energy = 0
 let out_vdd = -i(vdd)
 let pos_vdd = out_vdd * (out_vdd gt 0)
 meas tran q_vdd_0 integ pos_vdd from=12.6000n to=22.6000n
-let energy = energy + q_vdd_0 * v(vdd)[0]
 meas tran q_vdd_1 integ pos_vdd from=25.1000n to=35.1000n
-let energy = energy + q_vdd_1 * v(vdd)[0]
 let out_vclk = -i(vclk)
 let pos_vclk = out_vclk * (out_vclk gt 0)
 meas tran q_vclk_0 integ pos_vclk from=12.6000n to=22.6000n
-let energy = energy + q_vclk_0 * v(vdd)[0]
 meas tran q_vclk_1 integ pos_vclk from=25.1000n to=35.1000n
-let energy = energy + q_vclk_1 * v(vdd)[0]
 let out_vphic = -i(vphic)
 let pos_vphic = out_vphic * (out_vphic gt 0)
 meas tran q_vphic_0 integ pos_vphic from=12.6000n to=22.6000n
-let energy = energy + q_vphic_0 * v(vdd)[0]
 meas tran q_vphic_1 integ pos_vphic from=25.1000n to=35.1000n
-let energy = energy + q_vphic_1 * v(vdd)[0]
 let out_vtp = -i(vtp)
 let pos_vtp = out_vtp * (out_vtp gt 0)
 meas tran q_vtp_0 integ pos_vtp from=12.6000n to=22.6000n
-let energy = energy + q_vtp_0 * v(vdd)[0]
 meas tran q_vtp_1 integ pos_vtp from=25.1000n to=35.1000n
-let energy = energy + q_vtp_1 * v(vdd)[0]
 let out_vtn = -i(vtn)
 let pos_vtn = out_vtn * (out_vtn gt 0)
 meas tran q_vtn_0 integ pos_vtn from=12.6000n to=22.6000n
-let energy = energy + q_vtn_0 * v(vdd)[0]
 meas tran q_vtn_1 integ pos_vtn from=25.1000n to=35.1000n
-let energy = energy + q_vtn_1 * v(vdd)[0]
-let energy_pj = energy / 56 * 1e12
-echo "energy_pj = $&energy_pj"
 echo "simulated_ns = 35.200"
 .endc
 .end

@@ -76,6 +76,13 @@ CODE_LEAD_NS = 0.3
 WINDOW_LEAD_NS = 0.4
 # a measure that finds no edge keeps this time, in s, so its figure fails plainly
 NO_EDGE_S = 1
+# expected sign of the code-0 decisions: -large, +small, +large, -small
+EXPECT = (-1, 1, 1, -1)
+# sources whose delivered charge counts as energy, and the decisions counted
+SOURCES = ("vdd", "vclk", "vphic", "vtp", "vtn")
+ENERGY_DECISIONS = 8
+# interpolation inputs lie this far above and below each threshold, at VIP
+STEP_MV = 2.0
 
 
 def may_fail():
@@ -87,7 +94,6 @@ def decision():
     """All seven cells at 400 MHz: code-0 decisions at small and large inputs, then full codes for energy."""
     # cycles: -L, +s, +L, -s at code 0, five at +31 and five at -31 with no input
     inputs = [-LARGE_MV, SMALL_MV, LARGE_MV, -SMALL_MV] + [0.0] * 10
-    expect = [-1, 1, 1, -1]
     codes = [0, 0, 0, 0] + [31] * 5 + [-31] * 5
     windows = [(rise(5) - WINDOW_LEAD_NS, rise(9) - WINDOW_LEAD_NS),
                (rise(10) - WINDOW_LEAD_NS, rise(14) - WINDOW_LEAD_NS)]
@@ -101,46 +107,30 @@ def decision():
     for index, name in enumerate(CELLS, start=1):
         lines += instance(name, index, "vup", "vun", "vlp", "vln", "tp", "tn")
 
-    # measurements
+    # measurements only; benches/post.py turns them into figures
     control = [".control", "set num_threads=1", f"tran {STEP_PS}p {stop:.3f}n",
-               "let vhalf = v(vdd)[0] / 2", "let errors = 0"]
+               "let vhalf = v(vdd)[0] / 2", "let vdd_v = v(vdd)[0]", 'echo "vdd_v = $&vdd_v"']
     for index in range(1, len(CELLS) + 1):
         for cycle, edge in ((1, "outp"), (3, "outn")):
-            t = rise(cycle)
-            control += [f"let tout{index}_{cycle} = {NO_EDGE_S}",
-                        f"meas tran tout{index}_{cycle} when v({edge}{index})=$&vhalf rise=1 td={t}n",
-                        f"let delay = (tout{index}_{cycle} - {t + EDGE_PS / 2000:.4f}e-9) * 1e12",
-                        'echo "clock_to_output_ps = $&delay"']
-        for cycle, sign in enumerate(expect):
+            control.append(f"meas tran tout{index}_{cycle} when v({edge}{index})=$&vhalf rise=1 td={rise(cycle)}n")
+        for cycle in range(len(EXPECT)):
             at = rise(cycle) + 1.1
             control += [f"meas tran vp{index}_{cycle} find v(outp{index}) at={at:.4f}n",
                         f"meas tran vn{index}_{cycle} find v(outn{index}) at={at:.4f}n"]
-            right = (f"(vp{index}_{cycle} gt vhalf) * (vn{index}_{cycle} lt vhalf)" if sign > 0
-                     else f"(vn{index}_{cycle} gt vhalf) * (vp{index}_{cycle} lt vhalf)")
-            control.append(f"let errors = errors + 1 - {right}")
         for cycle in (1, 3):
             control += sample(index, cycle)
-        # OP falls first for a positive input, so OP - ON falls as the input rises
-        control += [f"let offset = -{SMALL_MV} * (d{index}_1 + d{index}_3) / (d{index}_1 - d{index}_3)",
-                    'echo "offset_mv = $&offset"']
-    control.append('echo "errors = $&errors"')
 
-    # energy: positive charge of every source over whole periods at full code
-    control.append("let energy = 0")
-    for source in ("vdd", "vclk", "vphic", "vtp", "vtn"):
+    # positive charge of every source over whole periods at full code
+    for source in SOURCES:
         control += [f"let out_{source} = -i({source})", f"let pos_{source} = out_{source} * (out_{source} gt 0)"]
         for k, (start, end) in enumerate(windows):
-            control += [f"meas tran q_{source}_{k} integ pos_{source} from={start:.4f}n to={end:.4f}n",
-                        f"let energy = energy + q_{source}_{k} * v(vdd)[0]"]
-    decisions = 8 * len(CELLS)
-    control += [f"let energy_pj = energy / {decisions} * 1e12", 'echo "energy_pj = $&energy_pj"',
-                f'echo "simulated_ns = {stop:.3f}"', ".endc", ".end"]
+            control.append(f"meas tran q_{source}_{k} integ pos_{source} from={start:.4f}n to={end:.4f}n")
+    control += [f'echo "simulated_ns = {stop:.3f}"', ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
 def interpolation():
     """Each cell driven with the coarse-phase top plates just above and below its threshold."""
-    step_mv = 2.0
     cycles = 3
     stop = rise(cycles) + 0.1
     lines = header("kurtile interpolation bench: coarse thresholds of the seven cells", stop)
@@ -149,7 +139,7 @@ def interpolation():
         threshold = equations.coarse_threshold(index)
         plates = []
         # warm-up, then the input step_mv above and below the threshold
-        for vip in (threshold, threshold + step_mv / 1000, threshold - step_mv / 1000):
+        for vip in (threshold, threshold + STEP_MV / 1000, threshold - STEP_MV / 1000):
             plates.append(equations.coarse_top_plates(vip, K))
         nodes = []
         for node in ("vup", "vun", "vlp", "vln"):
@@ -159,13 +149,8 @@ def interpolation():
         lines += instance(name, index, *nodes, "tp", "tn")
     control = [".control", "set num_threads=1", f"tran {STEP_PS}p {stop:.3f}n"]
     for index in range(1, len(CELLS) + 1):
-        threshold = equations.coarse_threshold(index)
         for cycle in (1, 2):
             control += sample(index, cycle)
-        # zero of the line through both samples, at VIP = threshold + step and threshold - step
-        control += [f"let cross = {threshold * 1000:.4f} - {step_mv} * (d{index}_1 + d{index}_2) / (d{index}_1 - d{index}_2)",
-                    f"let error = abs(cross - {threshold * 1000:.4f})",
-                    'echo "threshold_mv = $&cross"', 'echo "threshold_error_mv = $&error"']
     control += [f'echo "simulated_ns = {stop:.3f}"', ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 

@@ -82,10 +82,6 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts1_2 when cm1=$&level fall=1 td=5.5n
 let diff1 = v(x1.op) - v(x1.on)
 meas tran d1_2 find diff1 at=$&ts1_2
-let cross = 225.0000 - 2.0 * (d1_1 + d1_2) / (d1_1 - d1_2)
-let error = abs(cross - 225.0000)
-echo "threshold_mv = $&cross"
-echo "threshold_error_mv = $&error"
 let cm2 = v(x2.op) + v(x2.on)
 let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts2_1 when cm2=$&level fall=1 td=3.0n
@@ -96,10 +92,6 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts2_2 when cm2=$&level fall=1 td=5.5n
 let diff2 = v(x2.op) - v(x2.on)
 meas tran d2_2 find diff2 at=$&ts2_2
-let cross = 450.0000 - 2.0 * (d2_1 + d2_2) / (d2_1 - d2_2)
-let error = abs(cross - 450.0000)
-echo "threshold_mv = $&cross"
-echo "threshold_error_mv = $&error"
 let cm3 = v(x3.op) + v(x3.on)
 let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts3_1 when cm3=$&level fall=1 td=3.0n
@@ -110,10 +102,6 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts3_2 when cm3=$&level fall=1 td=5.5n
 let diff3 = v(x3.op) - v(x3.on)
 meas tran d3_2 find diff3 at=$&ts3_2
-let cross = 675.0000 - 2.0 * (d3_1 + d3_2) / (d3_1 - d3_2)
-let error = abs(cross - 675.0000)
-echo "threshold_mv = $&cross"
-echo "threshold_error_mv = $&error"
 let cm4 = v(x4.op) + v(x4.on)
 let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts4_1 when cm4=$&level fall=1 td=3.0n
@@ -124,10 +112,6 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts4_2 when cm4=$&level fall=1 td=5.5n
 let diff4 = v(x4.op) - v(x4.on)
 meas tran d4_2 find diff4 at=$&ts4_2
-let cross = 900.0000 - 2.0 * (d4_1 + d4_2) / (d4_1 - d4_2)
-let error = abs(cross - 900.0000)
-echo "threshold_mv = $&cross"
-echo "threshold_error_mv = $&error"
 let cm5 = v(x5.op) + v(x5.on)
 let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts5_1 when cm5=$&level fall=1 td=3.0n
@@ -138,10 +122,6 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts5_2 when cm5=$&level fall=1 td=5.5n
 let diff5 = v(x5.op) - v(x5.on)
 meas tran d5_2 find diff5 at=$&ts5_2
-let cross = 1125.0000 - 2.0 * (d5_1 + d5_2) / (d5_1 - d5_2)
-let error = abs(cross - 1125.0000)
-echo "threshold_mv = $&cross"
-echo "threshold_error_mv = $&error"
 let cm6 = v(x6.op) + v(x6.on)
 let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts6_1 when cm6=$&level fall=1 td=3.0n
@@ -152,10 +132,6 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts6_2 when cm6=$&level fall=1 td=5.5n
 let diff6 = v(x6.op) - v(x6.on)
 meas tran d6_2 find diff6 at=$&ts6_2
-let cross = 1350.0000 - 2.0 * (d6_1 + d6_2) / (d6_1 - d6_2)
-let error = abs(cross - 1350.0000)
-echo "threshold_mv = $&cross"
-echo "threshold_error_mv = $&error"
 let cm7 = v(x7.op) + v(x7.on)
 let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts7_1 when cm7=$&level fall=1 td=3.0n
@@ -166,10 +142,6 @@ let level = 2 * (v(vdd)[0] - 0.3)
 meas tran ts7_2 when cm7=$&level fall=1 td=5.5n
 let diff7 = v(x7.op) - v(x7.on)
 meas tran d7_2 find diff7 at=$&ts7_2
-let cross = 1575.0000 - 2.0 * (d7_1 + d7_2) / (d7_1 - d7_2)
-let error = abs(cross - 1575.0000)
-echo "threshold_mv = $&cross"
-echo "threshold_error_mv = $&error"
 echo "simulated_ns = 8.100"
 .endc
 .end

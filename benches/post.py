@@ -1,0 +1,121 @@
+"""Bench post-processing."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import decks  # noqa: E402
+
+MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class PostError(ValueError):
+    """A simulator log that lacks a measure or can't be read."""
+
+
+def measures(text):
+    """Every 'name = value' line of an ngspice log, refusing a value that is not a number."""
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.group(1).lower(), match.group(2)
+        if not NUMBER.fullmatch(value):
+            raise PostError(f"measure {name} has the unreadable value {value!r}")
+        found[name] = float(value)
+    return found
+
+
+def need(found, name):
+    if name not in found:
+        raise PostError(f"the log has no measure {name}")
+    return found[name]
+
+
+def decision(found, cells=len(decks.CELLS)):
+    """Figures of the decision bench: clock-to-output, wrong decisions, code-0 offset, energy."""
+    vdd = need(found, "vdd_v")
+    half = vdd / 2
+    figures = []
+
+    # clock-to-output of each cell and output edge; an edge that never came counts as NO_EDGE_S
+    for index in range(1, cells + 1):
+        for cycle in (1, 3):
+            edge = decks.rise(cycle) + decks.EDGE_PS / 2000
+            out = found.get(f"tout{index}_{cycle}", decks.NO_EDGE_S)
+            figures.append(("clock_to_output_ps", (out - edge * 1e-9) * 1e12))
+
+    # wrong decisions: the expected output high and the other low at the sample time
+    errors = 0
+    for index in range(1, cells + 1):
+        for cycle, sign in enumerate(decks.EXPECT):
+            high = need(found, f"vp{index}_{cycle}")
+            low = need(found, f"vn{index}_{cycle}")
+            if sign < 0:
+                high, low = low, high
+            if not (high > half and low < half):
+                errors += 1
+    figures.append(("errors", errors))
+
+    # offset from the outputs' difference at +1 mV and -1 mV
+    for index in range(1, cells + 1):
+        above, below = need(found, f"d{index}_1"), need(found, f"d{index}_3")
+        if above == below:
+            raise PostError(f"cell {index}: equal samples at both inputs, so no threshold can be drawn")
+        figures.append(("offset_mv", -decks.SMALL_MV * (above + below) / (above - below)))
+
+    # energy: charge delivered over both windows of every source
+    charge = sum(need(found, f"q_{source}_{window}") for source in decks.SOURCES for window in (0, 1))
+    figures.append(("energy_pj", charge * vdd / (decks.ENERGY_DECISIONS * cells) * 1e12))
+    return figures
+
+
+def interpolation(found, cells=len(decks.CELLS)):
+    """Figures of the interpolation bench: each cell's coarse threshold and its error, in mV at VIP."""
+    figures = []
+    for index in range(1, cells + 1):
+        threshold = decks.equations.coarse_threshold(index) * 1000
+        above, below = need(found, f"d{index}_1"), need(found, f"d{index}_2")
+        if above == below:
+            raise PostError(f"cell {index}: equal samples on both sides of the threshold")
+        # zero of the line through both samples, taken at threshold + step and threshold - step
+        cross = threshold - decks.STEP_MV * (above + below) / (above - below)
+        figures += [("threshold_mv", cross), ("threshold_error_mv", abs(cross - threshold))]
+    return figures
+
+
+BENCHES = {"decision": decision, "interpolation": interpolation}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}} [LOG]", file=sys.stderr)
+        return 2
+    if len(argv) > 1:
+        log = Path(argv[1])
+    elif os.environ.get("SIGNOFF_DIR"):
+        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        print("post.py: no log named and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    print(f"post.py: reading {log}", file=sys.stderr)
+    try:
+        if not log.is_file():
+            raise PostError(f"no simulator log at {log}")
+        figures = BENCHES[argv[0]](measures(log.read_text(errors="replace")))
+    except PostError as error:
+        print(f"post.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
