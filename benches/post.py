@@ -114,6 +114,11 @@ def main(argv=None):
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+
+    # run time: from the deck's writing to the log's last line
+    deck = log.with_name("run.sp")
+    if deck.is_file():
+        print(f"run_seconds = {log.stat().st_mtime - deck.stat().st_mtime:.1f}")
     return 0
 
 

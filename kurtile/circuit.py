@@ -103,7 +103,7 @@ class ComparatorSizes:
     unit_w: float = UNIT_W
     unit_l: float = UNIT_L
     tail: Size = field(default_factory=lambda: Size(1.0, 0.15, 4))
-    latch_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
+    latch_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 12))
     latch_p: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
     reset_out: Size = field(default_factory=lambda: Size(0.5, 0.15, 6))
     reset_drain: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))

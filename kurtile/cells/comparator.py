@@ -146,10 +146,11 @@ def draw(circ, tech=None, sizes=None):
     pair, pair_dx, pair_ring = assembly.place(
         lambda c, t: interp_pair.draw_into(c, pair_circuit, t, labels=("VUP", "VUN", "VLP", "VLN")),
         "nfet", "VSS", own_ring=True)
+    shield = latch.LINES["SHIELD"]
     nmos, nmos_dx, nmos_ring = assembly.place(lambda c, t: latch.draw_nmos(c, sizes, t), "nfet", "VSS",
-                                              ties=[("VSS", (0,))])
+                                              ties=[("VSS", (0, shield, -shield))])
     pmos, pmos_dx, pmos_ring = assembly.place(lambda c, t: latch.draw_pmos(c, sizes, t), "pfet", "VDD",
-                                              ties=[("VDD", (0,))], label=True)
+                                              ties=[("VDD", (0, shield, -shield))], label=True)
     for left, right in ((bias_n_ring, tail_ring), (tail_ring, pair_ring), (pair_ring, nmos_ring)):
         _bridge(cv, left, right, "VSS")
 
@@ -165,6 +166,8 @@ def draw(circ, tech=None, sizes=None):
     for net in ("OP", "ON", "OUTP"):
         runs.append((net, lines[net], nmos_dx + nmos.x_hi, ends["pmos"]))
         runs.append((mirror[net], -lines[net], nmos_dx + nmos.x_hi, ends["pmos"]))
+    for y in (shield, -shield):
+        runs.append(("VSS", y, nmos_dx + nmos.x_hi, pmos_ring.left - 300))
     for net, height in (("VB", TRACK_PITCH), ("PHICB", 2 * TRACK_PITCH)):
         for y in (height, -height):
             runs.append((net, y, bias_p_dx + bias_p.x_hi, bias_n_dx + bias_n.x_lo))
@@ -189,16 +192,31 @@ def draw(circ, tech=None, sizes=None):
     top = max(box.top for box, _ in assembly.rings)
     size = sizes.inject
     row_y = top + RING_GAP + 2000
-    x_first = bias_p_ring.left + 1000
     rise_to = row_y + 3600
     rows, trim_rings = {}, {}
-    reach_to = nmos_dx + max(x for _, x in nmos.columns) + 3400
+    columns_x = [nmos_dx + x for _, x in nmos.columns]
+    reach_to = max(columns_x) + 400
+
+    # the rows end just before the latch's columns, so the OP and ON tracks span only the branches
+    trim_rules = row_rules(cv.tech, round(size.w * 1000), round(size.l * 1000))
+    width = trim_rules.end * 2 + 2 * circuits.TRIM_BRANCHES * trim_rules.l \
+        + (2 * circuits.TRIM_BRANCHES - 1) * trim_rules.gap
+    x_first = (min(columns_x) - 1000 - width + trim_rules.end + trim_rules.l // 2) // 5 * 5
+    bias_x = x_first - 1400
     rw = guard_ring.ring_width(cv.tech)
+    # the ON row sits shifted by the distance between the two columns, so each column lands alike
+    shift = nmos.column_x["ON"] - nmos.column_x["OP"]
     for side, node, sign in (("P", "OP", 1), ("N", "ON", -1)):
         mark = cv.mark()
-        with cv.placed(dy=sign * row_y, mirror_y=sign < 0):
+        moved = 0 if sign > 0 else shift
+        with cv.placed(dx=moved, dy=sign * row_y, mirror_y=sign < 0):
             row = trim_array.draw(cv, size, tallies, side, circuits.TRIM_BRANCHES, node,
                                   x_first, rise_to - row_y, reach_to=reach_to)
+
+            # the gated bias bus runs out to a landing left of the branches
+            y = row.bus_y["VBL"]
+            cv.box("met1", bias_x - 300, y - 145, row.x_lo + 10, y + 145, "VBL")
+            via_stack(cv, bias_x, y, "met1", "met4", "VBL")
             ring = guard_ring.draw(cv, cv.local_bbox_since(mark), "nfet", "VSS", label=False)
             _tie(cv, ring, (row.track_y["VSS"],), "VSS")
         rows[side] = row
@@ -206,11 +224,13 @@ def draw(circ, tech=None, sizes=None):
         assembly.rings.append((trim_rings[side], "nfet"))
     trim = rows["P"]
 
-    # trim rings joined to the rings of the NMOS blocks on the axis
+    # trim rings joined to the rings of the NMOS blocks below them
     for side, sign in (("P", 1), ("N", -1)):
         ring = trim_rings[side]
         for block in (bias_n_ring, tail_ring, pair_ring, nmos_ring):
-            x = (block.left + block.right) // 2
+            if block.right < ring.left + 1000 or block.left > ring.right - 1000:
+                continue
+            x = (max(block.left, ring.left) + min(block.right, ring.right)) // 2 // 5 * 5
             y1, y2 = (block.top - rw, ring.bottom + rw) if sign > 0 else (ring.top - rw, block.bottom + rw)
             cv.box("met1", x - 300, y1, x + 300, y2, "VSS")
 
@@ -221,21 +241,32 @@ def draw(circ, tech=None, sizes=None):
         cv.box("met3", x - 165, min(0, y) - 180 if sign < 0 else 0, x + 165, max(0, y) + 180 if sign > 0 else 0, net)
         via_stack(cv, x, y, "met2", "met3", net)
 
-    # the gated bias line up and down to both rows' buses
+    # the gated bias line up and down from its driver, then across on met4 to both rows' landings
     x = bias_n_dx + bias_n.column_x["VBL"]
     y = row_y + trim.bus_y["VBL"]
     cv.box("met3", x - 165, -y - 180, x + 165, y + 180, "VBL")
-    for height in (y, -y):
-        via_stack(cv, x, height, "met1", "met3", "VBL")
+    for height, land in ((y, bias_x), (-y, bias_x + shift)):
+        via_stack(cv, x, height, "met3", "met4", "VBL")
+        cv.box("met4", min(x, land) - 165, height - 165, max(x, land) + 165, height + 165, "VBL")
 
-    # shields beside the outputs and the bias source's gate reach the rows' VSS tracks
+    # shields beside the outputs reach the rows' VSS tracks
     top_vss = row_y + trim.track_y["VSS"]
-    for dx, columns in ((nmos_dx, nmos.columns), (bias_p_dx, bias_p.columns)):
-        for net, x in columns:
-            if net == "VSS":
-                cv.box("met3", dx + x - 165, -top_vss - 180, dx + x + 165, top_vss + 180, "VSS")
-                for y in (top_vss, -top_vss):
-                    via_stack(cv, dx + x, y, "met2", "met3", "VSS")
+    for net, x in nmos.columns:
+        if net == "VSS":
+            cv.box("met3", nmos_dx + x - 165, -top_vss - 180, nmos_dx + x + 165, top_vss + 180, "VSS")
+            for y in (top_vss, -top_vss):
+                via_stack(cv, nmos_dx + x, y, "met2", "met3", "VSS")
+
+    # the bias source's gate column lands on the bias NMOS block's ring, above and below
+    for net, x in bias_p.columns:
+        if net == "VSS":
+            x += bias_p_dx
+            for sign in (1, -1):
+                y = sign * (bias_n_ring.top - rw // 2)
+                land = bias_n_ring.left + rw // 2
+                cv.box("met3", x - 165, min(0, y) - 180, x + 165, max(0, y) + 180, "VSS")
+                cv.box("met3", x - 165, y - 165, land + 245, y + 165, "VSS")
+                via_stack(cv, land, y, "met1", "met3", "VSS")
 
     # VDD of the bias PMOS well joins the PMOS block's ring on two mirrored met4 lines
     for sign in (1, -1):
@@ -250,6 +281,7 @@ def draw(circ, tech=None, sizes=None):
     edge = rise_to + 1200
     for side, sign in (("P", 1), ("N", -1)):
         for net, x in rows[side].rise_x.items():
+            x += 0 if sign > 0 else shift
             y1, y2 = sorted((sign * (rise_to - 200), sign * edge))
             cv.box("met2", x - 130, y1, x + 130, y2, net)
             cv.label("met2", x - 130, y2 - 260 if sign > 0 else y1, x + 130, y2 if sign > 0 else y1 + 260, net)

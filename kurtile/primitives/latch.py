@@ -8,17 +8,22 @@ SWAP = {"OP": "ON", "ON": "OP", "DP": "DN", "DN": "DP", "OUTP": "OUTN", "OUTN": 
         "MN1": "MN2", "MN2": "MN1", "MP1": "MP2", "MP2": "MP1", "MR1": "MR2", "MR2": "MR1",
         "MR3": "MR4", "MR4": "MR3", "MOPN": "MONN", "MONN": "MOPN", "MOPP": "MONP", "MONP": "MOPP"}
 
-# lines along the comparator's axis, in track pitches above it; the mirror below carries the swapped net
-LINES = {net: k * TRACK_PITCH for k, net in enumerate(("TAIL", "DN", "DP", "OP", "ON", "OUTP"))}
+# lines along the comparator's axis, in track pitches above it; the mirror below carries the swapped
+# net, and a supply line between OP and ON keeps their coupling, which regeneration doubles, small
+LINES = {net: k * TRACK_PITCH
+         for k, net in enumerate(("TAIL", "DN", "DP", "OP", "SHIELD", "ON", "OUTP"))}
 
 
-def SIDE_BY_SIDE(supply):
+def SIDE_BY_SIDE(supply, first="OP"):
     """OP and ON columns on the right, each between two supply shields.
 
-    Both outputs then see the same surroundings, and the shield between them
-    keeps the long columns from coupling OP to ON.
+    Both outputs then see the same neighbours, and the shield between them
+    keeps the long columns from coupling OP to ON. Beyond the outer shields one
+    output faces the rows and the other the ring, so the NMOS and PMOS blocks
+    take the two outputs in opposite orders and the difference cancels.
     """
-    return [(supply, "right", "full"), ("OP", "right"), (supply, "right", "full"), ("ON", "right"),
+    second = "ON" if first == "OP" else "OP"
+    return [(supply, "right", "full"), (first, "right"), (supply, "right", "full"), (second, "right"),
             (supply, "right", "full")]
 
 
@@ -46,7 +51,8 @@ def draw_nmos(cv, sizes, tallies):
               "OUTP": LINES["OUTP"]}
     levels = {"ON": 0, "OP": 1}
     columns = SIDE_BY_SIDE("VSS")
-    return draw_mirrored(cv, rules, "nfet", tallies, islands, SWAP, levels, tracks, columns)
+    return draw_mirrored(cv, rules, "nfet", tallies, islands, SWAP, levels, tracks, columns,
+                         shields=[("VSS", LINES["SHIELD"])])
 
 
 def draw_pmos(cv, sizes, tallies):
@@ -88,5 +94,6 @@ def draw_pmos(cv, sizes, tallies):
     islands = [left, Row(fingers=fingers, strips=strips, levels={}), right]
     tracks = {"VDD": 0, "DP": LINES["DP"], "OP": LINES["OP"], "ON": LINES["ON"], "OUTP": LINES["OUTP"]}
     levels = {"ON": 0, "OP": 1, "CLK": 2}
-    columns = SIDE_BY_SIDE("VDD") + [("CLK", "left")]
-    return draw_mirrored(cv, rules, "pfet", tallies, islands, SWAP, levels, tracks, columns)
+    columns = SIDE_BY_SIDE("VDD", first="ON") + [("CLK", "left")]
+    return draw_mirrored(cv, rules, "pfet", tallies, islands, SWAP, levels, tracks, columns,
+                         shields=[("VDD", LINES["SHIELD"])])

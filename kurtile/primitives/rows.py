@@ -286,7 +286,7 @@ def via_stack(cv, x, y, bottom, top, net):
             cv.centred("met3", x, y, 490, 490, net)
 
 
-def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, columns, ties=()):
+def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, columns, shields=()):
     """Draw row 0 above the axis and row 1 as its mirror below, the nets of row 1 swapped.
 
     tracks maps each net of row 0's strips to the height of its met2 track
@@ -294,7 +294,8 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
     X lands on the track of swap(X) mirrored below. levels gives each gate net
     of row 0 its bus level above the row. columns lists (net, side) for met3
     columns that join a net's tracks and buses; side is "left" or "right".
-    Nets in ties are tied to the ring by via1 where their tracks cross it.
+    shields lists (net, height) for supply tracks that no strip lands on,
+    drawn above the axis and mirrored below.
     """
     t = cv.tech
     flip = lambda net: swap.get(net, net)
@@ -303,7 +304,7 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
     reach = via // 2 + t.nm("m2.5")
 
     # row 0 sits above its highest track
-    top_track = max(tracks.values())
+    top_track = max(list(tracks.values()) + [height for _, height in shields])
     row_y = top_track + half + rules.endcap + 170
     right = layout_row(rules, t, islands)
     width = right
@@ -362,7 +363,7 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
 
     # tracks, mirrored below for row 1
     track_at = {}
-    for net, y in tracks.items():
+    for net, y in list(tracks.items()) + list(shields):
         track_at.setdefault(net, set()).add(y)
         track_at.setdefault(flip(net), set()).add(-y)
     for net, heights in track_at.items():
