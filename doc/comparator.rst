@@ -81,21 +81,26 @@ Layout
 
 The cell is mirror-symmetric about a horizontal axis, with every positive net
 above the axis and its negative twin mirrored below it, trim rows and routing
-included. Along the axis sit, from left to right, the bias source, the bias
-diode, the clocked tail, the interpolating pair, the NMOS latch with the
+included. Along the axis sit, from left to right, the bias PMOS (source and
+PHIC inverter), the bias NMOS (diode, reservoir, pass, pull-down and
+inverter), the clocked tail, the interpolating pair, the NMOS latch with the
 inverters' NMOS at its ends, and one n-well block with the PMOS latch, the
-precharge switches and the inverters' PMOS. Each block has two rows, the upper
-one drawn as on the P side and the lower one as its mirror with P and N nets
-exchanged. The latch devices are common-centroid: row 0 holds A B B A and row 1
-B A A B. Nets pass between blocks on met2 lines at fixed heights, one track
-pitch (0.42 um) apart, the positive net above the axis and its twin at the
-same distance below (DN and DP at 0.42 um, DP and DN at 0.84 um, OP and ON at
-1.26 um, ON and OP at 1.68 um, OUTP and OUTN at 2.1 um). Met3 columns join the
-upper and lower copies of a net and its gate buses. The OP and ON columns sit
-side by side with a supply column outside each, so both see the same
-neighbours, and they continue up to the OP trim row and down to the ON trim
-row. The trim rows lie above and below the NMOS part, with the enable lines
-leaving on the top and bottom edges.
+precharge switches and the inverters' PMOS. Each block has two rows, the
+upper one drawn as on the P side and the lower one as its mirror with P and
+N nets exchanged. The latch devices are common-centroid: row 0 holds A B B A
+and row 1 B A A B. Nets pass between blocks on met2 lines one track pitch
+(0.42 um) apart, the positive net above the axis and its twin at the same
+distance below: DN and DP at 0.42 um, DP and DN at 0.84 um, OP and ON at
+1.26 um, a supply line at 1.68 um that keeps OP from ON, ON and OP at
+2.1 um, and OUTP and OUTN at 2.52 um. Met3 columns join the upper and lower
+copies of a net and its gate buses. The OP and ON columns stand in a group
+with a supply column on each side of each, in the order OP then ON in the
+NMOS latch and ON then OP in the PMOS block, so what lies beyond the outer
+columns weighs the same on both outputs. The OP column continues up to the
+OP trim row and the ON column down to the ON trim row, and the ON row is
+shifted by the distance between the two columns so that each lands at the
+same place in its row. The trim rows end at the latch's columns, with the
+enable lines leaving on the top and bottom edges.
 
 Every NMOS block sits in a p-tap ring and every PMOS block in an n-well ring
 with n-tap, and ``rules/guard_ring.py`` checks that every diffusion is
@@ -107,17 +112,19 @@ Capacitance balance
 Extracted offset is very sensitive to wiring imbalance (design review R5),
 so ``make symmetry`` extracts all seven cells with ``signoff extract`` and
 runs ``kurtile.symmetry``, which fails above 20 aF between OP and ON or
-between DP and DN. On the last run of ``make symmetry`` all seven cells
-passed, with OP against ON between -13.8 and -15.2 aF and DP against DN at
-+2.0 aF, out of about 39.4 fF on each output and 20.5 fF on each drain node.
+between DP and DN. On the last run of ``make test`` all seven cells passed,
+with OP against ON between +2.6 and +4.6 aF and DP against DN between +2.0
+and +2.1 aF, out of about 50 fF on each output and 26 fF on each drain node.
 The diffusion on the twins is equal.
 
-Three earlier drawings failed the check, and their causes shaped the floorplan.
-A single CLK column beside the OP column in the PMOS block put 527 aF more CLK
-coupling on OP. Drain tracks of unequal length inside the pair gave DP 80 aF
-more TAIL coupling. OP and ON columns at opposite ends of the NMOS latch faced
-different neighbours (the pair's gate lines on one side, the PMOS block's clock
-on the other), worth about 190 aF each way.
+Earlier drawings failed the check, and their causes shaped the floorplan. A
+single CLK column beside the OP column put 527 aF more CLK coupling on OP.
+Drain tracks of unequal length inside the pair gave DP 80 aF more TAIL
+coupling. OP and ON columns at opposite ends of the NMOS latch faced
+different neighbours, about 190 aF each way. With the columns side by side,
+what lay beyond the outer shields and where each column met its trim row
+still left ON about 20 aF heavier, until the two latch blocks took the
+outputs in opposite orders and the ON row was shifted.
 
 Sizes
 -----
@@ -141,9 +148,14 @@ by the sizing loop. Widths and lengths are per finger.
    * - MT (tail)
      - 1.0/0.15 x 4
      - clock-to-output near 240 ps at tt in a pre-layout run of the bare latch
-   * - MN1, MN2 and MP1, MP2
+   * - MN1, MN2
+     - 0.5/0.15 x 12 each
+     - three fingers in each quarter of the common-centroid pattern; four
+       took 1105 ps to 1 mV at tt and 27 C on the extracted cell, twelve 718 ps
+   * - MP1, MP2
      - 0.5/0.15 x 4 each
-     - one finger in each quarter of the common-centroid pattern
+     - one finger in each quarter; the shared island of the PMOS row needs an
+       odd count a quarter
    * - precharge of OP and ON
      - 0.5/0.15 x 6 each
      - two fingers left OP and ON 20 to 30 mV apart at the end of reset on
@@ -170,25 +182,17 @@ by the sizing loop. Widths and lengths are per finger.
      - about 80 to 100 fF of reservoir on VB for the charge that each pulse
        draws onto VBL
 
-The area of each cell is 1955.7 um\ :sup:`2` (the ``area_um2`` figure of
-``signoff run signoff/kurtile.toml``).
+Each cell measures 2110.6 um\ :sup:`2` (the ``area_um2`` figure of the last
+``signoff run signoff/kurtile.toml`` in ``make test``), most of it the
+trim rows and the wiring between the blocks.
 
 Measured so far
 ---------------
 
-The interpolation bench (``benches/interpolation.sp``) drives each cell's
-pairs with the coarse-phase top-plate voltages of k = 0.25 at 2 mV above and
-below its threshold and interpolates the threshold from OP - ON at the moment
-the outputs' common mode has fallen by 0.3 V. ``signoff run`` found the
-largest error at 10.6 mV over all cells and corners, inside the 14 mV of the
-interpolation row. For Q4 at tt and 125 C the interpolated threshold was
-900.53 mV, and a bisection of the same extracted cell over two decisions
-found 901.2 mV, 0.67 mV away.
-
-The first decision-bench runs show a code-0 offset of -0.12 to -0.16 mV in
-every cell at every corner, but clock-to-output at 1 mV of 850 ps (ff hot)
-to 3.1 ns (ss), against 500 ps, and 0.75 to 1.19 pJ a decision, against
-0.3 pJ. The cause is the capacitance on OP and ON: each carries about 48 fF
-of extracted wiring, from the long trim rows, the OP and ON columns and the
-lines along the axis, where OP runs beside ON. These rows stay on the pending
-list until the floorplan is reworked.
+The interpolation row is met at every corner, and the decision rows are
+missed. The Benches guide gives the figures of every attempt, the runs that
+made them and what the next attempt will change. In short, the code-0 offset
+is within 0.2 mV in every cell at every corner, but a 1 mV decision takes
+538 ps (ff, 125 C) to 1281 ps (ss, -40 C) against 500 ps, and a decision
+costs 0.81 to 1.21 pJ against 0.3 pJ, because each output carries about 50 fF
+of wiring.
