@@ -344,3 +344,63 @@ code of a conversion and p' that of the conversion before it.
        current that the reset switch must carry without lifting the plate.
      - Not built yet. The rule is part of the block's description and the case
        is on the pending list.
+
+Findings on the drawn comparator
+--------------------------------
+
+These faults showed up once the comparators were drawn and extracted. Each
+failing case was measured on the extracted cell with the run named in the
+row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - D1
+     - With the trim branches over a PHIC foot switch a side and a static
+       bias line, the threshold of Q4 moved by 510 mV at the input between a
+       preceding full-scale input at 0 and at VDD (bisection over a second
+       decision, tt at 125 C). The shared foot node floats after PHIC and is
+       coupled to its output by about 5.5 fF, so it ended the reset 93 mV
+       apart on the two sides, and the node between each injection device and
+       its enable followed the output down.
+     - high
+     - The foot switches are removed and the enables' sources sit on VSS;
+       the bias line is gated by PHIC, so the injection devices are off while
+       the outputs fall. The same bisection gives 0.2 to 0.3 mV.
+     - decision bench, whose small inputs follow large ones of the other
+       sign; the bisection study recorded in the Comparator guide
+   * - D2
+     - Precharge switches of two fingers left OP and ON 20 to 30 mV apart at
+       the end of reset on the extracted cell, worth 177 mV of hysteresis at
+       the input.
+     - high
+     - Six fingers on the OP and ON precharge; OP and ON then start within
+       1 mV of each other.
+     - decision bench
+   * - D3
+     - A single CLK column beside OP, drain tracks of unequal length in the
+       pair, and OP and ON columns with different neighbours each put 80 to
+       530 aF more on one output or drain than on its twin, where 25 to 45 aF
+       move the threshold by 1 mV.
+     - high
+     - Every block mirror-symmetric about the axis, all four drain tracks of
+       the pair of one length, OP and ON columns side by side between supply
+       shields in opposite orders in the two latch blocks, and the ON trim
+       row shifted so both columns land alike. The imbalance is now +2.6 to
+       +4.6 aF on OP against ON and about +2 aF on DP against DN.
+     - ``make symmetry`` on all seven cells in CI
+   * - D4
+     - Each output carries about 50 fF of extracted wiring, so a 1 mV
+       decision takes up to 1281 ps at ss and -40 C and a decision costs up
+       to 1.21 pJ.
+     - high
+     - Open. The next attempt stacks the PMOS latch over the NMOS latch,
+       folds each trim side beside that block, drops the OP and ON lines
+       along the axis and shortens the PHIC and clock wiring.
+     - decision bench; the attempts are recorded in the Benches guide
