@@ -6,7 +6,7 @@ CONFIG := signoff/kurtile.toml
 
 COMPARATORS := $(foreach i,1 2 3 4 5 6 7,kt_comparator_q$(i))
 
-.PHONY: all build signoff test sweep rules symmetry clean
+.PHONY: all build signoff test sweep rules symmetry sizing sizing-smoke clean
 
 all: build
 
@@ -22,7 +22,7 @@ signoff: build
 test: build
 	$(PYTHON) -m pytest
 	$(SIGNOFF) run $(CONFIG)
-	$(MAKE) rules symmetry
+	$(MAKE) rules symmetry sizing-smoke
 	@echo "open work (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
@@ -38,6 +38,15 @@ symmetry: build
 # random unit MOS draws, each DRC and LVS clean
 sweep:
 	$(PYTHON) -m kurtile.sweep --count 24 --seed 7 --out build/sweep
+
+# the full sizing study, its front drawn and extracted, and its table for the sizing report
+sizing:
+	$(PYTHON) -m kurtile.sizing.study --trials 40 --seed 11 --workers 6 --candidates 5 \
+		--out build/sizing --table doc/sizing_trials.rst
+
+# three trials that must complete and write their report
+sizing-smoke:
+	$(PYTHON) -m kurtile.sizing.study --trials 3 --seed 11 --workers 2 --candidates 1 --out build/sizing_smoke
 
 clean:
 	rm -rf build

@@ -29,18 +29,30 @@ def schematic(circuit):
     return "\n".join(lines)
 
 
-def prelayout(circuit, report):
+# twin nets of a mirror-symmetric drawing
+TWINS = (("OP", "ON"), ("DP", "DN"))
+
+
+def prelayout(circuit, report, twins=TWINS):
     """The pre-layout netlist: drawn diffusion on every device and estimated wiring on every net.
 
     Capacitance to substrate goes to the body net of the first device, and
-    coupling between two nets stays between them.
+    coupling between two nets stays between them. Twin nets take the mean of
+    their substrate estimates: the drawing is mirror-symmetric and Magic's
+    extraction balances them within a few aF, while the estimate shields each
+    wire by a coarse stack and can differ by 0.2 fF between twins.
     """
     ground = circuit.devices[0].b
+    estimates = dict(report.ground_ff)
+    for first, second in twins:
+        if first in estimates and second in estimates:
+            mean = (estimates[first] + estimates[second]) / 2
+            estimates[first] = estimates[second] = mean
     lines = [f"* {circuit.name}: pre-layout netlist written by kurtile.netlist with the drawing's report",
              f".subckt {circuit.name} {' '.join(circuit.ports)}"]
     lines += [_device_line(d, report) for d in circuit.devices]
     count = 0
-    for net, cap in sorted(report.ground_ff.items()):
+    for net, cap in sorted(estimates.items()):
         if net != ground and cap > 0:
             lines.append(f"Cw{count} {net} {ground} {cap:.4g}f")
             count += 1

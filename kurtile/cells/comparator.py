@@ -188,9 +188,12 @@ def draw(circ, tech=None, sizes=None):
         via_stack(cv, x, 0, "met3", "met4", "PHIC")
     cv.box("met4", phic[0] - 165, -165, phic[1] + 165, 165, "PHIC")
 
-    # trim rows above and below
+    # trim rows above and below; injection and enable devices share one row, so one gate size
     top = max(box.top for box, _ in assembly.rings)
     size = sizes.inject
+    if (sizes.enable.w, sizes.enable.l) != (size.w, size.l):
+        raise DrawError(f"the enable switch ({sizes.enable.w}/{sizes.enable.l}) must match the injection device "
+                        f"({size.w}/{size.l}), because both share one trim row")
     row_y = top + RING_GAP + 2000
     rise_to = row_y + 3600
     rows, trim_rings = {}, {}

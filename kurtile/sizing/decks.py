@@ -1,0 +1,256 @@
+"""Pre-layout sizing decks."""
+
+import math
+import numbers
+
+from kurtile import circuit, equations
+from kurtile.sizing import runner
+
+# share the signoff bench's clock, load and sources, so both benches agree
+bench = runner.post.decks
+
+# code-0 inputs in mV at the comparator: -large, +small, +large, -small
+CODE_ZERO_MV = (-bench.LARGE_MV, bench.SMALL_MV, bench.LARGE_MV, -bench.SMALL_MV)
+EXPECT = bench.EXPECT
+# full-code cycles: a lead cycle keeps each code change out of the energy windows
+FULL_CODES = (31, -31)
+LEAD_CYCLES = 1
+COUNTED_CYCLES = 2
+# outputs are read this long after each code-0 clock edge, in ns
+READ_AFTER_NS = 1.1
+# an output edge that never came counts as this delay
+NO_EDGE_PS = 1e12
+SOURCES = bench.SOURCES
+DECISION_MAY_FAIL = ("tout1", "tout3")
+
+# kickback bench: one plate of input units, drains like DP and sources like TAIL
+KICK_EDGE_NS = 0.5
+KICK_HIGH_NS = 1.25
+KICK_STOP_NS = 3.0
+KICK_STEP_PS = 5
+DRAIN_FALL_PS = 100
+TAIL_LEVEL = 1.15
+TAIL_FALL_PS = 100
+RESET_RISE_PS = 400
+# the tail dips below VSS when CLK falls (kurtile architecture, section CDACs, budget 1)
+TAIL_DIP = -0.07
+TAIL_SETTLE_NS = 0.6
+
+
+class DeckError(runner.RunError):
+    """A deck that can't be written, or measures that can't give a figure."""
+
+
+def _number(name, value):
+    """A finite number, or DeckError."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise DeckError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _positive(name, value):
+    """A number above zero, or DeckError."""
+    value = _number(name, value)
+    if value <= 0:
+        raise DeckError(f"{name} must be positive, got {value!r}")
+    return value
+
+
+def _need(measures, name):
+    """One measure as a finite number, or DeckError."""
+    if name not in measures:
+        raise DeckError(f"the run printed no measure {name}")
+    return _number(f"measure {name}", measures[name])
+
+
+def subckt_ports(netlist_text, cell_name):
+    """Ports of cell_name's .subckt line, continuation lines included."""
+    lines = netlist_text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell_name.lower():
+            continue
+        ports = words[2:]
+        for follow in lines[index + 1:]:
+            if not follow.startswith("+"):
+                break
+            ports += follow[1:].split()
+        return [port for port in ports if "=" not in port]
+    raise DeckError(f"the netlist defines no .subckt {cell_name}")
+
+
+def bench_nets(ports):
+    """The bench net of every comparator port, in port order."""
+    fixed = {"VDD": "vdd", "VSS": "0", "CLK": "clk", "PHIC": "phic", "VUP": "vup", "VUN": "vun",
+             "VLP": "vlp", "VLN": "vln", "OUTP": "outp", "OUTN": "outn"}
+    trim = {port: side for side in ("P", "N") for port in circuit.trim_ports(side)}
+    upper = [port.upper() for port in ports]
+
+    # check the port set
+    expected = set(fixed) | set(trim)
+    missing = sorted(expected - set(upper))
+    unknown = sorted(set(upper) - expected)
+    if missing or unknown or len(set(upper)) != len(upper):
+        raise DeckError(f"comparator ports differ from the cell's: missing {missing}, unknown {unknown}")
+    return [fixed[port] if port in fixed else f"t{trim[port].lower()}" for port in upper]
+
+
+def _level(code, side):
+    """Trim line of one side at a code: TN high for positive codes, TP for negative."""
+    high = code > 0 if side == "n" else code < 0
+    return "{vdd}" if high else "0"
+
+
+def decision_deck(netlist_text, cell_name, corner, temp):
+    """One comparator at 400 MHz: four code-0 decisions, then full codes of both signs for energy.
+
+    The cell is the pre-layout or extracted subckt in netlist_text, whose
+    devices are flat. Cycles 0 to 3 take -200 mV, +1 mV, +200 mV and -1 mV at
+    code 0, applied equally to both pairs around the common mode; then each
+    full code has one lead cycle, whose code change stays out of the energy
+    windows, and two counted cycles at zero input.
+    """
+    nets = bench_nets(subckt_ports(netlist_text, cell_name))
+    inputs = list(CODE_ZERO_MV)
+    codes = [0] * len(CODE_ZERO_MV)
+    windows = []
+    for code in FULL_CODES:
+        first = len(codes) + LEAD_CYCLES
+        inputs += [0.0] * (LEAD_CYCLES + COUNTED_CYCLES)
+        codes += [code] * (LEAD_CYCLES + COUNTED_CYCLES)
+        windows.append((bench.rise(first) - bench.WINDOW_LEAD_NS,
+                        bench.rise(first + COUNTED_CYCLES) - bench.WINDOW_LEAD_NS))
+    stop = windows[-1][1] + 0.1
+
+    # add title, models and cell
+    models = runner.models_header(corner, temp)
+    lines = [f"* kurtile sizing decision bench: {cell_name} at {corner} {temp:g} C, 400 MHz", *models,
+             f".param vdd={equations.VDD:g}", f".param vcm={bench.COMMON_MODE:.6g}",
+             netlist_text.rstrip("\n")]
+
+    # drive clock, inputs and codes
+    lines += ["Vdd vdd 0 {vdd}",
+              f"Vclk clk 0 pulse(0 {{vdd}} {bench.FIRST_RISE_NS}n {bench.EDGE_PS}p {bench.EDGE_PS}p "
+              f"{bench.HIGH_NS}n {bench.PERIOD_NS}n)",
+              f"Vphic phic 0 pulse(0 {{vdd}} {bench.FIRST_RISE_NS}n {bench.EDGE_PS}p {bench.EDGE_PS}p "
+              f"{bench.PHIC_WIDTH_NS}n {bench.PERIOD_NS}n)"]
+    lines += [f"Vin vin 0 {bench.pwl(inputs, 0.6, scale='m')}",
+              "Eup vup 0 vol='vcm+v(vin)/2'", "Eun vun 0 vol='vcm-v(vin)/2'",
+              "Elp vlp 0 vol='vcm+v(vin)/2'", "Eln vln 0 vol='vcm-v(vin)/2'",
+              f"Vtn tn 0 {bench.pwl([_level(code, 'n') for code in codes], bench.CODE_LEAD_NS)}",
+              f"Vtp tp 0 {bench.pwl([_level(code, 'p') for code in codes], bench.CODE_LEAD_NS)}"]
+
+    # place the loaded cell
+    lines.append("X1 " + " ".join(nets[:10]))
+    lines += ["+ " + " ".join(nets[start:start + 20]) for start in range(10, len(nets), 20)]
+    lines[-1] += f" {cell_name}"
+    lines += [f"Cp outp 0 {bench.LOAD_FF}f", f"Cn outn 0 {bench.LOAD_FF}f"]
+
+    # measure code-0 edges and levels
+    control = [".control", "set num_threads=1", f"tran {bench.STEP_PS}p {stop:.3f}n",
+               "let vhalf = v(vdd)[0] / 2", "let vdd_v = v(vdd)[0]", 'echo "vdd_v = $&vdd_v"']
+    for cycle, edge in ((1, "outp"), (3, "outn")):
+        control.append(f"meas tran tout{cycle} when v({edge})=$&vhalf rise=1 td={bench.rise(cycle)}n")
+    for cycle in range(len(CODE_ZERO_MV)):
+        at = bench.rise(cycle) + READ_AFTER_NS
+        control += [f"meas tran vp{cycle} find v(outp) at={at:.4f}n",
+                     f"meas tran vn{cycle} find v(outn) at={at:.4f}n"]
+
+    # count charge delivered while driving high
+    for source in SOURCES:
+        control += [f"let out_{source} = -i({source})", f"let pos_{source} = out_{source} * (out_{source} gt 0)"]
+        for window, (start, end) in enumerate(windows):
+            control.append(f"meas tran q_{source}_{window} integ pos_{source} from={start:.4f}n to={end:.4f}n")
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def decision_figures(measures):
+    """Clock-to-output (worst edge, ps), wrong code-0 decisions and energy a decision (pJ)."""
+    vdd = _positive("measure vdd_v", _need(measures, "vdd_v"))
+    half = vdd / 2
+
+    # take both output edges
+    delays = []
+    for cycle in (1, 3):
+        name = f"tout{cycle}"
+        if name in measures:
+            edge = (bench.rise(cycle) + bench.EDGE_PS / 2000) * 1e-9
+            delays.append((_need(measures, name) - edge) * 1e12)
+        else:
+            delays.append(NO_EDGE_PS)
+
+    # count wrong decisions
+    errors = 0
+    for cycle, sign in enumerate(EXPECT):
+        high, low = _need(measures, f"vp{cycle}"), _need(measures, f"vn{cycle}")
+        if sign < 0:
+            high, low = low, high
+        if not (high > half and low < half):
+            errors += 1
+
+    # sum delivered charge
+    charge = sum(_need(measures, f"q_{source}_{window}") for source in SOURCES for window in range(len(FULL_CODES)))
+    decisions = COUNTED_CYCLES * len(FULL_CODES)
+    return {"clock_to_output_ps": max(delays), "errors": errors, "energy_pj": charge * vdd / decisions * 1e12}
+
+
+def _units(count, unit_w, unit_l):
+    """Input units on the plate, two fingers each, drains on dp and sources on tail."""
+    model = circuit.MODELS["nfet"]
+    return [f"Xu{index} dp plate tail 0 {model} w={unit_w:g} l={unit_l:g} m=2 mult=2"
+            for index in range(1, count + 1)]
+
+
+def kickback_deck(unit_w, unit_l, plate_pf, units=equations.UNITS_ON_PLATE, corner="ff", temp=125,
+                  gate_v=equations.VDD):
+    """One top plate of plate_pf pF, precharged to gate_v and floating, under the gates of units input units.
+
+    This is the one-plate bench of the Design review of the architecture,
+    finding R2; run it at ff hot with plate_pf at the cap-low value.
+
+    The drains fall like DP and the sources like TAIL when CLK rises, and both
+    return in reset, the tail after a dip below VSS; ideal sources drive them.
+    """
+    unit_w = _positive("unit width", unit_w)
+    unit_l = _positive("unit length", unit_l)
+    plate_pf = _positive("plate capacitance", plate_pf)
+    gate_v = _positive("gate voltage", gate_v)
+    if isinstance(units, bool) or not isinstance(units, numbers.Integral) or units < 1:
+        raise DeckError(f"units must be a whole number of at least 1, got {units!r}")
+    vdd = equations.VDD
+    fall = KICK_EDGE_NS + KICK_HIGH_NS
+
+    # shape drain and tail
+    drain = [(0, vdd), (KICK_EDGE_NS, vdd), (KICK_EDGE_NS + DRAIN_FALL_PS / 1000, 0),
+             (fall, 0), (fall + RESET_RISE_PS / 1000, vdd)]
+    tail = [(0, TAIL_LEVEL), (KICK_EDGE_NS, TAIL_LEVEL), (KICK_EDGE_NS + TAIL_FALL_PS / 1000, 0),
+            (fall, 0), (fall + RESET_RISE_PS / 1000, TAIL_DIP), (fall + TAIL_SETTLE_NS, TAIL_LEVEL)]
+
+    def pwl(points):
+        return "pwl(" + " ".join(f"{time:.4f}n {level:g}" for time, level in points) + ")"
+
+    # add models, plate and units
+    models = runner.models_header(corner, temp)
+    lines = [f"* kurtile sizing kickback bench: {units} units of {unit_w:g}/{unit_l:g} um on {plate_pf:g} pF "
+             f"at {corner} {temp:g} C", *models,
+             f"Cplate plate 0 {plate_pf:g}p", f".ic v(plate)={gate_v:g}",
+             *_units(units, unit_w, unit_l),
+             f"Vdp dp 0 {pwl(drain)}", f"Vtail tail 0 {pwl(tail)}"]
+
+    # measure level and extremes
+    control = [".control", "set num_threads=1", f"tran {KICK_STEP_PS}p {KICK_STOP_NS}n",
+               f"meas tran plate_level find v(plate) at={KICK_EDGE_NS}n",
+               f"meas tran plate_low min v(plate) from={KICK_EDGE_NS}n to={KICK_STOP_NS}n",
+               f"meas tran plate_high max v(plate) from={KICK_EDGE_NS}n to={KICK_STOP_NS}n",
+               ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def kickback_figure(measures):
+    """The plate's largest excursion from its precharged level, in mV."""
+    level = _need(measures, "plate_level")
+    low, high = _need(measures, "plate_low"), _need(measures, "plate_high")
+    if low > high:
+        raise DeckError(f"plate low {low} V lies above plate high {high} V")
+    return max(level - low, high - level) * 1000

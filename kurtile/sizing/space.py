@@ -1,0 +1,74 @@
+"""Sizing space and hand screens."""
+
+from dataclasses import replace
+
+from kurtile import equations
+from kurtile.circuit import ComparatorSizes, Size
+
+# choices of each sized quantity; finger counts keep the drawing's symmetry rules
+CHOICES = {
+    "unit_w": (0.42, 0.5, 0.6, 0.8),
+    "unit_l": (0.15, 0.18, 0.25),
+    "tail_fingers": (2, 4, 6, 8),
+    "latch_n_fingers": (4, 8, 12, 16),
+    "latch_p_fingers": (4, 12),
+    "reset_out_fingers": (2, 6, 10),
+    "inverter_fingers": (2, 4),
+    "inject_l": (0.15, 0.3, 0.5),
+    "bias_source_l": (2.0, 4.0, 8.0),
+    "cdac_unit_ff": (40, 70, 100, 150, 200),
+}
+
+# the library's current sizes, as a point of the space
+DEFAULT = {"unit_w": 0.42, "unit_l": 0.15, "tail_fingers": 4, "latch_n_fingers": 12, "latch_p_fingers": 4,
+           "reset_out_fingers": 6, "inverter_fingers": 2, "inject_l": 0.15, "bias_source_l": 4.0,
+           "cdac_unit_ff": 70}
+
+K = 0.25
+# the offset that 30 seeds must keep inside a 30 mV trim range, as three sigma
+OFFSET_SIGMA_LIMIT_MV = 10.0
+
+
+class SpaceError(ValueError):
+    """A point outside the sizing space."""
+
+
+def check(point):
+    """Refuse a point with a missing, extra or unknown value."""
+    missing = sorted(set(CHOICES) - set(point))
+    extra = sorted(set(point) - set(CHOICES))
+    if missing or extra:
+        raise SpaceError(f"point lacks {missing} or has unknown {extra}")
+    for name, value in point.items():
+        if value not in CHOICES[name]:
+            raise SpaceError(f"{name} = {value} is not one of {CHOICES[name]}")
+    return point
+
+
+def sizes(point):
+    """The comparator sizes of a point of the space."""
+    check(point)
+    base = ComparatorSizes()
+    return replace(base,
+                   unit_w=point["unit_w"], unit_l=point["unit_l"],
+                   tail=Size(base.tail.w, base.tail.l, point["tail_fingers"]),
+                   latch_n=Size(base.latch_n.w, base.latch_n.l, point["latch_n_fingers"]),
+                   latch_p=Size(base.latch_p.w, base.latch_p.l, point["latch_p_fingers"]),
+                   reset_out=Size(base.reset_out.w, base.reset_out.l, point["reset_out_fingers"]),
+                   inverter_n=Size(base.inverter_n.w, base.inverter_n.l, point["inverter_fingers"]),
+                   inverter_p=Size(base.inverter_p.w, base.inverter_p.l, point["inverter_fingers"]),
+                   inject=Size(base.inject.w, point["inject_l"], base.inject.fingers),
+                   enable=Size(base.enable.w, point["inject_l"], base.enable.fingers),
+                   bias_source=Size(base.bias_source.w, point["bias_source_l"], base.bias_source.fingers))
+
+
+def plate_pf(point):
+    """Capacitance of one top plate, 16 units over k, in pF."""
+    return equations.plate_capacitance(point["cdac_unit_ff"] * 1e-15, K) * 1e12
+
+
+def screen(point):
+    """Hand screens of a point: offset sigma of eight units a side, in mV, and whether it passes."""
+    check(point)
+    sigma_mv = equations.offset_sigma(point["unit_w"], point["unit_l"]) * 1000
+    return {"offset_sigma_mv": sigma_mv, "offset_ok": sigma_mv <= OFFSET_SIGMA_LIMIT_MV}
