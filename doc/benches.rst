@@ -84,10 +84,10 @@ the trim current and the static bias current, which the count leaves out.
 Attempts on the decision rows
 -----------------------------
 
-``clock_to_output``, ``decision_errors`` and ``energy`` are missed, and each
-attempt is recorded here with the ``signoff run`` that measured it. The
-interpolation row is met at every corner (8.8 mV worst, ff at -40 C, on the
-run of the second attempt).
+``clock_to_output`` and ``energy`` are missed, and each attempt is recorded
+here with the ``signoff run`` that measured it. ``decision_errors`` is met at
+every corner since the third attempt. The interpolation row is met at every
+corner (8.6 mV worst, ff at -40 C, on the run of the third attempt).
 
 .. list-table::
    :header-rows: 1
@@ -116,12 +116,24 @@ run of the second attempt).
        tt 125, ss -40, ss 125, ff -40 and ff 125 C; errors 14 at ss -40 C
        only, all late decisions; energy 0.90, 1.15, 0.81, 1.01, 1.07 and
        1.21 pJ at the same corners
+   * - 3
+     - sizes of trial 19 of the sizing study (Sizing guide): input units of
+       two 0.8/0.18 um fingers, tail 6, NMOS latch 16, precharge of OP and
+       ON 10, inverters 4, injection and enable devices 0.42/0.5 um; cell
+       area 2271.1 um\ :sup:`2`
+     - clock-to-output worst 668, 540, 945, 705, 459 and 425 ps at tt -40,
+       tt 125, ss -40, ss 125, ff -40 and ff 125 C, so both ff corners meet
+       500 ps; errors 0 at every corner; energy 1.23, 1.42, 1.12, 1.33, 1.32
+       and 1.54 pJ at the same corners; interpolation 8.6 mV worst (ff
+       -40 C). From ``signoff run signoff/kurtile.toml`` in ``make test`` on
+       2026-12-19.
 
 The second attempt's extracted Q4 carries 50 fF of wiring on OP and on ON
 and 26 fF on DP and on DN. A run of the same cell with 20 fF added to each
 output in the schematic already took 650 ps at ss and -40 C with the stronger
 latch, so the wiring, not the latch alone, sets the speed. The third attempt
-will change the floorplan: the PMOS latch stacked over the NMOS latch so that
+took the sizes of the sizing study and traded energy for speed. The next
+attempt will change the floorplan: the PMOS latch stacked over the NMOS latch so that
 OP and ON stay inside one block, each trim side folded into rows beside that
 block instead of one 27 um row, no OP and ON lines along the axis, and the
 PHIC and clock wiring shortened (18 fF each now). The latch and the input

@@ -113,8 +113,9 @@ Extracted offset is very sensitive to wiring imbalance (design review R5),
 so ``make symmetry`` extracts all seven cells with ``signoff extract`` and
 runs ``kurtile.symmetry``, which fails above 20 aF between OP and ON or
 between DP and DN. On the last run of ``make test`` all seven cells passed,
-with OP against ON between +2.6 and +4.6 aF and DP against DN between +2.0
-and +2.1 aF, out of about 50 fF on each output and 26 fF on each drain node.
+with OP against ON between +4.0 and +4.9 aF and DP against DN between +1.6
+and +2.7 aF, out of about 61 fF on each output and 31 fF on each drain node
+(the sizes of the sizing study).
 The diffusion on the twins is equal.
 
 Earlier drawings failed the check, and their causes shaped the floorplan. A
@@ -129,8 +130,9 @@ outputs in opposite orders and the ON row was shifted.
 Sizes
 -----
 
-The sizes below are the library's first choice and are meant to be replaced
-by the sizing loop. Widths and lengths are per finger.
+The sizes below come from trial 19 of the sizing study (Sizing guide), on
+top of the first choice whose reasons are kept in the last column. Widths and
+lengths are per finger.
 
 .. list-table::
    :header-rows: 1
@@ -140,37 +142,40 @@ by the sizing loop. Widths and lengths are per finger.
      - w/l (um) x fingers
      - Reason
    * - input units M1 to M4
-     - 0.42/0.15 x 2 a unit
-     - the smallest legal unit keeps the 28 units on a CDAC plate small;
-       ``equations.offset_sigma`` gives an offset sigma of 19.6 mV at the
-       comparator for eight such units a side, against a trim range of 30 mV,
-       so the sizing loop must trade unit area against kickback
+     - 0.8/0.18 x 2 a unit
+     - ``equations.offset_sigma`` gives 7.4 mV of offset sigma for eight such
+       units a side (19.6 mV for the first choice, 0.42/0.15), inside a third
+       of the 30 mV trim range; their kickback needs a CDAC unit of 150 fF
+       (Sizing guide, section Kickback)
    * - MT (tail)
-     - 1.0/0.15 x 4
-     - clock-to-output near 240 ps at tt in a pre-layout run of the bare latch
+     - 1.0/0.15 x 6
+     - chosen by the sizing study; the first choice of 4 gave clock-to-output
+       near 240 ps at tt in a pre-layout run of the bare latch
    * - MN1, MN2
-     - 0.5/0.15 x 12 each
-     - three fingers in each quarter of the common-centroid pattern; four
-       took 1105 ps to 1 mV at tt and 27 C on the extracted cell, twelve 718 ps
+     - 0.5/0.15 x 16 each
+     - four fingers in each quarter of the common-centroid pattern, chosen
+       by the sizing study; four took 1105 ps to 1 mV at tt and 27 C on the
+       extracted cell, twelve 718 ps
    * - MP1, MP2
      - 0.5/0.15 x 4 each
      - one finger in each quarter; the shared island of the PMOS row needs an
        odd count a quarter
    * - precharge of OP and ON
-     - 0.5/0.15 x 6 each
-     - two fingers left OP and ON 20 to 30 mV apart at the end of reset on
-       the extracted layout, worth 177 mV of hysteresis at the input; six
-       bring them within 1 mV
+     - 0.5/0.15 x 10 each
+     - chosen by the sizing study; two fingers left OP and ON 20 to 30 mV
+       apart at the end of reset on the extracted layout, worth 177 mV of
+       hysteresis at the input, and six brought them within 1 mV
    * - precharge of DP and DN
      - 0.5/0.15 x 2 each
      - one finger in each half of the mirrored row
    * - inverters
-     - 0.5/0.15 x 2 (n and p)
-     - drive the 10 fF bench load
+     - 0.5/0.15 x 4 (n and p)
+     - drive the 10 fF bench load; four chosen by the sizing study
    * - MIPj, MINj and MEPj, MENj
-     - 0.42/0.15 x 1
-     - smallest device; the branch current is set by VB, not by geometry
-       (design review R10)
+     - 0.42/0.5 x 1
+     - length chosen by the sizing study; the branch current is set by VB,
+       not by geometry (design review R10), but the review of the trim
+       scheme (T1 to T4) found the gated line far too weak
    * - MBS
      - 0.42/4.0 x 2
      - a few microamperes into the diode; its gate is on VSS
@@ -182,17 +187,19 @@ by the sizing loop. Widths and lengths are per finger.
      - about 80 to 100 fF of reservoir on VB for the charge that each pulse
        draws onto VBL
 
-Each cell measures 2110.6 um\ :sup:`2` (the ``area_um2`` figure of the last
+Each cell measures 2271.1 um\ :sup:`2` (the ``area_um2`` figure of the last
 ``signoff run signoff/kurtile.toml`` in ``make test``), most of it the
 trim rows and the wiring between the blocks.
 
 Measured so far
 ---------------
 
-The interpolation row is met at every corner, and the decision rows are
-missed. The Benches guide gives the figures of every attempt, the runs that
-made them and what the next attempt will change. In short, the code-0 offset
-is within 0.2 mV in every cell at every corner, but a 1 mV decision takes
-538 ps (ff, 125 C) to 1281 ps (ss, -40 C) against 500 ps, and a decision
-costs 0.81 to 1.21 pJ against 0.3 pJ, because each output carries about 50 fF
-of wiring.
+The interpolation and decision-error rows are met at every corner, and the
+clock-to-output and energy rows are missed. The Benches guide gives the
+figures of every attempt, the runs that made them and what the next attempt
+will change. In short, on the run of the third attempt the code-0 offset is
+within 0.014 mV in every cell at every corner, a 1 mV decision takes 425 ps
+(ff, 125 C) to 945 ps (ss, -40 C) against 500 ps, and a decision costs 1.12
+to 1.54 pJ against 0.3 pJ. The review of the trim scheme (Design review,
+T1 to T14) found that the gated bias line cannot give the trim range; the
+trim rows stay drawn as they are until the static line replaces it.

@@ -392,8 +392,9 @@ row.
      - Every block mirror-symmetric about the axis, all four drain tracks of
        the pair of one length, OP and ON columns side by side between supply
        shields in opposite orders in the two latch blocks, and the ON trim
-       row shifted so both columns land alike. The imbalance is now +2.6 to
-       +4.6 aF on OP against ON and about +2 aF on DP against DN.
+       row shifted so both columns land alike. The imbalance is now +4.0 to
+       +4.9 aF on OP against ON and +1.6 to +2.7 aF on DP against DN
+       (``make test`` with the sizes of the sizing study).
      - ``make symmetry`` on all seven cells in CI
    * - D4
      - Each output carries about 50 fF of extracted wiring, so a 1 mV
@@ -404,3 +405,148 @@ row.
        folds each trim side beside that block, drops the OP and ON lines
        along the axis and shortens the PHIC and clock wiring.
      - decision bench; the attempts are recorded in the Benches guide
+
+Review of the gated-bias trim scheme
+------------------------------------
+
+The trim scheme of the Comparator guide (injection device over enable per
+branch, enables' sources on VSS, bias line VBL gated by PHIC) was reviewed on
+its own. The reviewer rebuilt the comparator, trim rows and bias line as a
+pre-layout netlist from the sizes of the first comparator (input units
+0.42/0.15, tail 4, latch 12 and 4 fingers) with its own diffusion and wiring
+estimates, ideal CLK and PHIC sources with 20 ps edges, and Q4 modelled as one
+16-finger pair a side. Thresholds come from decision sweeps. The decks ran
+in a scratch folder and are not committed, so every figure below stands only
+as the review's reading, not as a project run. None of these faults is fixed
+yet; the trim rows of the specification stay in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 30 21
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix proposed by the review
+     - Test or run that will cover it
+   * - T1
+     - The gated line never reaches the bias. With pulses at 400 MHz, VB
+       falls to 0.60 to 0.69 V and VBL peaks at 0.35 to 0.44 V in the
+       comparator. The line takes about 28 fF, so its refill needs about
+       6.7 uA against the 5.3 uA of MBS at ss cold; the diode carries no
+       charge there, so VB is set by charge balance. The trim range at
+       code 31 is 0.01 mV (ss cold) to 1.5 mV (ff hot) against 30 mV, and
+       its sign is that of the line's coupling, not of the injected current.
+     - high
+     - A static gate line at a replica voltage, each branch selected by
+       switching its gate between the line and VSS; no passive charge
+       sharing.
+     - trim bench, every code of Q4 at six corners
+   * - T2
+     - With the line held at VB by an ideal driver (a diagnostic only), the
+       one-branch step is 5.9 mV at ss cold and 11.7 mV at ff hot, a spread
+       of 1.97 against the window of 1.29 and above the 4 mV step limit:
+       MBS's current does not follow the input pair's gm.
+     - high
+     - Derive the branch current from a scaled copy of an input unit at the
+       common mode and the tail's evaluation voltage.
+     - trim bench at six corners
+   * - T3
+     - Once the branches conduct, the floating node between injection device
+       and enable gives the comparator a memory: with the ideal driver at
+       code 0, the threshold after a +200 mV decision differs from that after
+       a -200 mV one by 1.2 mV (ss cold) to 29 mV (ff cold). The 0.2 mV of
+       the Comparator guide was measured at tt 125 C only, where the drooped
+       line barely turns the devices on.
+     - high
+     - One injection device a branch, source on VSS, selected at its gate;
+       a history case (previous decision at full scale of each sign) at six
+       corners.
+     - trim bench with a history case
+   * - T4
+     - Branch mismatch: a 0.42/0.15 injection device has a Vth sigma of
+       about 56 mV by the kit's mismatch coefficients, and three seeds of 31
+       branches gave 6 to 14 branches under a quarter of the mean current at
+       a 0.45 V gate, and a largest branch of 5 to 8 times the mean.
+     - high
+     - Injection devices 0.42 um wide and 2 to 4 um long on a static line;
+       per-code sweeps on a few seeds.
+     - mismatch bench with per-code sweeps
+   * - T5
+     - Offset of the first comparator sizes on 30 seeds at tt 27 C: sigma
+       39 mV, 13 of 30 seeds beyond 30 mV. By hand the latch PMOS (about
+       44 mV a device) and NMOS (about 22 mV) dominate over the input side
+       (about 14 mV).
+     - high
+     - More area in the latch and input devices, checked against kickback
+       and energy; the sizing loop's offset screen counts the input units
+       only, so it misses this.
+     - mismatch bench, 30 seeds
+   * - T6
+     - The 62 trim drains add about 11 fF a side; the 1 mV decision takes
+       653 to 669 ps at ss cold with the trim rows and 415 ps without them in
+       the review's netlist.
+     - high
+     - Share drain strips between branch pairs with the least drain area, or
+       move the trim off OP and ON; put the branch drains into the sizing
+       loop.
+     - decision bench
+   * - T7
+     - The trim costs 70 to 80 fJ a decision (MBS 22 to 29 fJ, PHICB
+       inverter 8 to 9 fJ, drain recharge 37 to 44 fJ) against a 60 fJ share.
+     - medium
+     - A static line shared by the seven comparators and fewer drains.
+     - decision bench energy
+   * - T8
+     - VB depends on cadence and code: VBL ends a pulse at 0.605 V after
+       idle and 0.463 V in continuous pulsing at ss cold; code 0 against 31
+       shifts it 10 to 16 mV, worth a factor of 10 to 100 in subthreshold
+       branch current.
+     - medium
+     - As T1; add idle-then-decide and calibrate-then-convert cases.
+     - trim and calibration benches
+   * - T9
+     - The VBL edges couple unequally into OP and ON: with one side's 31
+       gates alone on the line, the threshold moves 35 to 62 mV. Only the
+       symmetry of the two sides cancels it, and a 20 aF imbalance gives
+       about 0.3 mV.
+     - medium
+     - No edges on the gate line; failing that, VBL-to-OP and VBL-to-ON
+       coupling in ``make symmetry``.
+     - ``make symmetry``
+   * - T10
+     - VBL reaches 90 % of its peak 118 to 143 ps after CLK while
+       regeneration starts at 115 to 130 ps, and a PHIC made by an inverter
+       chain varies by a factor of 1.59 over the corners.
+     - medium
+     - A static line; otherwise PHIC timed from a replica inside the cell.
+     - decision and trim benches with PHIC from the array (case C2)
+   * - T11
+     - With PHIC held low, codes +-31 still move the threshold by 0.19 mV at
+       ff hot, through leakage of the off injection devices.
+     - medium
+     - Longer injection devices, as T4.
+     - trim bench, PHIC-held-low case (finding R11)
+   * - T12
+     - PHICB lags PHIC by 10 to 16 ps, so MGP and MGD overlap and VBL ends
+       6 to 14 mV lower than with an ideal complement.
+     - low
+     - Make-before-break drive from the phase logic.
+     - trim bench
+   * - T13
+     - OP and ON peak at 1.92 to 1.96 V; ff hot is over the 1.95 V model
+       limit, mostly from CLK coupling through the precharge devices.
+     - low
+     - No VBL edge at the CLK edge and less CLK-to-output coupling.
+     - conversion bench, device_voltage row
+   * - T14
+     - CLK draws 44 to 51 fJ a decision against a 40 fJ share.
+     - low
+     - Smaller tail and precharge devices.
+     - decision bench energy
+
+The review found these held: the PHIC line's own energy (10 fJ), every code
+giving the code-0 threshold within 0.002 mV with PHIC held low at the cold
+corners, the scheme's own memory figure at its own bias, a tail dip of
+-58 to -63 mV, VB, VBL and the middle nodes under 1 V, and start-up of VB in
+about 14 ns by hand.

@@ -32,13 +32,14 @@ The estimate was compared with Magic's extraction of the same cells
 (``signoff extract signoff/kurtile.toml CELL``, read with
 ``kurtile.extracted``). Area and fringe capacitance to substrate count only
 where no lower conductor shields the wire. On ``kt_interp_pair_1``,
-``kt_interp_pair_4`` and ``kt_interp_pair_7`` the estimate lies between 0.93
+``kt_interp_pair_4`` and ``kt_interp_pair_7``, drawn with the former
+0.42/0.15 um unit before the sizing study, the estimate lies between 0.93
 and 1.22 times Magic's total on every signal net, and the coupling terms agree
 within about 10 % where they are large (DP to TAIL 3.58 fF against Magic's
 3.57 fF on an earlier drawing of the pair). ``tests/test_against_magic.py`` holds DP, DN, TAIL, VUP and VLN of
 ``kt_interp_pair_4`` between 0.8 and 1.25 times Magic's value and the summed AD
-and AS of DP, DN, TAIL and VSS within 2 %, and they agreed exactly on the
-last run.
+and AS of DP, DN, TAIL and VSS within 2 %; they pass on the 0.8/0.18 um
+unit in ``make test``.
 
 Unit MOS
 --------
@@ -47,8 +48,9 @@ Unit MOS
 row with shared diffusion. Source and drain strips alternate, starting with
 the source. Each strip carries licon, li1 and mcon over the diffusion and a
 met1 strip down to its met2 track, and each gate has its contact head above
-the row on a met1 bus. The cell ``kt_nmos_unit`` (9.34 um\ :sup:`2`) and
-``kt_pmos_unit`` (10.03 um\ :sup:`2`) hold one unit of two 0.42/0.15 um fingers
+the row on a met1 bus. The cell ``kt_nmos_unit`` (10.60 um\ :sup:`2`) and
+``kt_pmos_unit`` (11.34 um\ :sup:`2`) hold one unit of two 0.8/0.18 um fingers,
+the library's input unit chosen by the sizing study,
 with its guard ring, and their ports are D, G, S and B. Areas are the
 ``area_um2`` figures of ``signoff run signoff/kurtile.toml``.
 
@@ -86,8 +88,10 @@ axis, the TAIL track. Between the rows run five met2 tracks one pitch
 length, each drain net has one track next to a row and one next to TAIL, and
 each has one inner and one outer met1 join on each side of the array, so DP
 and DN carry equal wiring. Magic's extraction of ``kt_interp_pair_1``,
-``kt_interp_pair_4`` and ``kt_interp_pair_7`` gives DP and DN within 0.01 aF
-of each other (7.93 to 7.95 fF each). An earlier drawing with both DP joins
+``kt_interp_pair_4`` and ``kt_interp_pair_7`` gave DP and DN within 0.01 aF
+of each other (7.93 to 7.95 fF each) with the former 0.42/0.15 um unit; the
+drawing of the pair is the same for the 0.8/0.18 um unit, and ``make
+symmetry`` checks DP against DN inside every comparator. An earlier drawing with both DP joins
 on one side and both DN joins on the other differed by 367 aF, which is about
 10 mV of offset at the comparator.
 
@@ -98,7 +102,7 @@ gate level on both sides, so its shape is symmetric about the axis, and met2
 stays free for the lines that leave the pair along its axis. The dummies have
 their gates on a fifth bus and their outer strips on met1 stubs, both tied to
 the VSS ring, so every dummy is an off device from TAIL to VSS. Each cell is
-129.3 um\ :sup:`2`.
+139.5 um\ :sup:`2` with the library's 0.8/0.18 um unit.
 
 m = 0, m = 8, an odd finger count, unequal sides or a finger under 0.42 um
 are refused with an error that says which.

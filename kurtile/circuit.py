@@ -4,9 +4,12 @@ from dataclasses import dataclass, field
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
-# default input unit: two fingers of the kit's smallest width
-UNIT_W = 0.42
-UNIT_L = 0.15
+# the kit's smallest transistor width
+LEAST_W = 0.42
+
+# default input unit: two fingers of 0.8/0.18 um, from trial 19 of the sizing study (Sizing guide)
+UNIT_W = 0.8
+UNIT_L = 0.18
 UNIT_FINGERS = 2
 
 
@@ -72,8 +75,8 @@ def interp_pair(i, w=UNIT_W, l=UNIT_L, units=8, name=None):
         raise CircuitError(f"comparator index must be an integer, not {i!r}")
     if not 1 <= i <= units - 1:
         raise CircuitError(f"m = {i} leaves a pair empty; m must lie between 1 and {units - 1}")
-    if w < UNIT_W - 1e-9:
-        raise CircuitError(f"finger width {w} um is under the kit's smallest transistor width {UNIT_W} um")
+    if w < LEAST_W - 1e-9:
+        raise CircuitError(f"finger width {w} um is under the kit's smallest transistor width {LEAST_W} um")
     m, n = i, units - i
     f = UNIT_FINGERS
     devices = [
@@ -98,19 +101,19 @@ class Size:
 
 @dataclass
 class ComparatorSizes:
-    """Device sizes of one comparator; the defaults are the library's current choice."""
+    """Device sizes of one comparator; the defaults are trial 19 of the sizing study (Sizing guide)."""
 
     unit_w: float = UNIT_W
     unit_l: float = UNIT_L
-    tail: Size = field(default_factory=lambda: Size(1.0, 0.15, 4))
-    latch_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 12))
+    tail: Size = field(default_factory=lambda: Size(1.0, 0.15, 6))
+    latch_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 16))
     latch_p: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
-    reset_out: Size = field(default_factory=lambda: Size(0.5, 0.15, 6))
+    reset_out: Size = field(default_factory=lambda: Size(0.5, 0.15, 10))
     reset_drain: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))
-    inverter_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))
-    inverter_p: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))
-    inject: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
-    enable: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
+    inverter_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
+    inverter_p: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
+    inject: Size = field(default_factory=lambda: Size(0.42, 0.5, 1))
+    enable: Size = field(default_factory=lambda: Size(0.42, 0.5, 1))
     bias_source: Size = field(default_factory=lambda: Size(0.42, 4.0, 2))
     bias_diode: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
     bias_cap: Size = field(default_factory=lambda: Size(0.42, 5.0, 6))

@@ -280,3 +280,35 @@ def test_decision_run_on_prelayout_q4(tmp_path):
     assert set(figures) == {"clock_to_output_ps", "errors", "energy_pj"}
     assert all(isinstance(value, (int, float)) and math.isfinite(value) for value in figures.values())
     assert figures["energy_pj"] > 0
+
+
+# the plate drawn from kit MIM units
+
+def test_plate_of_mim_units():
+    print("plate of 9.6 pF as 150 fF MIM units", flush=True)
+    lines = decks.plate_lines(9.6, 150)
+    assert len(lines) == 64
+    # 150 fF = 2.0 fF/um2 x (s + 0.15)^2, so s = 8.510 um
+    assert all(line.endswith("w=8.5103 l=8.5103") for line in lines)
+    assert decks.plate_lines(9.6) == ["Cplate plate 0 9.6p"]
+
+
+@pytest.mark.parametrize("plate_pf, unit_ff", [(9.7, 150), (0.1, 150), (9.6, 0), (9.6, -150), (9.6, "big")])
+def test_plate_refuses_bad_units(plate_pf, unit_ff):
+    print(f"plate of {plate_pf} pF in units of {unit_ff!r} fF", flush=True)
+    with pytest.raises(decks.DeckError):
+        decks.plate_lines(plate_pf, unit_ff)
+
+
+def test_mim_plate_takes_the_low_cap_corner(tmp_path):
+    print("kickback on a 9.6 pF plate of MIM units and on ideal plates at ff 125 C", flush=True)
+    kick = {}
+    # the kit's low MIM corner worked by hand for a 150 fF square unit: 1.78 x (8.5103 + 0.055)^2 / 150
+    low = 1.78 * (8.5103 + 0.055) ** 2 / 150
+    for label, plate, unit in (("mim", 9.6, 150), ("nominal", 9.6, None), ("hand_low", 9.6 * low, None)):
+        deck = decks.kickback_deck(0.8, 0.18, plate_pf=plate, mim_unit_ff=unit)
+        kick[label] = decks.kickback_figure(runner.run(deck, tmp_path / label, "kickback"))
+    print(f"kickback_mv {kick}, low factor {low:.4f}", flush=True)
+    # a smaller plate kicks more, and the MIM plate at ff sits at the hand's low value
+    assert kick["mim"] > kick["nominal"] * 1.1
+    assert kick["mim"] == pytest.approx(kick["hand_low"], rel=0.02)

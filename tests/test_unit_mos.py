@@ -24,8 +24,8 @@ HAND = {
 
 @pytest.fixture(scope="module")
 def drawn(kit):
-    """The two-finger nfet unit and its report."""
-    unit = circuit.unit_mos("nfet")
+    """A two-finger nfet unit of the kit's smallest size, the one worked by hand, and its report."""
+    unit = circuit.unit_mos("nfet", w=WIDTH, l=0.15)
     _, report = unit_mos.draw(unit, kit)
     return unit, report
 

@@ -36,6 +36,12 @@ RESET_RISE_PS = 400
 TAIL_DIP = -0.07
 TAIL_SETTLE_NS = 0.6
 
+# the plate as kit MIM units: the nominal area coefficient and width offset of
+# sky130_fd_pr__cap_mim_m3_1 (parameters_cap_nom.spice), C = ca·(w + dw)·(l + dw)
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MIM_CA_NOM_FF_UM2 = 2.0
+MIM_DW_NOM_UM = 0.15
+
 
 class DeckError(runner.RunError):
     """A deck that can't be written, or measures that can't give a figure."""
@@ -202,12 +208,35 @@ def _units(count, unit_w, unit_l):
             for index in range(1, count + 1)]
 
 
+def mim_side_um(unit_ff):
+    """Side of a square kit MIM unit of unit_ff fF at the nominal corner, in um."""
+    unit_ff = _positive("MIM unit capacitance", unit_ff)
+    side = math.sqrt(unit_ff / MIM_CA_NOM_FF_UM2) - MIM_DW_NOM_UM
+    if side <= 0:
+        raise DeckError(f"a MIM unit of {unit_ff} fF has no drawable side")
+    return side
+
+
+def plate_lines(plate_pf, mim_unit_ff=None, net="plate"):
+    """The plate: an ideal capacitor, or whole kit MIM units whose value follows the corner's cap files."""
+    plate_pf = _positive("plate capacitance", plate_pf)
+    if mim_unit_ff is None:
+        return [f"Cplate {net} 0 {plate_pf:g}p"]
+    side = mim_side_um(mim_unit_ff)
+    count = plate_pf * 1000 / mim_unit_ff
+    if abs(count - round(count)) > 1e-6 or round(count) < 1:
+        raise DeckError(f"a plate of {plate_pf:g} pF is not a whole number of {mim_unit_ff:g} fF units")
+    return [f"Xplate{index} {net} 0 {MIM_MODEL} w={side:.4f} l={side:.4f}" for index in range(1, round(count) + 1)]
+
+
 def kickback_deck(unit_w, unit_l, plate_pf, units=equations.UNITS_ON_PLATE, corner="ff", temp=125,
-                  gate_v=equations.VDD):
+                  gate_v=equations.VDD, mim_unit_ff=None):
     """One top plate of plate_pf pF, precharged to gate_v and floating, under the gates of units input units.
 
     This is the one-plate bench of the Design review of the architecture,
-    finding R2; run it at ff hot with plate_pf at the cap-low value.
+    finding R2. With mim_unit_ff the plate is drawn from kit MIM units of that
+    nominal value, so at ff, whose cap corner is low in the limits file, the
+    plate takes its low value; without it the plate is an ideal capacitor.
 
     The drains fall like DP and the sources like TAIL when CLK rises, and both
     return in reset, the tail after a dip below VSS; ideal sources drive them.
@@ -234,7 +263,7 @@ def kickback_deck(unit_w, unit_l, plate_pf, units=equations.UNITS_ON_PLATE, corn
     models = runner.models_header(corner, temp)
     lines = [f"* kurtile sizing kickback bench: {units} units of {unit_w:g}/{unit_l:g} um on {plate_pf:g} pF "
              f"at {corner} {temp:g} C", *models,
-             f"Cplate plate 0 {plate_pf:g}p", f".ic v(plate)={gate_v:g}",
+             *plate_lines(plate_pf, mim_unit_ff), f".ic v(plate)={gate_v:g}",
              *_units(units, unit_w, unit_l),
              f"Vdp dp 0 {pwl(drain)}", f"Vtail tail 0 {pwl(tail)}"]
 

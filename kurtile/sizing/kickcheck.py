@@ -33,7 +33,7 @@ def _net(port, index):
     raise runner.RunError(f"kickback deck: unknown comparator port {port}")
 
 
-def cells_deck(texts, plate_pf, corner="ff", temp=125, gate_v=equations.VDD):
+def cells_deck(texts, plate_pf, corner="ff", temp=125, gate_v=equations.VDD, mim_unit_ff=None):
     """Seven pre-layout comparators whose VUP inputs share one floating plate; the rest sit at the common mode."""
     if len(texts) != 7:
         raise runner.RunError(f"the plate needs the seven comparators, got {len(texts)}")
@@ -44,7 +44,7 @@ def cells_deck(texts, plate_pf, corner="ff", temp=125, gate_v=equations.VDD):
         lines.append(text)
     lines += ["Vdd vdd 0 1.8", "Vclk clk 0 pulse(0 1.8 0.5n 30p 30p 1.22n 2.5n)",
               "Vphic phic 0 pulse(0 1.8 0.5n 30p 30p 0.2n 2.5n)", f"Vcm cm 0 {common:g}",
-              f"Cplate plate 0 {plate_pf:g}p", f".ic v(plate)={gate_v:g}"]
+              *decks.plate_lines(plate_pf, mim_unit_ff), f".ic v(plate)={gate_v:g}"]
     # wire each comparator by its port names: VUP on the plate, trims low
     for index, text in enumerate(texts, start=1):
         name = f"kt_kick_q{index}"
@@ -68,9 +68,11 @@ def compare(point, folder):
         print(f"drawing {circ.name}", flush=True)
         _, report = comparator.draw(circ, sizes=sizes)
         texts.append(netlist.prelayout(circ, report))
-    cells = decks.kickback_figure(runner.run(cells_deck(texts, plate), folder / "cells", "kickback"))
+    unit = point["cdac_unit_ff"]
+    cells = decks.kickback_figure(runner.run(cells_deck(texts, plate, mim_unit_ff=unit), folder / "cells", "kickback"))
     bench = decks.kickback_figure(runner.run(
-        decks.kickback_deck(point["unit_w"], point["unit_l"], plate_pf=plate), folder / "bench", "kickback"))
+        decks.kickback_deck(point["unit_w"], point["unit_l"], plate_pf=plate, mim_unit_ff=unit),
+        folder / "bench", "kickback"))
     return bench, cells
 
 

@@ -19,10 +19,12 @@ CHOICES = {
     "cdac_unit_ff": (40, 70, 100, 150, 200),
 }
 
-# the library's current sizes, as a point of the space
-DEFAULT = {"unit_w": 0.42, "unit_l": 0.15, "tail_fingers": 4, "latch_n_fingers": 12, "latch_p_fingers": 4,
-           "reset_out_fingers": 6, "inverter_fingers": 2, "inject_l": 0.15, "bias_source_l": 4.0,
-           "cdac_unit_ff": 70}
+# the library's current sizes, as a point of the space: trial 19 of the study with seed 11, its CDAC
+# unit raised from 40 to 150 fF so that the one-plate kickback bench stays under the limit with the
+# plate at the kit's low MIM corner (Sizing guide, section Kickback)
+DEFAULT = {"unit_w": 0.8, "unit_l": 0.18, "tail_fingers": 6, "latch_n_fingers": 16, "latch_p_fingers": 4,
+           "reset_out_fingers": 10, "inverter_fingers": 4, "inject_l": 0.5, "bias_source_l": 4.0,
+           "cdac_unit_ff": 150}
 
 K = 0.25
 # the offset that 30 seeds must keep inside a 30 mV trim range, as three sigma

@@ -33,10 +33,10 @@ def evaluate(point, folder):
     result["wiring_op_ff"] = report.wiring_ff.get("OP", 0.0)
     result.update(decision_runs(text, circ.name, folder, "prelayout"))
 
-    # one plate of 28 units at the highest gate voltage
+    # one plate of 28 units at the highest gate voltage, drawn from kit MIM units
     corner, temp = KICKBACK_CORNER
     deck = decks.kickback_deck(point["unit_w"], point["unit_l"], plate_pf=space.plate_pf(point),
-                               corner=corner, temp=temp)
+                               corner=corner, temp=temp, mim_unit_ff=point["cdac_unit_ff"])
     result["kickback_mv"] = decks.kickback_figure(runner.run(deck, folder / "kickback", "kickback"))
     return result
 

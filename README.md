@@ -2,11 +2,11 @@
 
 kurtile draws matched SKY130 layout primitives with klayout.db and builds from them the interpolating comparator array of the interpolated subranging ADC of "A 6-bit, 1-GS/s, 9.9-mW, Interpolated Subranging ADC in 65-nm CMOS". Every cell is drawn from a circuit description, and its schematic is written from the same description by a separate netlist writer, so LVS checks that the drawing implements the circuit. The process is sky130A with `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1` at 1.8 V.
 
-The cells built so far are the unit MOS cells, the seven interpolating input pairs and the seven comparators, and the decision and interpolation benches run on them at six corners. The CDAC, the array, the other benches and the sizing loop are not built yet, and each of them has a row in `signoff/pending`, as does every row of the specification that is missed.
+The cells built so far are the unit MOS cells, the seven interpolating input pairs and the seven comparators, and the decision and interpolation benches run on them at six corners. The sizing loop chose the comparator's current sizes. The CDAC, the array and the other benches are not built yet, and each of them has a row in `signoff/pending`, as does every row of the specification that is missed.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `kt_nmos_unit`, `kt_pmos_unit` | one `nfet_01v8` or `pfet_01v8` of two 0.42/0.15 um fingers in its guard ring | D, G, S, B |
+| `kt_nmos_unit`, `kt_pmos_unit` | one `nfet_01v8` or `pfet_01v8` of two 0.8/0.18 um fingers, the library's input unit, in its guard ring | D, G, S, B |
 | `kt_interp_pair_1` to `kt_interp_pair_7` | the four input devices of comparator Qi (M1 and M3 of i units, M2 and M4 of 8 - i units, two fingers a unit) with end dummies, in a p-tap ring | DP, DN, TAIL, VUP, VUN, VLP, VLN, VSS |
 | `kt_comparator_q1` to `kt_comparator_q7` | comparator Qi: pair, clocked tail, StrongARM latch, output inverters, 31 trim branches on each output and their gated bias line, in guard rings | VDD, VSS, CLK, PHIC, VUP, VUN, VLP, VLN, OUTP, OUTN, TP1 to TP31, TN1 to TN31 |
 
@@ -22,9 +22,11 @@ To install kurtile with its test extra and pass the tests, run:
 
     pip install -e ".[test]" && make test
 
-`make test` builds every cell, runs pytest, runs `signoff run signoff/kurtile.toml` whole, runs the project's own guard-ring rule (`make rules`) and capacitance symmetry check (`make symmetry`) on the seven comparators, and prints `signoff/pending`. `.ci/run` does the same from a clean clone.
+`make test` builds every cell, runs pytest, runs `signoff run signoff/kurtile.toml` whole, runs the project's own guard-ring rule (`make rules`) and capacitance symmetry check (`make symmetry`) on the seven comparators, runs a sizing study of three trials (`make sizing-smoke`), and prints `signoff/pending`. `.ci/run` does the same from a clean clone.
 
 `make sweep` draws 24 unit MOS cells of random width, length, finger count and type (fixed seed) and checks that all are DRC and LVS clean. It is not part of CI.
+
+`make sizing` runs the full sizing study of 40 trials and writes its table for the Sizing guide; `python3 -m kurtile.sizing.kickcheck` gives the second reading of its kickback deck. Neither is part of CI.
 
 ## Layout of the repository
 
@@ -34,6 +36,7 @@ To install kurtile with its test extra and pass the tests, run:
 | `kurtile/primitives/` | `unit_mos.py`, `guard_ring.py`, `interp_pair.py`, `diff_pair.py`, `latch.py`, `trim_array.py`, `gates.py`, the rows and blocks of `rows.py` and the drawing canvas `shapes.py` |
 | `kurtile/cells/comparator.py` | the comparator cell |
 | `kurtile/equations.py` | the paper's hand equations and the sizing screens |
+| `kurtile/sizing/` | the sizing loop: the space of sizes, the pre-layout decision and kickback decks, the batch ngspice runner, the Optuna study and the kickback second reading |
 | `kurtile/symmetry.py` | the OP/ON and DP/DN capacitance check on extracted netlists |
 | `rules/guard_ring.py` | the guard-ring rule, in KLayout Python |
 | `benches/` | the decks, their writer `decks.py`, the figure post-processing `post.py` and the second readings `crosscheck.py` |
@@ -41,7 +44,7 @@ To install kurtile with its test extra and pass the tests, run:
 | `kurtile/extracted.py` | the reader of Magic's extracted netlists |
 | `kurtile/build.py`, `kurtile/sweep.py` | the cell build and the random sweep |
 | `signoff/` | `kurtile.toml`, the locked specification `kurtile.limits.toml` and `pending` |
-| `doc/` | the user guide (primitives, comparator, benches) and the design review |
+| `doc/` | the user guide (primitives, comparator, benches, sizing) and the design review |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults and their writer |
 
 The build writes `build/gds/CELL.gds`, the schematic `build/netlists/CELL.spice`, the pre-layout netlist `build/prelayout/CELL.spice` and the drawing's report `build/reports/CELL.json`.
