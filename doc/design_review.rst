@@ -550,3 +550,17 @@ giving the code-0 threshold within 0.002 mV with PHIC held low at the cold
 corners, the scheme's own memory figure at its own bias, a tail dip of
 -58 to -63 mV, VB, VBL and the middle nodes under 1 V, and start-up of VB in
 about 14 ns by hand.
+
+A separate pre-layout study of the trim bias, made in parallel with that
+review on Q4 rebuilt around the drawn ``kt_interp_pair_4``, did not follow
+the review's static line. It kept one PHIC foot switch a side and made the
+branch a weak-inversion mirror of a diode fed by a long PMOS source, added a
+hold pfet on each branch's middle node, a kick neutralizer on VB, and a PHIC
+that rises at the falling edge of CLK and falls 200 ps after its rising
+edge. Bisected over six cycles, that scheme gave one-branch steps of 1.4 to
+2.6 mV and ranges of 47 to 69 mV at the seven corners it ran, monotonic at
+every code at ss -40 C and ff 125 C, and a decision energy of 0.26 to
+0.29 pJ; a 1 mV input past the trimmed threshold at code 31 still took
+656 ps at ss -40 C. It was not drawn, extracted or run on mismatch, and its
+decks are not committed, so it stands only as the starting point of the
+pending fix ``planned:fix:trim_bias``.

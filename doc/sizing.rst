@@ -38,20 +38,28 @@ What a trial does
    clock-to-output, errors and energy.
 5. Runs the one-plate kickback deck: 28 input units under one floating top
    plate of 16 units over k (k = 0.25), precharged to VDD, at ff 125 C
-   (design review, finding R2).
+   (design review, finding R2). The plate is drawn from kit MIM units
+   (``sky130_fd_pr__cap_mim_m3_1``) of the trial's CDAC unit, so it takes the
+   kit's low capacitor corner, which the limits file pairs with ff.
+6. Reuses the runs of an earlier trial when the sampler proposes the same
+   point again.
 
 The objectives are clock-to-output and energy. Errors, kickback (at most
 14 mV) and the offset screen are constraints.
 
-Last full study
----------------
+Studies run so far
+------------------
 
-``make sizing`` on 2026-12-19: 40 trials in 249 s on the 8-core machine,
-which was shared with other runs at the time. No trial met every
-constraint. Only trial 19 made no decision error at both corners; its
-kickback broke the 14 mV limit because it drew a 40 fF CDAC unit. The front
-of all trials is 5, 11 and 19, and all three were drawn, extracted with
-``signoff extract`` and run again on the same decks:
+The first ``make sizing`` ran on 2026-12-19 with the former defaults
+(0.42/0.15 um units, tail 4, latch 12 and 4, precharge 6, inverters 2) as its
+first trial and with an ideal plate capacitor at its nominal value in the
+kickback deck: 40 trials in 249 s on the 8-core machine, which was shared
+with other runs at the time. No trial met every constraint. Only trial 19
+made no decision error at both corners; its kickback broke the 14 mV limit
+because it drew a 40 fF CDAC unit. The front of all trials was 5, 11 and 19,
+and all three were drawn, extracted with ``signoff extract`` and run again on
+the same decks (worst of ss -40 C and ff 125 C, from that run's
+``build/sizing/report.json``):
 
 .. list-table::
    :header-rows: 1
@@ -77,45 +85,77 @@ of all trials is 5, 11 and 19, and all three were drawn, extracted with
      - 31.8
      - 7.4
 
-Figures are the worst of ss -40 C and ff 125 C, from
-``build/sizing/report.json`` of that run.
+Trial 19's sizes, with a 150 fF CDAC unit, became the defaults (next
+section), and the kickback deck then drew its plate from kit MIM units. A
+second run found the sampler trying one point up to seven times; the study
+now reuses the runs of a point it has already tried and leaves repeats out
+of the front. The last ``make sizing``, with that code and the new defaults
+as its first trial, ran 40 trials (33 distinct points) in 158 s. Two trials
+met every constraint: trial 0, the defaults (987 ps, 1.450 pJ, kickback
+10.0 mV, offset sigma 7.4 mV), and trial 39 (1019 ps, 1.526 pJ, 8.6 mV,
+9.1 mV). Trial 39 is beaten on both objectives, so the front is trial 0
+alone. Its extracted run gave 945 ps, 1.521 pJ and no error, as in the first
+run. The table at the end of this guide is that last run's.
+
+The study's workers run in parallel, so the order in which trials finish,
+and with it what the sampler proposes next, varies from run to run even with
+seed 11; the first trial and the count of trials are fixed, the sequence is
+not. This is a listed miss of the loop.
 
 Chosen sizes
 ------------
 
-Trial 19 is the library's default now (``circuit.ComparatorSizes``,
-``circuit.UNIT_W``, ``circuit.UNIT_L`` and ``space.DEFAULT``): input units of
-two 0.8/0.18 um fingers, tail 6 fingers, NMOS latch 16, PMOS latch 4, output
-precharge 10, inverters 4, injection and enable devices 0.42/0.5 um, bias
-source 0.42/4.0 um. It is the only trial with no decision error at both
-corners and the only one of the front that passes the offset screen. Its
-CDAC unit is raised from 40 to 150 fF; the CDAC is not drawn yet, so that
-value is a rule for ``kt_cdac`` (see Kickback below).
+Trial 0 of the last run (trial 19 of the first) is the library's default
+(``circuit.ComparatorSizes``, ``circuit.UNIT_W``, ``circuit.UNIT_L`` and
+``space.DEFAULT``): input units of two 0.8/0.18 um fingers, tail 6 fingers,
+NMOS latch 16, PMOS latch 4, output precharge 10, inverters 4, injection and
+enable devices 0.42/0.5 um, bias source 0.42/4.0 um, and a CDAC unit of
+150 fF. The CDAC is not drawn yet, so that last value is a rule for
+``kt_cdac`` (see Kickback below).
 
-Pre-layout against extracted for trial 19: clock-to-output 987 ps before
-and 945 ps after extraction (-4.3 %), energy 1.450 pJ before and 1.521 pJ
-after (+4.9 %). Both gaps are inside 15 %, so no estimate of the
+Pre-layout against extracted for the chosen sizes: clock-to-output 987 ps
+before and 945 ps after extraction (-4.3 %), energy 1.450 pJ before and
+1.521 pJ after (+4.9 %). Both gaps are inside 15 %, so no estimate of the
 primitives' reports is named as short here.
 
 The six-corner figures of the chosen sizes come from ``signoff run
-signoff/kurtile.toml`` in ``make test`` and are given in the Benches guide.
-They still miss ``clock_to_output`` and ``energy``; the pending list holds
-those rows.
+signoff/kurtile.toml`` in ``make test`` and are given in the Benches guide
+(third attempt): no decision error at any corner, clock-to-output 425 to
+945 ps against 500 ps, energy 1.12 to 1.54 pJ against 0.3 pJ. The pending
+list holds the two missed rows.
 
 Kickback
 --------
 
-The one-plate deck is compared once with a second simulation of the same
-plate: ``python3 -m kurtile.sizing.kickcheck`` puts the VUP inputs of the
-seven drawn pre-layout comparators on one floating plate and runs them
-through a real clock edge, beside the one-plate deck with its ideal drain and
-tail waveforms. With the former default sizes (0.42/0.15 um units, 70 fF
-unit, 4.48 pF plate, ff 125 C) the deck gave 8.50 mV and the seven
-comparators 10.85 mV, the deck 22 % low.
+The one-plate deck is compared with a second simulation of the same plate:
+``python3 -m kurtile.sizing.kickcheck`` puts the VUP inputs of the seven
+drawn pre-layout comparators on one floating plate and runs them through a
+real clock edge, beside the one-plate deck with its ideal drain and tail
+waveforms, both at ff 125 C.
 
-For trial 19's units the kickback follows the plate as the hand equation
-``equations.kickback_dip`` says (charge over plate capacitance). These runs
-of the one-plate deck were made for this guide:
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes and plate
+     - One-plate deck (mV)
+     - Seven comparators (mV)
+   * - former defaults, 70 fF unit, ideal plate of 4.48 pF
+     - 8.50
+     - 10.85
+   * - chosen sizes, 150 fF unit, ideal plate of 9.6 pF
+     - 8.68
+     - 10.03
+   * - chosen sizes, 150 fF unit, plate of 64 kit MIM units
+     - 9.95
+     - 11.50
+
+The deck reads 13 to 22 % low against the drawn comparators, so the chosen
+unit's 14 mV limit is met with 2.5 mV to spare on the second reading.
+
+For the chosen input units the kickback follows the plate as the hand
+equation ``equations.kickback_dip`` says (charge over plate capacitance).
+These runs of the one-plate deck with an ideal plate were made for this
+guide:
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +166,7 @@ of the one-plate deck were made for this guide:
      - Hand, scaled from 31.8 mV at 2.56 pF (mV)
    * - 40 fF
      - 2.56
-     - 31.8 (study)
+     - 31.8 (first study)
      - -
    * - 70 fF
      - 4.48
@@ -152,7 +192,9 @@ of the one-plate deck were made for this guide:
 The MIM-low rows scale the plate by the kit's low corner of
 ``sky130_fd_pr__cap_mim_m3_1`` worked by hand for a square unit: the area
 coefficient falls from 2.00 to 1.78 fF/um\ :sup:`2` and the width offset
-from 0.15 to 0.055 um, a factor of 0.866 at 100 fF and 0.871 at 150 fF. A
+from 0.15 to 0.055 um, a factor of 0.866 at 100 fF and 0.871 at 150 fF. The
+deck with its plate drawn from kit MIM units gives 9.954 mV at 150 fF, the
+same as the hand-scaled ideal plate (``tests/test_sizing_runner.py``). A
 100 fF unit breaks the 14 mV limit at the low corner, so the default is
 150 fF.
 
@@ -166,8 +208,14 @@ What the loop does not cover yet
   judged at all six by ``signoff run``.
 - The trim devices' length now comes from the study (0.5 um), but no trim
   bench exists, so its effect on the trim range is not measured; the review
-  of the trim scheme (findings T1 to T4) found the range far short with any
-  of these sizes.
+  of the trim scheme (findings T1 to T4) found the range far short with the
+  gated bias line itself.
+- The space holds sizes only, no floorplan. The chosen cell carries about
+  58 fF of estimated wiring on OP, and no point of either study came under
+  900 ps at ss -40 C, so the clock_to_output row waits for the compact
+  floorplan of the Benches guide.
+- The sequence of trials is not repeatable under parallel workers (see
+  Studies run so far).
 
 Trials of the last full study
 -----------------------------

@@ -32,6 +32,14 @@ def test_feasible_trials_come_first():
     assert front == [1] and feasible
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_repeated_point_stands_once_in_either_order(order):
+    print(f"front with a trial that repeats another, order {order}", flush=True)
+    pair = [result(0, 400, 0.3), dict(result(1, 400, 0.3), repeat_of=0)]
+    front, _ = study.pareto([pair[k] for k in order])
+    assert front == [0]
+
+
 def test_front_of_all_when_none_is_feasible():
     print("no feasible trial", flush=True)
     front, feasible = study.pareto([result(0, 300, 0.2, errors=1), result(1, 500, 0.4, kickback=20.0)])

@@ -4,6 +4,7 @@ import argparse
 import json
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -66,12 +67,25 @@ def study(trials, seed, workers, out):
 
     out = Path(out)
     results = {}
+    first = {}
+    lock = threading.Lock()
 
     def objective(trial):
         point = {name: trial.suggest_categorical(name, list(choices)) for name, choices in space.CHOICES.items()}
         print(f"trial {trial.number}: {point}", flush=True)
-        result = evaluate(point, out / f"trial_{trial.number:03d}")
-        result["trial"] = trial.number
+
+        # reuse the runs of a point the sampler has already tried
+        key = tuple(sorted(point.items()))
+        with lock:
+            earlier = first.get(key)
+            if earlier is None:
+                first[key] = trial.number
+        if earlier is not None and earlier in results:
+            result = dict(results[earlier], trial=trial.number, repeat_of=earlier)
+            print(f"trial {trial.number}: repeats trial {earlier}", flush=True)
+        else:
+            result = evaluate(point, out / f"trial_{trial.number:03d}")
+            result["trial"] = trial.number
         results[trial.number] = result
         for key, value in zip(("errors", "kickback", "offset"), constraints(result)):
             trial.set_constraint(key, value)
@@ -96,10 +110,12 @@ def pareto(results):
 
     Returns the front and whether it is made of feasible trials; when no trial
     is feasible, the front of all trials stands in, so the best points are
-    still drawn and extracted.
+    still drawn and extracted. A trial that repeats an earlier point is left
+    out, so each point stands once.
     """
-    feasible = [r for r in results if all(value <= 0 for value in constraints(r))]
-    pool = feasible or list(results)
+    distinct = [r for r in results if "repeat_of" not in r]
+    feasible = [r for r in distinct if all(value <= 0 for value in constraints(r))]
+    pool = feasible or distinct
     key = ("prelayout_clock_to_output_ps", "prelayout_energy_pj")
     front = []
     for result in pool:
