@@ -411,7 +411,7 @@ Review of the gated-bias trim scheme
 
 The trim scheme of the Comparator guide (injection device over enable per
 branch, enables' sources on VSS, bias line VBL gated by PHIC) was reviewed on
-its own. The reviewer rebuilt the comparator, trim rows and bias line as a
+its own. The review rebuilt the comparator, trim rows and bias line as a
 pre-layout netlist from the sizes of the first comparator (input units
 0.42/0.15, tail 4, latch 12 and 4 fingers) with its own diffusion and wiring
 estimates, ideal CLK and PHIC sources with 20 ps edges, and Q4 modelled as one
