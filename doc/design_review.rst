@@ -338,8 +338,9 @@ code of a conversion and p' that of the conversion before it.
        VDD·(1 - k/4) = 1.6875 V to VDD·(1 - k/2) = 1.575 V, where one input
        unit carries 0.85 (ss cold) to 0.89 (ff hot) of its drain current with
        gm unchanged within 1 % (one-unit deck). The input pairs, the
-       interpolation bench, the one-plate kickback bench and the calibration
-       at VCM therefore use 1.575 V, and clock-to-output at ss cold is sized
+       decision and interpolation benches and the calibration at VCM
+       therefore use 1.575 V, the one-plate kickback bench its highest plate
+       level of 1.80 V (finding R2), and clock-to-output at ss cold is sized
        again for it. CM2's swing while the plate is clamped adds to the
        current that the reset switch must carry without lifting the plate.
      - Not built yet. The rule is part of the block's description and the case
