@@ -198,6 +198,21 @@ same as the hand-scaled ideal plate (``tests/test_sizing_runner.py``). A
 100 fF unit breaks the 14 mV limit at the low corner, so the default is
 150 fF.
 
+Offset screen
+-------------
+
+The screen's Pelgrom figure is compared with a second simulation of the same
+devices: ``python3 -m kurtile.sizing.offsetcheck`` runs the schematic of
+``kt_interp_pair_4`` at the library's unit with the kit's mismatch models
+switched on, one ngspice run for each of the fixed seeds 1 to 30, at tt and
+27 C, the inputs at the 1.575 V common mode, the drains held at 1.0 V and
+200 uA in the tail. The offset of each seed is the current difference over
+the differential transconductance, read from a second operating point 1 mV
+apart. On 2026-12-19 it gave a sigma of 7.98 mV (mean -0.24 mV) against the
+screen's 7.43 mV, 7 % apart, inside the spread that 30 seeds leave on a
+sigma. The run covers the input pair only; the latch's share is the
+mismatch bench's (not built).
+
 What the loop does not cover yet
 --------------------------------
 

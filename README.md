@@ -26,7 +26,7 @@ To install kurtile with its test extra and pass the tests, run:
 
 `make sweep` draws 24 unit MOS cells of random width, length, finger count and type (fixed seed) and checks that all are DRC and LVS clean. It is not part of CI.
 
-`make sizing` runs the full sizing study of 40 trials and writes its table for the Sizing guide; `python3 -m kurtile.sizing.kickcheck` gives the second reading of its kickback deck. Neither is part of CI.
+`make sizing` runs the full sizing study of 40 trials and writes its table for the Sizing guide; `python3 -m kurtile.sizing.kickcheck` and `python3 -m kurtile.sizing.offsetcheck` give the second readings of its kickback deck and of its offset screen. None of them is part of CI.
 
 ## Layout of the repository
 
@@ -36,7 +36,7 @@ To install kurtile with its test extra and pass the tests, run:
 | `kurtile/primitives/` | `unit_mos.py`, `guard_ring.py`, `interp_pair.py`, `diff_pair.py`, `latch.py`, `trim_array.py`, `gates.py`, the rows and blocks of `rows.py` and the drawing canvas `shapes.py` |
 | `kurtile/cells/comparator.py` | the comparator cell |
 | `kurtile/equations.py` | the paper's hand equations and the sizing screens |
-| `kurtile/sizing/` | the sizing loop: the space of sizes, the pre-layout decision and kickback decks, the batch ngspice runner, the Optuna study and the kickback second reading |
+| `kurtile/sizing/` | the sizing loop: the space of sizes, the pre-layout decision and kickback decks, the batch ngspice runner, the Optuna study and the second readings of kickback and offset |
 | `kurtile/symmetry.py` | the OP/ON and DP/DN capacitance check on extracted netlists |
 | `rules/guard_ring.py` | the guard-ring rule, in KLayout Python |
 | `benches/` | the decks, their writer `decks.py`, the figure post-processing `post.py` and the second readings `crosscheck.py` |
