@@ -118,6 +118,13 @@ before and 945 ps after extraction (-4.3 %), energy 1.450 pJ before and
 1.521 pJ after (+4.9 %). Both gaps are inside 15 %, so no estimate of the
 primitives' reports is named as short here.
 
+The loop's own decision deck was set against the sign-off decision bench on
+the chosen cell: the loop's extracted Q4 gave 945.376 ps at ss -40 C, and
+``signoff run`` in ``make test`` gave 945.376 ps as the worst of its seven
+extracted cells at ss_cold, Q4 at its -1 mV cycle in that run. For energy the
+loop read 1.521 pJ for Q4 at ff 125 C and the bench 1.537 pJ a decision
+over its seven cells at ff_hot, 1 % apart.
+
 The six-corner figures of the chosen sizes come from ``signoff run
 signoff/kurtile.toml`` in ``make test`` and are given in the Benches guide
 (third attempt): no decision error at any corner, clock-to-output 425 to
