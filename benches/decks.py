@@ -90,6 +90,29 @@ def may_fail():
     return [f"tout{index}_{cycle}" for index in range(1, len(CELLS) + 1) for cycle in (1, 3)]
 
 
+def stimulus(inputs, codes):
+    """Input and code sources of a decision run, a level a cycle.
+
+    The differential input in mV is split about vcm on both pairs; TN is high
+    at positive codes and TP at negative ones.
+    """
+    return [f"Vin vin 0 {pwl(list(inputs), 0.6, scale='m')}",
+            "Eup vup 0 vol='vcm+v(vin)/2'", "Eun vun 0 vol='vcm-v(vin)/2'",
+            "Elp vlp 0 vol='vcm+v(vin)/2'", "Eln vln 0 vol='vcm-v(vin)/2'",
+            f"Vtn tn 0 {pwl(['{vdd}' if c > 0 else '0' for c in codes], CODE_LEAD_NS)}",
+            f"Vtp tp 0 {pwl(['{vdd}' if c < 0 else '0' for c in codes], CODE_LEAD_NS)}"]
+
+
+def charge_measures(windows):
+    """Measures of the positive charge every source delivers in each (start, end) window, in ns."""
+    control = []
+    for source in SOURCES:
+        control += [f"let out_{source} = -i({source})", f"let pos_{source} = out_{source} * (out_{source} gt 0)"]
+        for k, (start, end) in enumerate(windows):
+            control.append(f"meas tran q_{source}_{k} integ pos_{source} from={start:.4f}n to={end:.4f}n")
+    return control
+
+
 def decision():
     """All seven cells at 400 MHz: code-0 decisions at small and large inputs, then full codes for energy."""
     # cycles: -L, +s, +L, -s at code 0, five at +31 and five at -31 with no input
@@ -99,11 +122,7 @@ def decision():
                (rise(10) - WINDOW_LEAD_NS, rise(14) - WINDOW_LEAD_NS)]
     stop = windows[-1][1] + 0.1
     lines = header("kurtile decision bench: seven comparators at 400 MHz", stop)
-    lines += [f"Vin vin 0 {pwl([v for v in inputs], 0.6, scale='m')}",
-              "Eup vup 0 vol='vcm+v(vin)/2'", "Eun vun 0 vol='vcm-v(vin)/2'",
-              "Elp vlp 0 vol='vcm+v(vin)/2'", "Eln vln 0 vol='vcm-v(vin)/2'",
-              f"Vtn tn 0 {pwl(['{vdd}' if c > 0 else '0' for c in codes], CODE_LEAD_NS)}",
-              f"Vtp tp 0 {pwl(['{vdd}' if c < 0 else '0' for c in codes], CODE_LEAD_NS)}"]
+    lines += stimulus(inputs, codes)
     for index, name in enumerate(CELLS, start=1):
         lines += instance(name, index, "vup", "vun", "vlp", "vln", "tp", "tn")
 
@@ -120,11 +139,7 @@ def decision():
         for cycle in (1, 3):
             control += sample(index, cycle)
 
-    # positive charge of every source over whole periods at full code
-    for source in SOURCES:
-        control += [f"let out_{source} = -i({source})", f"let pos_{source} = out_{source} * (out_{source} gt 0)"]
-        for k, (start, end) in enumerate(windows):
-            control.append(f"meas tran q_{source}_{k} integ pos_{source} from={start:.4f}n to={end:.4f}n")
+    control += charge_measures(windows)
     control += [f'echo "simulated_ns = {stop:.3f}"', ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 

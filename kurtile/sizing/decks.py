@@ -101,12 +101,6 @@ def bench_nets(ports):
     return [fixed[port] if port in fixed else f"t{trim[port].lower()}" for port in upper]
 
 
-def _level(code, side):
-    """Trim line of one side at a code: TN high for positive codes, TP for negative."""
-    high = code > 0 if side == "n" else code < 0
-    return "{vdd}" if high else "0"
-
-
 def decision_deck(netlist_text, cell_name, corner, temp):
     """One comparator at 400 MHz: four code-0 decisions, then full codes of both signs for energy.
 
@@ -140,11 +134,7 @@ def decision_deck(netlist_text, cell_name, corner, temp):
               f"{bench.HIGH_NS}n {bench.PERIOD_NS}n)",
               f"Vphic phic 0 pulse(0 {{vdd}} {bench.FIRST_RISE_NS}n {bench.EDGE_PS}p {bench.EDGE_PS}p "
               f"{bench.PHIC_WIDTH_NS}n {bench.PERIOD_NS}n)"]
-    lines += [f"Vin vin 0 {bench.pwl(inputs, 0.6, scale='m')}",
-              "Eup vup 0 vol='vcm+v(vin)/2'", "Eun vun 0 vol='vcm-v(vin)/2'",
-              "Elp vlp 0 vol='vcm+v(vin)/2'", "Eln vln 0 vol='vcm-v(vin)/2'",
-              f"Vtn tn 0 {bench.pwl([_level(code, 'n') for code in codes], bench.CODE_LEAD_NS)}",
-              f"Vtp tp 0 {bench.pwl([_level(code, 'p') for code in codes], bench.CODE_LEAD_NS)}"]
+    lines += bench.stimulus(inputs, codes)
 
     # place the loaded cell
     lines.append("X1 " + " ".join(nets[:10]))
@@ -163,10 +153,7 @@ def decision_deck(netlist_text, cell_name, corner, temp):
                      f"meas tran vn{cycle} find v(outn) at={at:.4f}n"]
 
     # count charge delivered while driving high
-    for source in SOURCES:
-        control += [f"let out_{source} = -i({source})", f"let pos_{source} = out_{source} * (out_{source} gt 0)"]
-        for window, (start, end) in enumerate(windows):
-            control.append(f"meas tran q_{source}_{window} integ pos_{source} from={start:.4f}n to={end:.4f}n")
+    control += bench.charge_measures(windows)
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
