@@ -80,7 +80,7 @@ def clock_to_output(run):
 
 def switched_energy(netlist_path, vdd=1.8, vbl=0.7, load_ff=decks.LOAD_FF):
     """Energy of one decision by C·V² of the nodes that switch, from an extracted netlist."""
-    netlist = extracted.read(netlist_path)
+    netlist = extracted.read(netlist_path, cell=Path(netlist_path).stem)
     wiring = {k.upper(): v for k, v in extracted.net_capacitance_ff(netlist).items()}
     device = {}
 

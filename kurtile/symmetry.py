@@ -1,6 +1,7 @@
 """Capacitance symmetry check."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -13,18 +14,18 @@ LIMIT_AF = 20.0
 
 def _fold(totals):
     """Key totals by upper-case net name, refusing two nets that differ only in case."""
-    folded = {}
+    folded, names = {}, {}
     for net, value in totals.items():
         key = net.upper()
         if key in folded:
-            raise extracted.ExtractedError(f"nets {net} and another differ only in case")
-        folded[key] = value
+            raise ExtractedError(f"nets {names[key]} and {net} differ only in case")
+        folded[key], names[key] = value, net
     return folded
 
 
 def imbalance(netlist, pairs=PAIRS):
     """Wiring capacitance (aF) and diffusion area (um2) of each net of each pair, with their differences."""
-    # match net names without case: Magic writes the schematic's inner nets in lower case
+    # Match net names without case, because Magic writes the schematic's inner nets in lower case.
     capacitance = _fold(extracted.net_capacitance_ff(netlist))
     diffusion = _fold(extracted.net_diffusion_um2(netlist))
     pairs = [(first.upper(), second.upper()) for first, second in pairs]
@@ -60,12 +61,13 @@ def _faults(table, limit_af):
             faults[(first, second)] = f"{label}: no capacitor on {' or '.join(row['missing'])}"
             continue
 
-        # round to 0.001 aF so that float sums cannot tip a difference of exactly the limit over it
+        # Round to 0.001 aF so that float sums cannot tip a difference of exactly the limit over it.
         difference = round(row["difference_af"], 3)
         if abs(difference) <= limit_af:
             faults[(first, second)] = None
         else:
-            faults[(first, second)] = f"{label}: difference {row['difference_af']:+.2f} aF over the {limit_af:g} aF limit"
+            difference_text = f"{row['difference_af']:+.3f} aF"
+            faults[(first, second)] = f"{label}: difference {difference_text} over the {limit_af:g} aF limit"
     return faults
 
 
@@ -73,7 +75,7 @@ def check(path, limit_af=LIMIT_AF):
     """Faults of one extracted netlist, empty when every pair is within the limit."""
     cell = Path(path).stem
     try:
-        table = imbalance(extracted.read(path))
+        table = imbalance(extracted.read(path, cell=cell))
     except ExtractedError as error:
         return [f"{cell}: {error}"]
     return [f"{cell}: {fault}" for fault in _faults(table, limit_af).values() if fault]
@@ -98,7 +100,7 @@ def _print_cell(cell, table, faults, limit_af, listed):
         else:
             verdict = "pass" if faults[pair] is None else "FAIL, listed miss" if listed else "FAIL"
             first_af, second_af = row["capacitance_af"]
-            print(f"{label}: {first_af:.1f} aF vs {second_af:.1f} aF, difference {row['difference_af']:+.2f} aF"
+            print(f"{label}: {first_af:.1f} aF vs {second_af:.1f} aF, difference {row['difference_af']:+.3f} aF"
                   f" (limit {limit_af:g} aF) {verdict}", flush=True)
         first_um2, second_um2 = row["diffusion_um2"]
         print(f"{label} diffusion: {first_um2:.4f} um2 vs {second_um2:.4f} um2,"
@@ -111,15 +113,15 @@ def main(argv=None):
     parser.add_argument("--list-misses", help="file of cell names whose imbalance is a known, listed miss")
     parser.add_argument("files", nargs="+")
     args = parser.parse_args(argv)
-    if not args.limit_af > 0:
-        parser.error(f"--limit-af must be above 0, not {args.limit_af}")
+    if not 0 < args.limit_af < math.inf:
+        parser.error(f"--limit-af must be a finite number above 0, not {args.limit_af}")
 
     # read the listed misses
     listed = set()
     if args.list_misses:
         try:
             listed = read_misses(args.list_misses)
-        except OSError as error:
+        except (OSError, UnicodeDecodeError) as error:
             print(f"symmetry: can't read the list of misses: {error}", flush=True)
             return 1
         print(f"listed misses: {', '.join(sorted(listed)) or 'none'}", flush=True)
@@ -131,7 +133,7 @@ def main(argv=None):
         cells.add(cell)
         print(f"checking {path}", flush=True)
         try:
-            table = imbalance(extracted.read(path))
+            table = imbalance(extracted.read(path, cell=cell))
         except ExtractedError as error:
             print(f"SYMMETRY {cell}: {error} FAIL", flush=True)
             blocking += 1

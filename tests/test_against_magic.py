@@ -31,7 +31,7 @@ def measured(root, tmp_path_factory):
 
     # read report and netlist
     report = json.loads((root / "build" / "reports" / f"{CELL}.json").read_text())
-    netlist = extracted.read(run / f"{CELL}.spice")
+    netlist = extracted.read(run / f"{CELL}.spice", cell=CELL)
     return report, netlist
 
 

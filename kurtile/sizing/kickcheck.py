@@ -1,9 +1,4 @@
-"""Kickback second reading.
-
-Runs the one-plate kickback bench of the sizing loop and, beside it, the
-seven pre-layout comparators of the library with their VUP inputs on one
-floating plate, so that the bench's figure has a second simulation.
-"""
+"""Kickback second reading."""
 
 import argparse
 import sys
@@ -16,7 +11,7 @@ from kurtile.sizing import decks, runner, space
 
 STOP_NS = 2.0
 
-
+# bench nets of the comparator ports that every cell shares
 FIXED = {"VDD": "vdd", "VSS": "0", "CLK": "clk", "PHIC": "phic", "VUP": "plate", "VUN": "cm", "VLP": "cm",
          "VLN": "cm"}
 
@@ -34,10 +29,10 @@ def _net(port, index):
 
 
 def cells_deck(texts, plate_pf, corner="ff", temp=125, gate_v=equations.VDD, mim_unit_ff=None):
-    """Seven pre-layout comparators whose VUP inputs share one floating plate; the rest sit at the common mode."""
+    """Deck of seven pre-layout comparators with VUP on one floating plate and VUN, VLP and VLN at the common mode."""
     if len(texts) != 7:
         raise runner.RunError(f"the plate needs the seven comparators, got {len(texts)}")
-    common = equations.common_mode(space.K)
+    common = equations.common_mode(equations.K)
     lines = [f"* kurtile kickback of one plate on the VUP inputs of seven comparators at {corner} {temp:g} C",
              *runner.models_header(corner, temp)]
     for text in texts:
@@ -45,7 +40,7 @@ def cells_deck(texts, plate_pf, corner="ff", temp=125, gate_v=equations.VDD, mim
     lines += ["Vdd vdd 0 1.8", "Vclk clk 0 pulse(0 1.8 0.5n 30p 30p 1.22n 2.5n)",
               "Vphic phic 0 pulse(0 1.8 0.5n 30p 30p 0.2n 2.5n)", f"Vcm cm 0 {common:g}",
               *decks.plate_lines(plate_pf, mim_unit_ff), f".ic v(plate)={gate_v:g}"]
-    # wire each comparator by its port names: VUP on the plate, trims low
+    # wire each comparator by port name
     for index, text in enumerate(texts, start=1):
         name = f"kt_kick_q{index}"
         nets = [_net(port, index) for port in decks.subckt_ports(text, name)]
@@ -62,17 +57,25 @@ def compare(point, folder):
     folder = Path(folder)
     sizes = space.sizes(point)
     plate = space.plate_pf(point)
+    unit = point["cdac_unit_ff"]
+
+    # Run the one-plate bench first, because drawing the seven comparators takes over a minute.
+    print("running the one-plate bench", flush=True)
+    bench = decks.kickback_figure(runner.run(
+        decks.kickback_deck(point["unit_w"], point["unit_l"], plate_pf=plate, mim_unit_ff=unit),
+        folder / "bench", "kickback"))
+
+    # draw the seven comparators
     texts = []
     for index in range(1, 8):
         circ = circuit.comparator(index, sizes=sizes, name=f"kt_kick_q{index}")
         print(f"drawing {circ.name}", flush=True)
         _, report = comparator.draw(circ, sizes=sizes)
         texts.append(netlist.prelayout(circ, report))
-    unit = point["cdac_unit_ff"]
+
+    # run them on one plate
+    print("running the seven comparators on one plate", flush=True)
     cells = decks.kickback_figure(runner.run(cells_deck(texts, plate, mim_unit_ff=unit), folder / "cells", "kickback"))
-    bench = decks.kickback_figure(runner.run(
-        decks.kickback_deck(point["unit_w"], point["unit_l"], plate_pf=plate, mim_unit_ff=unit),
-        folder / "bench", "kickback"))
     return bench, cells
 
 
@@ -83,10 +86,10 @@ def main(argv=None):
     try:
         bench, cells = compare(space.DEFAULT, args.out)
     except (runner.RunError, DrawError) as error:
-        print(f"kickcheck: {error}", file=sys.stderr)
+        print(f"kickcheck: {error}", file=sys.stderr, flush=True)
         return 1
     print(f"kickback at ff 125 C, the library's sizes: one-plate bench {bench:.2f} mV, "
-          f"seven comparators {cells:.2f} mV")
+          f"seven comparators {cells:.2f} mV", flush=True)
     return 0
 
 

@@ -1,0 +1,3 @@
+* comments_only, no subcircuit and no element
+
+* nothing else

@@ -1,0 +1,8 @@
+* nested, a subcircuit inside the subcircuit
+.subckt nested A B G VSS
+X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.1176 pd=1.4 as=0.1197 ps=1.41 w=0.42 l=0.15
+.subckt inner A VSS
+C9 A VSS 50f
+.ends inner
+C0 A B 1.5f
+.ends nested

@@ -1,0 +1,5 @@
+* short_resistor, a resistor line without its value
+.subckt short_resistor A B G VSS
+X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.1176 pd=1.4 as=0.1197 ps=1.41 w=0.42 l=0.15
+R0 A B
+.ends short_resistor

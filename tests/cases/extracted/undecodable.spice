@@ -1,0 +1,3 @@
+* undecodable, a comment byte that is not UTF-8: ÿ
+.subckt undecodable A
+.ends undecodable
