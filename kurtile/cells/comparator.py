@@ -6,9 +6,9 @@ import klayout.db as kdb
 
 from kurtile import circuit as circuits
 from kurtile.primitives import guard_ring, interp_pair, latch, trim_array
-from kurtile.primitives.rows import (TRACK_PITCH, Row, check_size, device_tallies, draw_mirrored, finish_report,
-                                     row_rules, via_stack)
-from kurtile.primitives.shapes import Canvas, DrawError
+from kurtile.primitives.rows import (TRACK_PITCH, Row, check_size, cut_pads, device_tallies, draw_mirrored,
+                                     finish_report, row_rules, via_stack)
+from kurtile.primitives.shapes import Canvas, DrawError, snap
 
 # space between the guard rings of neighbouring blocks, in nm
 RING_GAP = 800
@@ -74,11 +74,12 @@ def _bias_nmos(cv, sizes, tallies):
 def _tie(cv, ring, heights, net):
     """Run a block's met2 tracks of a supply out to its ring and via them down onto it."""
     rw = guard_ring.ring_width(cv.tech)
+    size, (pad_w, pad_h), _ = cut_pads(cv.tech, "via")
     for y in heights:
         cv.box("met2", ring.left, y - 130, ring.right, y + 130, net)
         for x in (ring.left + rw // 2, ring.right - rw // 2):
-            cv.centred("via", x, y, 150, 150)
-            cv.centred("met1", x, y, 320, 260, net)
+            cv.centred("via", x, y, size, size)
+            cv.centred("met1", x, y, pad_w, pad_h, net)
 
 
 class Assembly:
@@ -188,7 +189,7 @@ def draw(circ, tech=None, sizes=None):
         via_stack(cv, x, 0, "met3", "met4", "PHIC")
     cv.box("met4", phic[0] - 165, -165, phic[1] + 165, 165, "PHIC")
 
-    # trim rows above and below; injection and enable devices share one row, so one gate size
+    # trim rows above and below, injection and enable devices sharing one gate size
     top = max(box.top for box, _ in assembly.rings)
     size = sizes.inject
     if (sizes.enable.w, sizes.enable.l) != (size.w, size.l):
@@ -204,7 +205,7 @@ def draw(circ, tech=None, sizes=None):
     trim_rules = row_rules(cv.tech, round(size.w * 1000), round(size.l * 1000))
     width = trim_rules.end * 2 + 2 * circuits.TRIM_BRANCHES * trim_rules.l \
         + (2 * circuits.TRIM_BRANCHES - 1) * trim_rules.gap
-    x_first = (min(columns_x) - 1000 - width + trim_rules.end + trim_rules.l // 2) // 5 * 5
+    x_first = snap(min(columns_x) - 1000 - width + trim_rules.end + trim_rules.l // 2)
     bias_x = x_first - 1400
     rw = guard_ring.ring_width(cv.tech)
     # the ON row sits shifted by the distance between the two columns, so each column lands alike
@@ -233,7 +234,7 @@ def draw(circ, tech=None, sizes=None):
         for block in (bias_n_ring, tail_ring, pair_ring, nmos_ring):
             if block.right < ring.left + 1000 or block.left > ring.right - 1000:
                 continue
-            x = (max(block.left, ring.left) + min(block.right, ring.right)) // 2 // 5 * 5
+            x = snap((max(block.left, ring.left) + min(block.right, ring.right)) // 2)
             y1, y2 = (block.top - rw, ring.bottom + rw) if sign > 0 else (ring.top - rw, block.bottom + rw)
             cv.box("met1", x - 300, y1, x + 300, y2, "VSS")
 
@@ -273,7 +274,7 @@ def draw(circ, tech=None, sizes=None):
 
     # VDD of the bias PMOS well joins the PMOS block's ring on two mirrored met4 lines
     for sign in (1, -1):
-        ends = [((ring.left + ring.right) // 2 // 5 * 5, sign * (ring.top - rw // 2)) for ring in (bias_p_ring, pmos_ring)]
+        ends = [(snap((ring.left + ring.right) // 2), sign * (ring.top - rw // 2)) for ring in (bias_p_ring, pmos_ring)]
         y_line = sign * (max(bias_p_ring.top, pmos_ring.top) - rw // 2)
         for x, y in ends:
             via_stack(cv, x, y, "met1", "met4", "VDD")

@@ -2,7 +2,7 @@
 
 import klayout.db as kdb
 
-from kurtile.primitives.shapes import DrawError
+from kurtile.primitives.shapes import DrawError, snap
 
 # clearance from the enclosed shapes to the ring's tap, in nm
 CLEARANCE = 200
@@ -21,8 +21,7 @@ def _contacts(cv, layer, size, space, x1, y1, x2, y2):
     if count < 1:
         return
     used = count * size + (count - 1) * space
-    start = (length - used) // 2
-    start -= start % 5
+    start = snap((length - used) // 2)
     for k in range(count):
         a = start + k * (size + space)
         if horizontal:
@@ -36,8 +35,7 @@ def outline(tech, inner):
     rw = ring_width(tech)
     x1, y1 = inner.left - CLEARANCE - rw, inner.bottom - CLEARANCE - rw
     x2, y2 = inner.right + CLEARANCE + rw, inner.top + CLEARANCE + rw
-    snap = lambda v, up: (v + 4) // 5 * 5 if up else v // 5 * 5
-    return kdb.Box(snap(x1, False), snap(y1, False), snap(x2, True), snap(y2, True)), rw
+    return kdb.Box(snap(x1), snap(y1), snap(x2, up=True), snap(y2, up=True)), rw
 
 
 def draw(cv, inner, model, net, label=True, label_text=None):
@@ -56,7 +54,7 @@ def draw(cv, inner, model, net, label=True, label_text=None):
             cv.box(layer, *box, net=net if layer != "tap" else None)
 
     # contacts, kept clear of the corners
-    licon, mcon = t.nm("licon.3"), t.nm("licon.3")
+    licon, mcon = t.nm("licon.3"), t.nm("ct.1_a")
     for layer, space in (("licon1", t.nm("licon.2")), ("mcon", t.nm("ct.2"))):
         for i, box in enumerate(sides):
             bx1, by1, bx2, by2 = box

@@ -1,11 +1,22 @@
 """Shared-diffusion rows and blocks."""
 
+import math
 from dataclasses import dataclass, field
 
-from kurtile.primitives.shapes import DeviceReport, DrawError, Report
+from kurtile.primitives.shapes import DeviceReport, DrawError, Report, snap
+from kurtile.tech import GRID
 
-# met2 track pitch in nm: a via2 landing pad (290 nm tall) beside a 260 nm track keeps 140 nm
+# met2 track pitch in nm, which leaves more than m2.2 between a via2 landing pad and the next track
 TRACK_PITCH = 420
+
+# rules of each cut: its width, then the lower and upper metal's enclosure all round and on one pair of sides.
+# The deck checks via2.5 on met2 although its message names met3, so both pads of via2 take it.
+CUT_RULES = {"via": ("via.1a_a", "via.4a", "via.5a", "m2.4", "m2.5"),
+             "via2": ("via2.1a_a", "via2.4", "via2.5", "m3.4", "via2.5"),
+             "via3": ("via3.1_a", "via3.4", "via3.5", "m4.3", "m4.3")}
+
+# minimum area of the metals that a via stack can pass through
+MIN_AREA = {"met2": "m2.6", "met3": "m3.6"}
 
 
 @dataclass
@@ -32,19 +43,18 @@ def row_rules(tech, w, l):
     licon = tech.nm("licon.3")
     gap = 2 * tech.nm("licon.11") + licon
     # keep half a pitch on the grid
-    if (l + gap) % 10:
-        gap += 5
+    if (l + gap) % (2 * GRID):
+        gap += GRID
     end = max(tech.nm("poly.7"), tech.nm("licon.11") + licon + tech.nm("licon.5c"))
     head_w = licon + 2 * tech.nm("licon.8")
     head_h = licon + 2 * tech.nm("licon.8a")
-    bus_h = licon + 2 * round(tech.rule("m1.5") * 1000)
+    bus_h = licon + 2 * tech.nm("m1.5")
     # keep diagonal poly heads of neighbouring fingers apart
     pitch = l + gap
     dx = pitch - head_w
     dy = tech.nm("poly.2") ** 2 - dx ** 2
-    head_gap = 0 if dy <= 0 else int(dy ** 0.5) + 5
-    bus_pitch = max(bus_h + tech.nm("m1.2"), head_h + head_gap)
-    bus_pitch = (bus_pitch + 9) // 10 * 10
+    head_gap = 0 if dy <= 0 else int(dy ** 0.5) + GRID
+    bus_pitch = snap(max(bus_h + tech.nm("m1.2"), head_h + head_gap), up=True, step=2 * GRID)
     strip_w = tech.nm("via.1a_a") + 2 * tech.nm("m2.4")
     # first head clear of the diffusion, of the implant over it and of the strips' li
     li_over = tech.nm("li.5") - tech.nm("licon.5c")
@@ -61,8 +71,8 @@ def check_size(tech, w, l, fingers):
         raise DrawError(f"finger width {w / 1000:.3f} um is under the kit's {tech.wmin} um")
     if l < round(tech.lmin * 1000):
         raise DrawError(f"gate length {l / 1000:.3f} um is under the kit's {tech.lmin} um")
-    if w % 5 or l % 5:
-        raise DrawError("finger width and length must lie on the 5 nm grid")
+    if w % GRID or l % GRID:
+        raise DrawError(f"finger width and length must lie on the {GRID} nm grid")
     if fingers < 1:
         raise DrawError("a device needs at least one finger")
 
@@ -97,7 +107,7 @@ def _contacts_along(length, size, space, margin):
     if size + 2 * margin > length:
         return []
     used = count * size + (count - 1) * space
-    start = (length - used) // 2 // 5 * 5 + size // 2
+    start = snap((length - used) // 2) + size // 2
     return [start + k * (size + space) for k in range(count)]
 
 
@@ -107,8 +117,8 @@ def draw_row(cv, rules, row, model, devices):
     w, l, pitch = rules.w, rules.l, rules.pitch
     n = len(row.fingers)
     licon = t.nm("licon.3")
-    # gate edges on the grid; an odd half goes to the right edge
-    left = l // 2 // 5 * 5
+    # put the gate edges on the grid, an odd half to the right
+    left = snap(l // 2)
     right = l - left
     x_left = row.x_first - left - rules.end
     x_right = row.x_first + (n - 1) * pitch + right + rules.end
@@ -154,7 +164,7 @@ def draw_row(cv, rules, row, model, devices):
     # mcons within the licon span, so met1 stays clear of the gate buses
     span_bottom = ys[0] - licon // 2
     mcon_ys = [span_bottom + c for c in _contacts_along(ys[-1] + licon // 2 - span_bottom, licon, t.nm("ct.2"), 0)]
-    m1_top = mcon_ys[-1] + licon // 2 + round(t.rule("m1.5") * 1000)
+    m1_top = mcon_ys[-1] + licon // 2 + t.nm("m1.5")
     via = t.nm("via.1a_a")
     for s, net in enumerate(row.strips):
         x = strip_x(rules, row, s)
@@ -166,7 +176,7 @@ def draw_row(cv, rules, row, model, devices):
         for y in mcon_ys:
             cv.centred("mcon", x, y, licon, licon)
         target = row.targets.get(s)
-        bottom = min(mcon_ys[0] - licon // 2 - round(t.rule("m1.5") * 1000),
+        bottom = min(mcon_ys[0] - licon // 2 - t.nm("m1.5"),
                      target - via // 2 - t.nm("m2.5") if target is not None else 10 ** 9)
         cv.box("met1", x - rules.strip_w // 2, bottom, x + rules.strip_w // 2, m1_top, net)
         if target is not None:
@@ -182,7 +192,7 @@ def draw_row(cv, rules, row, model, devices):
             width = rules.end if end else rules.gap
             share = 1 if end else 2
             area = width * w / share * 1e-6
-            # whole strip outline, gate edges included, as Magic reports it
+            # count the whole strip outline, gate edges included, as Magic does
             perim = (2 * width + 2 * w) / share * 1e-3
             is_drain = net == drain and (net != source or side == "left")
             if is_drain:
@@ -257,43 +267,62 @@ def layout_row(rules, tech, islands, x_start=0):
         own = row.rules or rules
         if own.w != rules.w:
             raise DrawError("islands of one row must share the finger width")
-        left = own.l // 2 // 5 * 5
+        left = snap(own.l // 2)
         row.x_first = edge + own.end + left
         edge += island_width(own, len(row.fingers)) + space
     return edge - space
 
 
-# pads of each cut, (width, height) in nm: the long side carries the larger enclosure
-CUT_PADS = {"via": ((320, 260), (320, 260)), "via2": ((370, 290), (370, 330)),
-            "via3": ((380, 320), (330, 330))}
+def cut_pads(tech, cut):
+    """Size of a cut and (width, height) of its lower and upper landing pads, in nm.
+
+    A pad is the cut plus twice its enclosure, rounded up to the grid, with
+    the larger enclosure on the left and right.
+    """
+    size, *enclosures = (tech.nm(rule) for rule in CUT_RULES[cut])
+    lower_all, lower_pair, upper_all, upper_pair = enclosures
+    pad = lambda pair, all_round: (snap(size + 2 * pair, up=True), snap(size + 2 * all_round, up=True))
+    return size, pad(lower_pair, lower_all), pad(upper_pair, upper_all)
+
+
+def min_area_side(tech, layer):
+    """Side in nm of the smallest square pad that keeps a metal's minimum area."""
+    area = round(tech.rule(MIN_AREA[layer]) * 1e6)
+    return snap(math.isqrt(area - 1) + 1, up=True)
 
 
 def via_stack(cv, x, y, bottom, top, net):
     """Draw vias from a metal up to a higher one at one point, with landing pads."""
-    t = cv.tech
     order = ["met1", "met2", "met3", "met4"]
-    cuts = {"met1": ("via", t.nm("via.1a_a")), "met2": ("via2", t.nm("via2.1a_a")),
-            "met3": ("via3", t.nm("via3.1_a"))}
+    cuts = {"met1": "via", "met2": "via2", "met3": "via3"}
+    pads = {}
     for lower in order[order.index(bottom):order.index(top)]:
-        cut, size = cuts[lower]
+        cut = cuts[lower]
         upper = order[order.index(lower) + 1]
-        (lw, lh), (uw, uh) = CUT_PADS[cut]
+        size, lower_pad, upper_pad = cut_pads(cv.tech, cut)
         cv.centred(cut, x, y, size, size)
-        cv.centred(lower, x, y, lw, lh, net)
-        cv.centred(upper, x, y, uw, uh, net)
-        # a met3 pad that only passes the stack on keeps the layer's minimum area
-        if upper == "met3" and top != "met3":
-            cv.centred("met3", x, y, 490, 490, net)
+        for layer, (width, height) in ((lower, lower_pad), (upper, upper_pad)):
+            cv.centred(layer, x, y, width, height, net)
+            pads.setdefault(layer, []).append((width, height))
+
+    # pad out a metal that the stack only passes through to its minimum area
+    for layer, drawn in pads.items():
+        if len(drawn) < 2:
+            continue
+        (w1, h1), (w2, h2) = drawn
+        if w1 * h1 + w2 * h2 - min(w1, w2) * min(h1, h2) < round(cv.tech.rule(MIN_AREA[layer]) * 1e6):
+            side = min_area_side(cv.tech, layer)
+            cv.centred(layer, x, y, side, side, net)
 
 
 def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, columns, shields=()):
     """Draw row 0 above the axis and row 1 as its mirror below, the nets of row 1 swapped.
 
     tracks maps each net of row 0's strips to the height of its met2 track
-    above the axis (0 for a net shared on the axis); row 1's strip of a net
+    above the axis (0 for a net shared on the axis). Row 1's strip of a net
     X lands on the track of swap(X) mirrored below. levels gives each gate net
     of row 0 its bus level above the row. columns lists (net, side) for met3
-    columns that join a net's tracks and buses; side is "left" or "right".
+    columns that join a net's tracks and buses, with side "left" or "right".
     shields lists (net, height) for supply tracks that no strip lands on,
     drawn above the axis and mirrored below.
     """
@@ -308,7 +337,7 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
     row_y = top_track + half + rules.endcap + 170
     right = layout_row(rules, t, islands)
     width = right
-    shift = -width // 2 // 5 * 5
+    shift = snap(-width // 2)
     for row in islands:
         row.x_first += shift
     x_lo, x_hi = shift, shift + width

@@ -1,4 +1,4 @@
-"""Drawing canvas and contact stacks."""
+"""Drawing canvas and wiring estimate."""
 
 from contextlib import contextmanager
 from dataclasses import dataclass, field
@@ -9,9 +9,17 @@ from kurtile import tech as techmod
 
 WIRING = ("poly", "li1", "met1", "met2", "met3", "met4", "met5")
 
+# property key of the net a polygon belongs to
+NET_KEY = "net"
+
 
 class DrawError(ValueError):
     """A primitive was asked for something it can't draw legally."""
+
+
+def snap(value, up=False, step=techmod.GRID):
+    """Round a length in nm down, or up, to a multiple of the manufacturing grid."""
+    return -(-value // step) * step if up else value // step * step
 
 
 @dataclass
@@ -141,12 +149,72 @@ class Canvas:
         """Estimate wiring capacitance in fF from the kit's coefficients.
 
         Returns each net's capacitance to substrate and the coupling of each
-        pair of nets: sidewall coupling on one layer (cap / (spacing + offset))
-        and overlap between layers. Area and fringe capacitance to substrate
-        count only where no lower conductor shields the wire. Poly over diffusion is gate,
-        not wire.
+        pair of nets. Area capacitance counts where no lower conductor lies
+        below, and fringe counts on every edge that no lower conductor overlaps
+        anywhere along it. Sidewall coupling on one layer is cap / (spacing +
+        offset) for spacings under the halo, and overlap coupling is counted
+        between layers. Poly over diffusion is gate, not wire.
         """
         t = self.tech
+        regions = self._wiring_regions()
+        boxes = {layer: {net: region.bbox() for net, region in by_net.items()}
+                 for layer, by_net in regions.items()}
+        coupling = {}
+
+        def add(a, b, af):
+            key = tuple(sorted((a, b)))
+            coupling[key] = coupling.get(key, 0.0) + af
+
+        # substrate, each layer against the conductors below it
+        ground = {}
+        below = self.diffusion.merged()
+        for layer in WIRING:
+            by_net = regions.get(layer, {})
+            area, length = _open_area(by_net, below), _open_edges(by_net, below)
+            for net in by_net:
+                af = (area.get(net, 0) * 1e-6 * t.area_cap[layer]
+                      + length.get(net, 0) * 1e-3 * t.fringe_cap[layer])
+                ground[net] = ground.get(net, 0.0) + af
+            for region in by_net.values():
+                below += region
+            below.merge()
+
+        # sidewall coupling of nets within a halo on one layer
+        for layer, by_net in regions.items():
+            # skip poly where the kit states no sidewall coefficient for it
+            if layer == "poly" and layer not in t.sidewall_cap:
+                continue
+            cap, offset = t.sidewall_cap[layer]
+            nets = sorted(by_net)
+            for i, a in enumerate(nets):
+                near = boxes[layer][a].enlarged(halo, halo)
+                for b in nets[i + 1:]:
+                    if not near.touches(boxes[layer][b]):
+                        continue
+                    pairs = by_net[a].separation_check(by_net[b], halo, False, kdb.Metrics.Projection)
+                    for pair in pairs.each():
+                        length = pair.first.length() * 1e-3
+                        add(a, b, cap * length / (pair.distance() * 1e-3 + offset))
+
+        # overlap of nets on different layers
+        for index, upper in enumerate(WIRING):
+            for lower in WIRING[:index]:
+                if upper not in regions or lower not in regions:
+                    continue
+                cap = t.overlap_cap[(upper, lower)]
+                for a, ra in regions[upper].items():
+                    for b, rb in regions[lower].items():
+                        if a != b and boxes[upper][a].overlaps(boxes[lower][b]):
+                            area = (ra & rb).area() * 1e-6
+                            if area:
+                                add(a, b, cap * area)
+
+        ground_ff = {net: round(af * 1e-3, 4) for net, af in ground.items()}
+        coupling_ff = {f"{a} {b}": round(af * 1e-3, 4) for (a, b), af in sorted(coupling.items())}
+        return ground_ff, coupling_ff
+
+    def _wiring_regions(self):
+        """Merged shapes of each net on each wiring layer, poly off the diffusion."""
         regions = {}
         for net, layers in self.nets.items():
             for layer, region in layers.items():
@@ -154,47 +222,45 @@ class Canvas:
                 if layer == "poly":
                     merged = merged - self.diffusion
                 regions.setdefault(layer, {})[net] = merged
+        return regions
 
-        # substrate: area where nothing lies below, and fringe
-        ground = {}
-        below = self.diffusion.dup()
-        for layer in WIRING:
-            by_net = regions.get(layer, {})
-            for net, region in by_net.items():
-                open_edges = region.edges().outside(below)
-                af = ((region - below).area() * 1e-6 * t.area_cap[layer]
-                      + open_edges.length() * 1e-3 * t.fringe_cap[layer])
-                ground[net] = ground.get(net, 0.0) + af
-            for region in by_net.values():
-                below += region
-            below.merge()
 
-        # sidewall coupling on each layer
-        coupling = {}
+def _open_area(by_net, below):
+    """Area in nm2 of each net of one layer that lies over no lower conductor.
 
-        def add(a, b, af):
-            key = tuple(sorted((a, b)))
-            coupling[key] = coupling.get(key, 0.0) + af
+    The uncovered part is cut from the untagged layer and then given its nets
+    by one AND with the tagged layer, because a NOT on the tagged layer is
+    several times slower.
+    """
+    plain, tagged = kdb.Region(), kdb.Region()
+    for net, region in by_net.items():
+        plain += region
+        for polygon in region.each():
+            tagged.insert(kdb.PolygonWithProperties(polygon, {NET_KEY: net}))
+    area = {}
+    for polygon in tagged.and_with(plain - below, kdb.Region.NoPropertyConstraint).each():
+        net = polygon.property(NET_KEY)
+        area[net] = area.get(net, 0) + polygon.area()
+    return area
 
-        for layer, by_net in regions.items():
-            cap, offset = t.sidewall_cap.get(layer, (0.0, 0.0))
-            nets = sorted(by_net)
-            for i, a in enumerate(nets):
-                for b in nets[i + 1:]:
-                    pairs = by_net[a].separation_check(by_net[b], halo, False, kdb.Metrics.Projection)
-                    for pair in pairs.each():
-                        length = pair.first.length() * 1e-3
-                        add(a, b, cap * length / (pair.distance() * 1e-3 + offset))
 
-        # overlap between layers
-        for (upper, lower), cap in t.overlap_cap.items():
-            for a, ra in regions.get(upper, {}).items():
-                for b, rb in regions.get(lower, {}).items():
-                    if a != b:
-                        area = (ra & rb).area() * 1e-6
-                        if area:
-                            add(a, b, cap * area)
+def _open_edges(by_net, below):
+    """Length in nm of each net's edges on one layer that no lower conductor overlaps.
 
-        ground_ff = {net: round(af * 1e-3, 4) for net, af in ground.items()}
-        coupling_ff = {f"{a} {b}": round(af * 1e-3, 4) for (a, b), af in sorted(coupling.items())}
-        return ground_ff, coupling_ff
+    Only whole edges count, found as the edges that come back unchanged from
+    the outside part. Edges.outside gives the same edges but is two orders of
+    magnitude slower against a large merged region.
+    """
+    owners = {}
+    edges = kdb.Edges()
+    edges.merged_semantics = False
+    for net, region in by_net.items():
+        for edge in region.edges().each():
+            if edge not in owners:
+                edges.insert(edge)
+            owners.setdefault(edge, []).append(net)
+    length = {}
+    for edge in edges.in_(edges.outside_part(below)).each():
+        for net in owners[edge]:
+            length[net] = length.get(net, 0) + edge.length()
+    return length

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from kurtile.primitives.rows import Row, check_size, draw_row, head_y, row_rules, strip_x
+from kurtile.primitives.rows import Row, check_size, cut_pads, draw_row, head_y, row_rules, strip_x
 from kurtile.primitives.shapes import DrawError
 
 # bus levels above the row: the gated bias line, then odd and even enables
@@ -72,7 +72,7 @@ def draw(cv, size, tallies, side, count, node, x_first, rise_to, reach_to=None):
 
     # tracks and buses over the row's width
     half = rules.strip_w // 2
-    via = t.nm("via.1a_a")
+    via, (pad_w, _), _ = cut_pads(t, "via")
     reach = via // 2 + t.nm("m2.5")
     x_lo = strip_x(rules, row, 0) - reach
     x_hi = strip_x(rules, row, len(row.strips) - 1) + reach
@@ -89,7 +89,7 @@ def draw(cv, size, tallies, side, count, node, x_first, rise_to, reach_to=None):
         if gate.startswith(f"T{side}"):
             x = row.x_first + k * rules.pitch
             y = head_y(rules, row.levels[gate])
-            cv.centred("met1", x, y, 320, rules.bus_h, gate)
+            cv.centred("met1", x, y, pad_w, rules.bus_h, gate)
             cv.centred("via", x, y, via, via)
             cv.box("met2", x - 130, y - reach, x + 130, rise_to, gate)
             rise_x[gate] = x

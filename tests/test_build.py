@@ -1,0 +1,89 @@
+"""Cell build tests."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+CELLS = ["kt_nmos_unit", "kt_pmos_unit"]
+
+
+def run_build(root, where, *arguments, env=None):
+    """Run the build command in a folder and return its result."""
+    command = [sys.executable, "-m", "kurtile.build", *arguments]
+    print(f"in {where}: {' '.join(command[1:])}", flush=True)
+    environment = dict(os.environ, PYTHONPATH=str(root), **(env or {}))
+    return subprocess.run(command, cwd=where, env=environment, capture_output=True, text=True)
+
+
+def files_under(folder):
+    return sorted(p.relative_to(folder) for p in folder.rglob("*") if p.is_file())
+
+
+def assert_refused(done, words):
+    print(f"exit {done.returncode}: {done.stderr.strip()}", flush=True)
+    assert done.returncode == 2
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert done.stderr.startswith("kurtile: ")
+    assert words in done.stderr
+
+
+def test_one_cell(root, tmp_path):
+    done = run_build(root, tmp_path, "--out", "out", CELLS[0])
+    print(done.stdout, flush=True)
+    assert done.returncode == 0, done.stderr
+    assert files_under(tmp_path / "out") == sorted(
+        tmp_path.joinpath("out", folder, f"{CELLS[0]}.{ext}").relative_to(tmp_path / "out")
+        for folder, ext in (("gds", "gds"), ("netlists", "spice"), ("prelayout", "spice"), ("reports", "json")))
+
+
+def test_jobs_give_the_same_files(root, tmp_path):
+    for jobs in ("1", "2"):
+        done = run_build(root, tmp_path, "--out", f"jobs{jobs}", "--jobs", jobs, *reversed(CELLS))
+        assert done.returncode == 0, done.stderr
+
+        # results come back in the build's own order, whatever order the names are given in
+        built = [line.split()[1] for line in done.stdout.splitlines() if line.startswith("built kt_")]
+        assert built == CELLS
+    one, two = tmp_path / "jobs1", tmp_path / "jobs2"
+    assert files_under(one) == files_under(two)
+    for name in files_under(one):
+        print(f"comparing {name}", flush=True)
+        assert (one / name).read_bytes() == (two / name).read_bytes(), name
+
+
+def test_out_is_a_file(root, tmp_path):
+    (tmp_path / "taken").write_text("not a folder\n")
+    assert_refused(run_build(root, tmp_path, "--out", "taken", CELLS[0]), "is a file")
+
+
+def test_out_under_a_file(root, tmp_path):
+    (tmp_path / "taken").write_text("not a folder\n")
+    assert_refused(run_build(root, tmp_path, "--out", "taken/out", CELLS[0]), "is a file")
+
+
+def test_out_gds_is_a_file(root, tmp_path):
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out" / "gds").write_text("not a folder\n")
+    assert_refused(run_build(root, tmp_path, "--out", "out", CELLS[0]), "is a file")
+    assert files_under(tmp_path / "out") == [(tmp_path / "out" / "gds").relative_to(tmp_path / "out")]
+
+
+@pytest.mark.parametrize("names", [[CELLS[0], "kt_nosuch"], ["kt_nosuch", CELLS[0]]])
+def test_unknown_cell_writes_nothing(root, tmp_path, names):
+    assert_refused(run_build(root, tmp_path, "--out", "out", *names), "kt_nosuch")
+    assert files_under(tmp_path) == []
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_jobs_under_one(root, tmp_path, jobs):
+    assert_refused(run_build(root, tmp_path, "--out", "out", "--jobs", jobs, CELLS[0]), "--jobs")
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_kit_writes_nothing(root, tmp_path):
+    done = run_build(root, tmp_path, "--out", "out", CELLS[0], env={"PDK_ROOT": str(tmp_path / "nokit")})
+    assert_refused(done, "sky130A")
+    assert not (tmp_path / "out").exists()
