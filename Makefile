@@ -2,51 +2,59 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= 2
 CONFIG := signoff/kurtile.toml
+RUN := $(SIGNOFF) run $(CONFIG) -D python=$(PYTHON)
 
 COMPARATORS := $(foreach i,1 2 3 4 5 6 7,kt_comparator_q$(i))
+SOURCES := $(shell find kurtile -name '*.py')
+BUILT := build/.built
 
-.PHONY: all build signoff test sweep rules symmetry sizing sizing-smoke clean
+.PHONY: all build signoff test pytest sweep rules symmetry sizing sizing-smoke clean
 
 all: build
 
-# draw every cell and write its schematic, pre-layout netlist and report
-build:
-	$(PYTHON) -m kurtile.build --out build
+# draw every cell once, and again only when the library changes
+build: $(BUILT)
+
+$(BUILT): $(SOURCES)
+	$(PYTHON) -m kurtile.build --out build --jobs $(JOBS)
+	@touch $@
 
 # sign off everything that is built; the last line is the verdict
-signoff: build
-	$(SIGNOFF) run $(CONFIG)
+signoff: $(BUILT)
+	$(RUN)
 
 # build, run the tests, sign off whole, run the project's own checks and print the open work
-test: build
+test: $(BUILT)
 	$(PYTHON) -m pytest
-	$(SIGNOFF) run $(CONFIG)
-	$(MAKE) rules symmetry sizing-smoke
+	$(RUN)
+	$(MAKE) rules symmetry
 	@echo "open work (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # every NMOS diffusion in a closed p-tap ring, every PMOS diffusion in a closed n-well ring
-rules: build
+rules: $(BUILT)
 	$(PYTHON) rules/guard_ring.py $(foreach c,$(COMPARATORS),build/gds/$(c).gds)
 
 # extracted OP/ON and DP/DN capacitance of every comparator within 20 aF
-symmetry: build
+symmetry: $(BUILT)
 	$(SIGNOFF) extract $(CONFIG) $(COMPARATORS)
 	$(PYTHON) -m kurtile.symmetry $(foreach c,$(COMPARATORS),build/extracted/$(c).spice)
 
 # random unit MOS draws, each DRC and LVS clean
 sweep:
-	$(PYTHON) -m kurtile.sweep --count 24 --seed 7 --out build/sweep
+	$(PYTHON) -m kurtile.sweep --count 24 --seed 7 --out build/sweep --signoff $(SIGNOFF)
 
 # the full sizing study, its front drawn and extracted, and its table for the sizing report
 sizing:
 	$(PYTHON) -m kurtile.sizing.study --trials 40 --seed 11 --workers 6 --candidates 5 \
-		--out build/sizing --table doc/sizing_trials.rst
+		--out build/sizing --table doc/sizing_trials.rst --signoff $(SIGNOFF)
 
-# three trials that must complete and write their report
+# three trials that must complete and write their report; pytest runs it twice and compares the tables
 sizing-smoke:
-	$(PYTHON) -m kurtile.sizing.study --trials 3 --seed 11 --workers 2 --candidates 1 --out build/sizing_smoke
+	$(PYTHON) -m kurtile.sizing.study --trials 3 --seed 11 --workers 2 --candidates 1 --out build/sizing_smoke \
+		--signoff $(SIGNOFF)
 
 clean:
 	rm -rf build

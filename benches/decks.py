@@ -15,7 +15,7 @@ HIGH_NS = 1.22
 EDGE_PS = 30
 # trim pulse: rises with CLK and lasts this long
 PHIC_WIDTH_NS = 0.2
-COMMON_MODE = equations.common_mode(0.25)
+COMMON_MODE = equations.common_mode(equations.K)
 LOAD_FF = 10
 # print step, which ngspice also takes as the largest time step
 STEP_PS = 20
@@ -24,7 +24,6 @@ SMALL_MV = 1.0
 LARGE_MV = 200.0
 # the outputs are compared when their common mode has fallen this far, before regeneration
 SAMPLE_DROP_V = 0.3
-K = 0.25
 
 
 def rise(cycle):
@@ -78,6 +77,8 @@ WINDOW_LEAD_NS = 0.4
 NO_EDGE_S = 1
 # expected sign of the code-0 decisions: -large, +small, +large, -small
 EXPECT = (-1, 1, 1, -1)
+# outputs are read this long after each code-0 clock edge, in ns
+READ_AFTER_NS = 1.1
 # sources whose delivered charge counts as energy, and the decisions counted
 SOURCES = ("vdd", "vclk", "vphic", "vtp", "vtn")
 ENERGY_DECISIONS = 8
@@ -133,7 +134,7 @@ def decision():
         for cycle, edge in ((1, "outp"), (3, "outn")):
             control.append(f"meas tran tout{index}_{cycle} when v({edge}{index})=$&vhalf rise=1 td={rise(cycle)}n")
         for cycle in range(len(EXPECT)):
-            at = rise(cycle) + 1.1
+            at = rise(cycle) + READ_AFTER_NS
             control += [f"meas tran vp{index}_{cycle} find v(outp{index}) at={at:.4f}n",
                         f"meas tran vn{index}_{cycle} find v(outn{index}) at={at:.4f}n"]
         for cycle in (1, 3):
@@ -155,7 +156,7 @@ def interpolation():
         plates = []
         # warm-up, then the input step_mv above and below the threshold
         for vip in (threshold, threshold + STEP_MV / 1000, threshold - STEP_MV / 1000):
-            plates.append(equations.coarse_top_plates(vip, K))
+            plates.append(equations.coarse_top_plates(vip, equations.K))
         nodes = []
         for node in ("vup", "vun", "vlp", "vln"):
             levels = [f"{getattr(p, node):.7f}" for p in plates]

@@ -1,5 +1,6 @@
 """Bench post-processing."""
 
+import math
 import os
 import re
 import sys
@@ -32,34 +33,49 @@ def measures(text):
 
 
 def need(found, name):
+    """One measure of a run as a finite number, or PostError."""
     if name not in found:
         raise PostError(f"the log has no measure {name}")
-    return found[name]
+    value = found[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PostError(f"measure {name} is not a finite number: {value!r}")
+    return value
+
+
+def delay_ps(found, name, cycle):
+    """Clock-to-output of one output edge, in ps; an edge that never came counts as NO_EDGE_S."""
+    edge = decks.rise(cycle) + decks.EDGE_PS / 2000
+    out = need(found, name) if name in found else decks.NO_EDGE_S
+    return (out - edge * 1e-9) * 1e12
+
+
+def wrong(found, high_name, low_name, sign, vdd):
+    """Whether a decision of the given sign left the expected output low or the other one high."""
+    high, low = need(found, high_name), need(found, low_name)
+    if sign < 0:
+        high, low = low, high
+    return not (high > vdd / 2 and low < vdd / 2)
+
+
+def energy_pj(found, windows, decisions, vdd):
+    """VDD times the charge every source delivered over the windows, a decision, in pJ."""
+    charge = sum(need(found, f"q_{source}_{window}") for source in decks.SOURCES for window in range(windows))
+    return charge * vdd / decisions * 1e12
 
 
 def decision(found, cells=len(decks.CELLS)):
     """Figures of the decision bench: clock-to-output, wrong decisions, code-0 offset, energy."""
     vdd = need(found, "vdd_v")
-    half = vdd / 2
     figures = []
 
-    # clock-to-output of each cell and output edge; an edge that never came counts as NO_EDGE_S
+    # clock-to-output of each cell and output edge
     for index in range(1, cells + 1):
         for cycle in (1, 3):
-            edge = decks.rise(cycle) + decks.EDGE_PS / 2000
-            out = found.get(f"tout{index}_{cycle}", decks.NO_EDGE_S)
-            figures.append(("clock_to_output_ps", (out - edge * 1e-9) * 1e12))
+            figures.append(("clock_to_output_ps", delay_ps(found, f"tout{index}_{cycle}", cycle)))
 
-    # wrong decisions: the expected output high and the other low at the sample time
-    errors = 0
-    for index in range(1, cells + 1):
-        for cycle, sign in enumerate(decks.EXPECT):
-            high = need(found, f"vp{index}_{cycle}")
-            low = need(found, f"vn{index}_{cycle}")
-            if sign < 0:
-                high, low = low, high
-            if not (high > half and low < half):
-                errors += 1
+    # wrong decisions, read 1.1 ns after each clock edge
+    errors = sum(wrong(found, f"vp{index}_{cycle}", f"vn{index}_{cycle}", sign, vdd)
+                 for index in range(1, cells + 1) for cycle, sign in enumerate(decks.EXPECT))
     figures.append(("errors", errors))
 
     # offset from the outputs' difference at +1 mV and -1 mV
@@ -69,9 +85,8 @@ def decision(found, cells=len(decks.CELLS)):
             raise PostError(f"cell {index}: equal samples at both inputs, so no threshold can be drawn")
         figures.append(("offset_mv", -decks.SMALL_MV * (above + below) / (above - below)))
 
-    # energy: charge delivered over both windows of every source
-    charge = sum(need(found, f"q_{source}_{window}") for source in decks.SOURCES for window in (0, 1))
-    figures.append(("energy_pj", charge * vdd / (decks.ENERGY_DECISIONS * cells) * 1e12))
+    # energy over both windows of every source
+    figures.append(("energy_pj", energy_pj(found, 2, decks.ENERGY_DECISIONS * cells, vdd)))
     return figures
 
 

@@ -20,12 +20,15 @@ CDAC_UNITS = DAC_UNITS + 2 * COMMON_MODE_UNITS
 TRIM_BRANCHES = 31
 TRIM_CODE_LIMIT = 31
 
-# one-branch step window and least range, from the architecture, section Comparator Qi
+# attenuation of the top-plate swing, 16C over 16C plus the plate's parasitics
+K = 0.25
+
+# one-branch step window and least range
 STEP_LEAST = 1e-3
 STEP_GREATEST = 4e-3
 RANGE_LEAST = 30e-3
 
-# energy of a decision by part, from the architecture, section Comparator Qi
+# energy of a decision by part
 ENERGY_BUDGET = {"latch": 0.16e-12, "trim": 0.06e-12, "CLK": 0.04e-12, "PHIC": 0.04e-12}
 
 # Mismatch of nfet_01v8 in the sky130A kit's continuous models: the delvto of

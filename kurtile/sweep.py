@@ -37,6 +37,7 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=24)
     parser.add_argument("--seed", type=int, default=7)
     parser.add_argument("--out", default="build/sweep")
+    parser.add_argument("--signoff", default="signoff", help="the sign-off command")
     args = parser.parse_args(argv)
     tech = techmod.load()
     out = Path(args.out)
@@ -57,7 +58,7 @@ def main(argv=None):
     path = out / "kurtile-sweep.toml"
     path.write_text(config(names, args.out))
     print(f"signing off {len(names)} cells with {path}", flush=True)
-    result = subprocess.run(["signoff", "run", str(path), "--only", "drc,lvs"])
+    result = subprocess.run([args.signoff, "run", str(path), "--only", "drc,lvs"])
     return result.returncode
 
 

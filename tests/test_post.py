@@ -127,6 +127,61 @@ def test_interpolation_error_by_hand():
     assert errors[0] == pytest.approx(1.0)
 
 
+# samples +3 at threshold + 2 mV and -1 at threshold - 2 mV lie on d = 1 + v, zero at v = -1 mV;
+# exchanged, they lie on d = 1 - v, zero at +1 mV
+@pytest.mark.parametrize("above, below, offset", [(0.003, -0.001, -1.0), (-0.001, 0.003, 1.0)])
+def test_interpolation_crossing_off_zero_by_hand(above, below, offset):
+    print(f"interpolation samples {above} and {below}, crossing {offset:+} mV from the threshold", flush=True)
+    text = "".join(f"d{i}_1 = {above}\nd{i}_2 = {below}\n" for i in range(1, CELLS + 1))
+    result = figures(text, "interpolation")
+    thresholds = values(result, "threshold_mv")
+    assert thresholds[0] == pytest.approx(225.0 + offset)
+    assert thresholds[1] == pytest.approx(450.0 + offset)
+    assert values(result, "threshold_error_mv") == [pytest.approx(1.0)] * CELLS
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "0.3"])
+def test_shared_measure_refuses_what_is_not_a_number(value):
+    print(f"clock-to-output measure {value!r}", flush=True)
+    with pytest.raises(post.PostError, match="tout1_1"):
+        post.delay_ps({"tout1_1": value}, "tout1_1", 1)
+
+
+def test_configuration_lists_every_edge_that_may_fail(root):
+    import tomllib
+    print("may_fail of the decision bench in signoff/kurtile.toml against benches/decks.py", flush=True)
+    config = tomllib.loads((root / "signoff" / "kurtile.toml").read_text())
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    assert sorted(benches["decision"]["may_fail"]) == sorted(decks.may_fail())
+
+
+def test_committed_decks_match_their_writer():
+    print("python3 benches/decks.py --check", flush=True)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "decks.py"), "--check"],
+                          capture_output=True, text=True)
+    print(done.stdout, done.stderr, flush=True)
+    assert done.returncode == 0
+
+
+def test_check_finds_a_stale_deck(tmp_path):
+    print("a deck edited after it was written", flush=True)
+    writer = [sys.executable, str(ROOT / "benches" / "decks.py"), "--out", str(tmp_path)]
+    assert subprocess.run(writer, capture_output=True).returncode == 0
+    deck = tmp_path / "decision.sp"
+    deck.write_text(deck.read_text() + "* edited\n")
+    done = subprocess.run(writer + ["--check"], capture_output=True, text=True)
+    assert done.returncode == 1 and "decision.sp" in done.stderr
+
+
+def test_check_finds_a_missing_deck(tmp_path):
+    print("a deck folder without the interpolation deck", flush=True)
+    writer = [sys.executable, str(ROOT / "benches" / "decks.py"), "--out", str(tmp_path)]
+    assert subprocess.run(writer, capture_output=True).returncode == 0
+    (tmp_path / "interpolation.sp").unlink()
+    done = subprocess.run(writer + ["--check"], capture_output=True, text=True)
+    assert done.returncode == 1 and "interpolation.sp" in done.stderr
+
+
 def test_command_fails_on_missing_log(tmp_path):
     print("command on a missing log", flush=True)
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "decision",

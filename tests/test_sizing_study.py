@@ -1,5 +1,8 @@
 """Sizing study tests."""
 
+import subprocess
+import sys
+
 import pytest
 
 from kurtile.sizing import space, study
@@ -72,3 +75,25 @@ def test_default_point_is_the_library():
     print("default point against the library's sizes", flush=True)
     from kurtile.circuit import ComparatorSizes
     assert space.sizes(space.DEFAULT) == ComparatorSizes()
+
+
+def smoke(root, out):
+    """Run the smoke study of the Makefile into out and return its table of trials."""
+    table = out / "trials.rst"
+    command = [sys.executable, "-m", "kurtile.sizing.study", "--trials", "3", "--seed", "11", "--workers", "2",
+               "--candidates", "1", "--out", str(out), "--table", str(table)]
+    print("running", " ".join(command[1:]), flush=True)
+    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    print(done.stdout[-2000:], done.stderr[-2000:], f"exit {done.returncode}", sep="\n", flush=True)
+    assert done.returncode == 0
+    return table.read_text().splitlines()
+
+
+def test_smoke_study_repeats_with_two_workers(root, tmp_path):
+    first = smoke(root, tmp_path / "first")
+    second = smoke(root, tmp_path / "second")
+
+    # compare every row; the last line holds the run time, which differs
+    rows = [line for line in first if line.startswith("   * - ")]
+    assert len(rows) == 4
+    assert first[:-2] == second[:-2]

@@ -16,11 +16,6 @@ EXPECT = bench.EXPECT
 FULL_CODES = (31, -31)
 LEAD_CYCLES = 1
 COUNTED_CYCLES = 2
-# outputs are read this long after each code-0 clock edge, in ns
-READ_AFTER_NS = 1.1
-# an output edge that never came counts as this delay
-NO_EDGE_PS = 1e12
-SOURCES = bench.SOURCES
 DECISION_MAY_FAIL = ("tout1", "tout3")
 
 # kickback bench: one plate of input units, drains like DP and sources like TAIL
@@ -148,7 +143,7 @@ def decision_deck(netlist_text, cell_name, corner, temp):
     for cycle, edge in ((1, "outp"), (3, "outn")):
         control.append(f"meas tran tout{cycle} when v({edge})=$&vhalf rise=1 td={bench.rise(cycle)}n")
     for cycle in range(len(CODE_ZERO_MV)):
-        at = bench.rise(cycle) + READ_AFTER_NS
+        at = bench.rise(cycle) + bench.READ_AFTER_NS
         control += [f"meas tran vp{cycle} find v(outp) at={at:.4f}n",
                      f"meas tran vn{cycle} find v(outn) at={at:.4f}n"]
 
@@ -160,32 +155,15 @@ def decision_deck(netlist_text, cell_name, corner, temp):
 
 def decision_figures(measures):
     """Clock-to-output (worst edge, ps), wrong code-0 decisions and energy a decision (pJ)."""
+    post = runner.post
     vdd = _positive("measure vdd_v", _need(measures, "vdd_v"))
-    half = vdd / 2
-
-    # take both output edges
-    delays = []
-    for cycle in (1, 3):
-        name = f"tout{cycle}"
-        if name in measures:
-            edge = (bench.rise(cycle) + bench.EDGE_PS / 2000) * 1e-9
-            delays.append((_need(measures, name) - edge) * 1e12)
-        else:
-            delays.append(NO_EDGE_PS)
-
-    # count wrong decisions
-    errors = 0
-    for cycle, sign in enumerate(EXPECT):
-        high, low = _need(measures, f"vp{cycle}"), _need(measures, f"vn{cycle}")
-        if sign < 0:
-            high, low = low, high
-        if not (high > half and low < half):
-            errors += 1
-
-    # sum delivered charge
-    charge = sum(_need(measures, f"q_{source}_{window}") for source in SOURCES for window in range(len(FULL_CODES)))
-    decisions = COUNTED_CYCLES * len(FULL_CODES)
-    return {"clock_to_output_ps": max(delays), "errors": errors, "energy_pj": charge * vdd / decisions * 1e12}
+    try:
+        delays = [post.delay_ps(measures, f"tout{cycle}", cycle) for cycle in (1, 3)]
+        errors = sum(post.wrong(measures, f"vp{cycle}", f"vn{cycle}", sign, vdd) for cycle, sign in enumerate(EXPECT))
+        energy = post.energy_pj(measures, len(FULL_CODES), COUNTED_CYCLES * len(FULL_CODES), vdd)
+    except post.PostError as error:
+        raise DeckError(str(error)) from None
+    return {"clock_to_output_ps": max(delays), "errors": errors, "energy_pj": energy}
 
 
 def _units(count, unit_w, unit_l):

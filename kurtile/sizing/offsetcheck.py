@@ -83,7 +83,7 @@ def compare(folder, seeds=SEEDS):
     folder = Path(folder)
     pair = circuit.interp_pair(CELL)
     text = netlist.schematic(pair)
-    vcm = equations.common_mode(0.25)
+    vcm = equations.common_mode(equations.K)
     offsets = []
     for seed in seeds:
         found = runner.run(deck(text, seed, vcm), folder / f"seed_{seed:02d}", "offset")

@@ -26,7 +26,6 @@ DEFAULT = {"unit_w": 0.8, "unit_l": 0.18, "tail_fingers": 6, "latch_n_fingers": 
            "reset_out_fingers": 10, "inverter_fingers": 4, "inject_l": 0.5, "bias_source_l": 4.0,
            "cdac_unit_ff": 150}
 
-K = 0.25
 # the offset that 30 seeds must keep inside a 30 mV trim range, as three sigma
 OFFSET_SIGMA_LIMIT_MV = 10.0
 
@@ -66,7 +65,7 @@ def sizes(point):
 
 def plate_pf(point):
     """Capacitance of one top plate, 16 units over k, in pF."""
-    return equations.plate_capacitance(point["cdac_unit_ff"] * 1e-15, K) * 1e12
+    return equations.plate_capacitance(point["cdac_unit_ff"] * 1e-15, equations.K) * 1e12
 
 
 def screen(point):

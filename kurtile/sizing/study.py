@@ -4,8 +4,8 @@ import argparse
 import json
 import subprocess
 import sys
-import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kurtile import circuit, netlist
@@ -61,46 +61,61 @@ def constraints(result):
             result["offset_sigma_mv"] - space.OFFSET_SIGMA_LIMIT_MV]
 
 
+def ask_point(trial):
+    """The sizes that the sampler proposes for one trial."""
+    return {name: trial.suggest_categorical(name, list(choices)) for name, choices in space.CHOICES.items()}
+
+
 def study(trials, seed, workers, out):
-    """Run an Optuna study over the sizing space; return every trial's result."""
+    """Run an Optuna study over the sizing space in batches; return every trial's result and the front.
+
+    The sampler is asked for a batch of trials, the batch runs on the
+    workers, and the results are told in trial order, so the sequence of
+    trials does not depend on which worker finishes first.
+    """
     import optuna
 
     out = Path(out)
-    results = {}
-    first = {}
-    lock = threading.Lock()
-
-    def objective(trial):
-        point = {name: trial.suggest_categorical(name, list(choices)) for name, choices in space.CHOICES.items()}
-        print(f"trial {trial.number}: {point}", flush=True)
-
-        # reuse the runs of a point the sampler has already tried
-        key = tuple(sorted(point.items()))
-        with lock:
-            earlier = first.get(key)
-            if earlier is None:
-                first[key] = trial.number
-        if earlier is not None and earlier in results:
-            result = dict(results[earlier], trial=trial.number, repeat_of=earlier)
-            print(f"trial {trial.number}: repeats trial {earlier}", flush=True)
-        else:
-            result = evaluate(point, out / f"trial_{trial.number:03d}")
-            result["trial"] = trial.number
-        results[trial.number] = result
-        for key, value in zip(("errors", "kickback", "offset"), constraints(result)):
-            trial.set_constraint(key, value)
-        print(f"trial {trial.number}: clock-to-output {result['prelayout_clock_to_output_ps']:.0f} ps, "
-              f"energy {result['prelayout_energy_pj']:.3f} pJ, errors {result['prelayout_errors']}, "
-              f"kickback {result['kickback_mv']:.1f} mV, offset sigma {result['offset_sigma_mv']:.1f} mV",
-              flush=True)
-        return result["prelayout_clock_to_output_ps"], result["prelayout_energy_pj"]
-
-    sampler = optuna.samplers.TPESampler(seed=seed)
+    results, first = {}, {}
+    sampler = optuna.samplers.TPESampler(seed=seed, constraints_func=lambda trial: trial.user_attrs["constraints"])
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     chosen = optuna.create_study(directions=["minimize", "minimize"], sampler=sampler)
     chosen.enqueue_trial(space.DEFAULT)
-    chosen.optimize(objective, n_trials=trials, n_jobs=workers)
-    ordered = [results[n] for n in sorted(results)]
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        while len(results) < trials:
+            # ask for a batch
+            batch = [chosen.ask() for _ in range(min(workers, trials - len(results)))]
+            points = {trial.number: ask_point(trial) for trial in batch}
+
+            # run each new point once; a repeated point takes the runs of its first trial
+            jobs = {}
+            for number, point in points.items():
+                key = tuple(sorted(point.items()))
+                print(f"trial {number}: {point}", flush=True)
+                if key in first:
+                    print(f"trial {number}: repeats trial {first[key]}", flush=True)
+                else:
+                    first[key] = number
+                    jobs[number] = pool.submit(evaluate, point, out / f"trial_{number:03d}")
+
+            # tell the results in trial order
+            for trial in batch:
+                number = trial.number
+                earlier = first[tuple(sorted(points[number].items()))]
+                if earlier == number:
+                    result = dict(jobs[number].result(), trial=number)
+                else:
+                    result = dict(results[earlier], trial=number, repeat_of=earlier)
+                results[number] = result
+                trial.set_user_attr("constraints", constraints(result))
+                chosen.tell(trial, [result["prelayout_clock_to_output_ps"], result["prelayout_energy_pj"]])
+                print(f"trial {number}: clock-to-output {result['prelayout_clock_to_output_ps']:.0f} ps, "
+                      f"energy {result['prelayout_energy_pj']:.3f} pJ, errors {result['prelayout_errors']}, "
+                      f"kickback {result['kickback_mv']:.1f} mV, offset sigma {result['offset_sigma_mv']:.1f} mV",
+                      flush=True)
+
+    ordered = [results[number] for number in sorted(results)]
     front, _ = pareto(ordered)
     return ordered, front
 
@@ -126,7 +141,7 @@ def pareto(results):
     return sorted(front), bool(feasible)
 
 
-def extract_candidates(results, numbers, out):
+def extract_candidates(results, numbers, out, signoff="signoff"):
     """Draw and extract the chosen trials and run the same decision decks on the extracted cells."""
     out = Path(out)
     cells = out / "cells"
@@ -148,10 +163,10 @@ def extract_candidates(results, numbers, out):
                       f'[library]\ncells = [{listed}]\nlayout = "{cells}/gds/{{cell}}.gds"\n'
                       f'schematic = "{cells}/netlists/{{cell}}.spice"\n')
     target = out / "extracted"
-    done = subprocess.run(["signoff", "extract", str(config), *names.values(), "--to", str(target)],
+    done = subprocess.run([signoff, "extract", str(config), *names.values(), "--to", str(target)],
                           capture_output=True, text=True)
     if done.returncode != 0:
-        raise runner.RunError(f"signoff extract exited with {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
+        raise runner.RunError(f"{signoff} extract exited with {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
     for number, name in names.items():
         text = (target / f"{name}.spice").read_text()
         results[number].update(decision_runs(text, name, out / f"candidate_{number:03d}", "extracted"))
@@ -208,6 +223,7 @@ def main(argv=None):
     parser.add_argument("--candidates", type=int, default=5, help="trials of the front drawn and extracted")
     parser.add_argument("--out", default="build/sizing")
     parser.add_argument("--table", help="also write the table of trials here, for the sizing report")
+    parser.add_argument("--signoff", default="signoff", help="the sign-off command that extracts the front")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
@@ -215,7 +231,7 @@ def main(argv=None):
         by_number = {r["trial"]: r for r in results}
         chosen = front[:args.candidates]
         if chosen:
-            extract_candidates(by_number, chosen, args.out)
+            extract_candidates(by_number, chosen, args.out, args.signoff)
     except (runner.RunError, space.SpaceError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
