@@ -8,11 +8,18 @@ each comparator interpolate between the U and L plates. The same seven
 comparators therefore make the coarse decision and, once the coarse latches
 have chosen the bottom-plate levels, the fine decision (the paper "A 6-bit,
 1-GS/s, 9.9-mW, Interpolated Subranging ADC in 65-nm CMOS", Sections II-C and
-III). You build every part of the array from kurtile's primitives, and the
+III). Every part of the array is built from kurtile's primitives, and the
 tables below hold the rules those parts must keep. When you change a cell, a
 bench or a budget, look up the rows that name it. Each row gives the case that
 failed or could fail, the rule the design takes against it and the test or run
-that holds it.
+that covers it.
+
+The cells built so far are the unit MOS cells, the seven interpolating pairs
+and the seven comparators, with the decision and interpolation benches of
+``signoff run signoff/kurtile.toml``. Where a test or run exists, the last
+column names it (a pytest file and test, a make target, or a bench and row of
+``signoff run``). Where the block is not built yet, the column says so and
+names its row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -20,10 +27,9 @@ Findings of the first review
 The first review of the plan was made before any cell existed. Its figures
 come from hand numbers and small ngspice decks on sky130A, with device sizes
 estimated where the plan gave none, so none of them is a result of a kurtile
-cell. At present only the interpolating pair cells (``kt_interp_pair_1`` to
-``kt_interp_pair_7``, ``kt_nmos_unit`` and ``kt_pmos_unit``) are being built.
-Every other test or run in the last column does not exist yet, and the column
-names the work it will come with.
+cell. The fixes of R1 and R10 were later replaced on the drawn comparator
+(findings D1 and T1 to T14 below), and the plate capacitance of R2 was set by
+the sizing loop (Sizing guide, section Kickback).
 
 .. list-table::
    :header-rows: 1
@@ -47,11 +53,15 @@ names the work it will come with.
        code's sign selects (0.304 pJ at tt with nothing else changed). The MPj
        gates are taken off DP and DN. The 0.3 pJ is budgeted by part, and
        energy counts the charge every source delivers while it drives high.
-     - ``energy`` row of the decision bench, to come with the decision and
-       interpolation benches issue. The test of the hand screen against one
-       simulated step comes with the sizing loop issue.
+     - ``energy`` row of the decision bench (``decision.energy_pj``), which
+       counts the positive part of each source's current (Benches guide). It
+       is missed and listed as ``kurtile:spec:energy``.
+       ``tests/test_post.py::test_energy_by_hand`` checks the step from
+       charge to energy. The budget by part is not built yet (finding R12).
+       The test of the hand screen against one simulated step is not built
+       yet, because it needs the trim bench (``planned:bench:trim``).
    * - R2
-     - A 0.6 um unit drawn as two 0.30 um fingers is below the kit's 0.42 um
+     - A 0.6 um unit drawn as two 0.30 um fingers is below the PDK's 0.42 um
        minimum width. The planned 30 fC of kick charge held only for a 1.65 V
        gate at tt. Near the Q1 threshold VUP sits at 1.91 V, and with the MIM
        11 % low at ff the planned units gave 18.7 mV. Legal units (two
@@ -62,11 +72,17 @@ names the work it will come with.
        4.5 pF) is set from the charge simulated at the highest gate voltage at
        ff hot with the cap low, and every sizing trial runs a one-plate
        kickback bench.
-     - The unit is drawn by the interpolating pair cells in progress, and its
-       width is to be checked by their DRC. ``kickback`` row of the thresholds
-       bench, to come with the array benches issue. The one-plate bench and
-       its single comparison with the thresholds bench come with the sizing
-       loop issue.
+     - The unit of two 0.8/0.18 um fingers passes DRC in every cell in
+       ``signoff run``, and narrower fingers are refused
+       (``tests/test_unit_mos.py::test_size_refused``,
+       ``tests/test_interp_pair.py::test_narrow_finger_refused``). Every
+       sizing trial runs the one-plate deck
+       (``tests/test_sizing_runner.py::test_kickback_run_at_ff_hot`` and
+       ``::test_mim_plate_takes_the_low_cap_corner``), and ``python3 -m
+       kurtile.sizing.kickcheck`` sets it once against seven drawn
+       comparators on one plate (Sizing guide, section Kickback). The
+       ``kickback`` row of the thresholds bench, and the comparison with it,
+       are not built yet (``kurtile:spec:kickback``).
    * - R3
      - At k = 1/3 the coarse peak at VIP = 0 is exactly 1.95 V. Each of three
        effects takes a 1.8 V device past its limit on its own: the cap-high
@@ -80,8 +96,8 @@ names the work it will come with.
        terminals, not the largest node voltage. The reset switch is sized for
        settling at ss cold and its injection is budgeted at ff hot. Case C4
        below shows that k = 0.25 alone still exceeds the limit.
-     - ``device_voltage`` row (``conversion.terminal_max_v``) of the
-       conversion bench, to come with the array benches issue.
+     - Not built yet. ``device_voltage`` row (``conversion.terminal_max_v``)
+       of the conversion bench (``kurtile:spec:device_voltage``).
    * - R4
      - A fine phase at VIP = 0 followed by sampling at VIP = VDD lifts the
        CDACU_P top plate to VDD·(1 + k/2), 2.09 V at ss cold and 2.13 V if the
@@ -92,9 +108,10 @@ names the work it will come with.
        the sample switches connect only after the top plate is clamped. The
        array bench runs back-to-back conversions with full-scale steps in both
        directions.
-     - ``device_voltage`` row on the step conversions of the conversion bench,
-       array benches issue. The switching order belongs to the phase logic,
-       which comes with the CDAC and array issue.
+     - Not built yet. ``device_voltage`` row on the step conversions of the
+       conversion bench (``kurtile:spec:device_voltage``). The switching order
+       belongs to the phase logic of ``kt_array``
+       (``planned:cell:kt_array``).
    * - R5
      - An imbalance of 25 to 45 aF between OP and ON, or DP and DN, gives
        1 mV of offset. The decision bench's absolute ±1 mV and the 14 mV
@@ -107,11 +124,15 @@ names the work it will come with.
        and DP/DN capacitances within 20 aF, the decision bench prints each
        cell's code-0 offset, and k = 0.25 keeps the input devices further into
        strong inversion.
-     - Symmetry check and its tests, comparator cells issue.
-       ``clock_to_output`` and ``decision_errors`` rows, decision and
-       interpolation benches issue. ``coarse_threshold`` row, array benches
-       issue. The centroid test of the interpolating pair comes with those
-       cells.
+     - ``make symmetry`` on the seven comparators, with
+       ``tests/test_symmetry.py`` (``test_past_limit_fails`` and
+       ``test_within_limit_passes``). The decision bench prints
+       ``decision.offset_mv`` for each cell
+       (``tests/test_post.py::test_offset_sign_in_both_orders``) and judges
+       the ``clock_to_output`` and ``decision_errors`` rows. The centroid test
+       is ``tests/test_interp_pair.py::test_centroids_coincide``. The
+       ``coarse_threshold`` row is not built yet
+       (``kurtile:spec:coarse_threshold``).
    * - R6
      - Removing a unit capacitor from the shared half-CDAC description
        removes it from all four halves. Every threshold stays at i/8·VDD, only
@@ -120,8 +141,9 @@ names the work it will come with.
      - medium
      - The array takes a unit list for each half-CDAC instance, and the fault
        removes one unit from CDACU_P alone (29.5 mV at Q4).
-     - Fault ``cdac_unit_removed``, caught by the CDAC weight check, to come
-       with the CDAC and array issue and the faults issue.
+     - Not built yet. Fault ``cdac_unit_removed``
+       (``planned:fault:cdac_unit_removed``), caught by the CDAC weight check
+       (``planned:check:cdac_weights``).
    * - R7
      - An injection device on a dangling net gives a step of exactly zero,
        which the bench reads as simulator residue of either sign, so
@@ -131,9 +153,10 @@ names the work it will come with.
        the mean step at that corner. The fault is planted on the side that
        Q4's full sweep covers, and the bench shows its resolution by repeating
        one code.
-     - Fault ``trim_device_open`` and a test of the reversal count just below
-       and just above a quarter step, to come with the trim and mismatch
-       benches issue.
+     - Not built yet. Fault ``trim_device_open``
+       (``planned:fault:trim_device_open``) and the test of the reversal count
+       just below and just above a quarter step, which belongs to the trim
+       bench (``planned:bench:trim``).
    * - R8
      - In the coarse phase OUTP of Qi is high when VIP lies below i/8·VDD.
        Latching OUTP as Tk at VIP = 0.30 V gives p = 6, which puts the fine
@@ -142,8 +165,8 @@ names the work it will come with.
      - Tk is set by OUTN and reset by OUTP, enabled only during PHIHC. A
        binding row holds the code error of one coarse-and-fine conversion in
        each subrange.
-     - ``conversion`` row (``conversion.code_error_max``), array benches
-       issue.
+     - Not built yet. ``conversion`` row (``conversion.code_error_max``) of
+       the conversion bench (``kurtile:spec:conversion``).
    * - R9
      - A whole sign-off run on 2 cores came to about 133 core-minutes against
        120. Without wiring the array simulates at about 1.8 s per ns and one
@@ -157,9 +180,12 @@ names the work it will come with.
        after the coarse period. The budget counts simulated nanoseconds for
        each bench, includes noise, and is rebuilt from the first timed
        extracted array run with a 25 % reserve.
-     - CI time in every closing note, from the sign-off and CI issue on.
-       ``interpolation`` row, decision and interpolation benches issue. Weight
-       check and its tests, CDAC and array issue.
+     - ``interpolation`` row of the interpolation bench in ``signoff run``,
+       which the fault ``q4_five_units`` must fail. ``.ci/run`` prints its own
+       run time, and every bench prints ``simulated_ns`` and
+       ``run_seconds``. The weight check (``planned:check:cdac_weights``) and
+       the noise bench (``planned:bench:noise``) are not built yet, and the
+       budget table waits for the first timed array run (finding R15).
    * - R10
      - One branch of minimum devices with its gate on DP moves the threshold
        by 40 mV at ss cold, 82 mV at tt and 131 mV at ff hot, and a 60 ps PHIC
@@ -173,9 +199,14 @@ names the work it will come with.
        screen holds the one-branch step between 1 and 4 mV at ss cold and
        ff hot. The chosen scheme departs from Section III-C of the paper and
        gets review rows of its own.
-     - ``trim_step``, ``trim_range_positive`` and ``trim_range_negative``
-       rows, trim and mismatch benches issue. The hand screen's test against
-       one simulated step, sizing loop issue.
+     - Not built yet. ``trim_step``, ``trim_range_positive`` and
+       ``trim_range_negative`` rows of the trim bench
+       (``kurtile:spec:trim_step``, ``kurtile:spec:trim_range_positive``,
+       ``kurtile:spec:trim_range_negative``). The hand screen
+       ``equations.trim_screen`` is tested at its limits by hand
+       (``tests/test_equations.py::test_trim_screen_step_limits``), and its
+       test against one simulated step needs the trim bench
+       (``planned:bench:trim``).
    * - R11
      - With the code switch next to OP or ON, as in the paper's branch order,
        the switched capacitance of a branch moves the threshold by itself.
@@ -189,14 +220,115 @@ names the work it will come with.
        bias. At 0.45 V one branch gave 0.04 to 0.94 mV and 31 branches 0.7 to
        17 mV from ss cold to ff hot, so the bias must be higher and must track
        the input pair.
-     - ``trim_step`` and ``trim_monotonic`` rows at six corners, and a bench
-       case with PHIC held low in which every code must give the code-0
-       threshold within a tenth of a step, trim and mismatch benches issue.
+     - The enable switch below the injection device is drawn in every
+       comparator (Comparator guide). The ``trim_step`` and
+       ``trim_monotonic`` rows at six corners and the case with PHIC held
+       low, in which every code must give the code-0 threshold within a tenth
+       of a step, are not built yet (``kurtile:spec:trim_step``,
+       ``kurtile:spec:trim_monotonic``, ``planned:bench:trim``).
 
-Cases from a second review of the plan
---------------------------------------
+Findings of the second review
+-----------------------------
 
-The second review found four cases by reading the plan, and nothing was
+After the first comparators were drawn, the trim and energy part of the plan
+was revised and reviewed a second time. That review worked each case through
+with hand numbers and one small ngspice deck. The figures below come from it
+(the architecture's design review, section Second round: the revised
+comparator) and were not rerun in this project. The same round recorded that
+the fixes of R1 and R10 failed on the drawn cells, which findings D1 and T1 to
+T14 below cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - R12
+     - The energy table of the plan added up to 0.29 pJ, but it left out the
+       common-source node and priced the output buffers too low. With the
+       smallest legal input (6.7 um a side), the DP and DN reset switches
+       alone delivered 0.160 pJ in one reset at ff hot against the 0.065 pJ
+       budgeted for them. A plain core with half that input took 0.263 pJ
+       before any trim. With the plan's own PHIC and trim shares added, a
+       decision costs at least 0.32 pJ against 0.3 pJ.
+     - high
+     - Every extracted run reports the energy by part in place of the fixed
+       table, and device capacitance follows from the sizes. The sizing loop
+       chooses the core among a full-swing StrongARM, a StrongARM whose DP and
+       DN reset through the latch, and a double-tail latch, and it screens
+       energy at ff hot together with delay at ss cold. Every drawn core is
+       recorded as one attempt on the energy row.
+     - ``energy`` row of the decision bench (``decision.energy_pj``), which
+       reports only the total a decision. It is missed, and the attempts are
+       recorded in the Benches guide, section Attempts on the decision rows.
+       The energy-by-part report is not built yet (``kurtile:spec:energy``).
+       ``benches/crosscheck.py`` counts the switched energy of each node on
+       one run as a second reading (Benches guide, section Second readings),
+       which is not that report. The sizing space holds no choice of core yet.
+   * - R13
+     - The 1 mV input of the decision bench is smaller than the tolerances of
+       the plan. Up to 1 mV of memory, which the plan allowed, and up to
+       0.8 mV of offset from a 20 aF imbalance add up to more than 1.3 mV. A
+       +1 mV input after a -200 mV decision can then resolve the wrong way,
+       and ``clock_to_output`` reads 1 s. An error of 0.67 mV between
+       interpolation and bisection would leave only 0.33 mV past a trimmed
+       threshold.
+     - medium
+     - Memory and code-0 offset are each held within 0.25 mV. The decision
+       bench finds the +31 and -31 thresholds of each cell itself, with the
+       same preceding decision as the timed cycle.
+     - The decision bench prints each cell's code-0 offset as
+       ``decision.offset_mv``
+       (``tests/test_post.py::test_offset_sign_in_both_orders``). It was
+       within 0.014 mV in every cell at every corner on the run of the third
+       attempt (Comparator guide), but no check holds it within 0.25 mV yet.
+       The memory row (``trim.memory_mv``) and the trimmed decisions are not
+       built yet (the trim rows ``kurtile:spec:trim_*`` and
+       ``planned:bench:trim``).
+   * - R14
+     - A fixed budget of 20 fF on OP cannot hold 31 branch drains and still
+       leave the latch fast enough. A StrongARM with about 19 fF on OP and no
+       trim devices at all took 634 ps at ss cold to resolve 1 mV.
+     - high
+     - The budget is given to the wiring of each node: 5 fF on each of OP and
+       ON, 3 fF on each of DP, DN and the common source, 6 fF on CLK and 3 fF
+       on PHIC. The latch is sized against the measured branch drains, buffer
+       and wiring.
+     - Not built yet. The node-capacitance report and its tests do not exist,
+       and ``signoff/pending`` has no row for them. The extracted Q4 of the
+       second attempt carries about 50 fF of wiring on each output and 26 fF
+       on DP and DN (Benches guide), against 5 fF and 3 fF. The
+       ``clock_to_output`` row of the decision bench is missed
+       (``kurtile:spec:clock_to_output``).
+   * - R15
+     - The CI budget overflows even before wire resistance is extracted. Seven
+       extracted comparators simulate at 4.26 s per ns with capacitance only,
+       not 1.8 s, so the decision, thresholds and conversion benches need
+       about 17, 30 and 38 core-minutes. The trim bench with its history case
+       simulates 400 ns, and per-code sweeps on three mismatch seeds add
+       945 ns. The total comes to about 144 core-minutes against 120.
+     - high
+     - The per-code mismatch sweeps and the Q1 and Q7 trim sweeps move to make
+       targets outside CI. The KLU solver gained only 7 % on the seven-cell
+       decision deck (183.6 s against 197.3 s), so the budget does not rely on
+       it. One cell extracted with R and C and the first array are timed on
+       2 cores, and the budget table is rebuilt from the measured rates with a
+       25 % reserve before the array benches are added.
+     - Not built yet, and ``signoff/pending`` has no row for it. Extraction is
+       capacitance only (``parasitics = "c"`` in ``signoff/kurtile.toml``),
+       and no cell with R and C has been timed. ``.ci/run`` prints its own
+       run time, and every bench prints ``simulated_ns`` and
+       ``run_seconds``. The decision deck simulates 35.2 ns in about
+       2.5 minutes at one corner (Benches guide, section Run time).
+
+Cases from a further review of the plan
+---------------------------------------
+
+A further review of the plan found four cases by reading it, and nothing was
 simulated when they were found. Each case was then worked through with the
 shortest hand calculation that decides it. Two small ngspice decks, which are
 not part of the project, check the numbers where the algebra is easy to get
@@ -254,8 +386,8 @@ code of a conversion and p' that of the conversion before it.
        conversions. The code count only sees residuals above about 2.6 % (hand
        calculation on the step from 0 to 7), so the settling itself is
        measured on the half-CDAC at ss cold from a full VDD step.
-     - Not built yet. The rule is part of the block's description and the case
-       is on the pending list.
+     - Not built yet (``planned:case:sampling_residual``). The conversion
+       bench is ``planned:bench:conversion``.
    * - C2
      - No row measures the trim with the PHIC pulse that ``kt_array`` makes.
        The trim acts only while PHIC is high, so range and step depend on the
@@ -282,8 +414,8 @@ code of a conversion and p' that of the conversion before it.
        the trim bench near its 330 ns of one cell. The benches print the
        pulse's delay from CLK and its width. The R11 case with PHIC held low
        keeps its bench source.
-     - Not built yet. The rule is part of the block's description and the case
-       is on the pending list.
+     - Not built yet (``planned:case:phic_from_array``). The decision bench
+       drives PHIC from a bench source today.
    * - C3
      - The phase logic has no reset, and START is not defined outside idle. A
        three-bit one-hot ring can power up with two bits set that circulate
@@ -312,8 +444,8 @@ code of a conversion and p' that of the conversion before it.
        plate leaves its level, and a START held high keeps the array
        sampling. The phase-logic bench starts from every power-up code and
        gives START after coarse and after fine.
-     - Not built yet. The rule is part of the block's description and the case
-       is on the pending list.
+     - Not built yet (``planned:case:phase_reset``). The phase logic belongs
+       to ``kt_array`` (``planned:cell:kt_array``).
    * - C4
      - At k = 0.25 the plan's own figures exceed 1.95 V. At VIP = 0 the
        CDACU_P top plate rises in coarse to VDD·(1 + k/4), and the 70 mV dip
@@ -343,8 +475,11 @@ code of a conversion and p' that of the conversion before it.
        level of 1.80 V (finding R2), and clock-to-output at ss cold is sized
        again for it. CM2's swing while the plate is clamped adds to the
        current that the reset switch must carry without lifting the plate.
-     - Not built yet. The rule is part of the block's description and the case
-       is on the pending list.
+     - The decision and interpolation benches and the decision deck of the
+       sizing loop drive their inputs at the 1.575 V common mode, and the
+       one-plate kickback deck starts its plate at 1.80 V (Benches guide and
+       Sizing guide). The CM2 level is not built yet
+       (``planned:case:cm2_sampling_level``).
 
 Findings on the drawn comparator
 --------------------------------
@@ -371,41 +506,52 @@ row.
        apart on the two sides, and the node between each injection device and
        its enable followed the output down.
      - high
-     - The foot switches are removed and the enables' sources sit on VSS;
-       the bias line is gated by PHIC, so the injection devices are off while
-       the outputs fall. The same bisection gives 0.2 to 0.3 mV.
-     - decision bench, whose small inputs follow large ones of the other
-       sign; the bisection study recorded in the Comparator guide
+     - The foot switches are removed and the sources of the enables sit on
+       VSS. The bias line is gated by PHIC, so the injection devices are off
+       while the outputs fall. The same bisection gives 0.2 to 0.3 mV. The
+       review of the trim scheme below found that the gated line gives too
+       little range (T1) and that the memory returns once the branches
+       conduct (T3).
+     - ``decision_errors`` row of the decision bench in ``signoff run``,
+       whose small inputs follow large ones of the other sign. The bisection
+       study is recorded in the Comparator guide.
    * - D2
      - Precharge switches of two fingers left OP and ON 20 to 30 mV apart at
        the end of reset on the extracted cell, worth 177 mV of hysteresis at
        the input.
      - high
-     - Six fingers on the OP and ON precharge; OP and ON then start within
-       1 mV of each other.
-     - decision bench
+     - Six fingers on the OP and ON precharge (ten with the sizes of the
+       sizing study). OP and ON then start within 1 mV of each other.
+     - ``decision_errors`` row of the decision bench in ``signoff run``
    * - D3
      - A single CLK column beside OP, drain tracks of unequal length in the
        pair, and OP and ON columns with different neighbours each put 80 to
        530 aF more on one output or drain than on its twin, where 25 to 45 aF
        move the threshold by 1 mV.
      - high
-     - Every block mirror-symmetric about the axis, all four drain tracks of
-       the pair of one length, OP and ON columns side by side between supply
-       shields in opposite orders in the two latch blocks, and the ON trim
-       row shifted so both columns land alike. The imbalance is now +4.0 to
-       +4.9 aF on OP against ON and +1.6 to +2.7 aF on DP against DN
-       (``make test`` with the sizes of the sizing study).
-     - ``make symmetry`` on all seven cells in CI
+     - Every block is mirror-symmetric about the axis, and all four drain
+       tracks of the pair have one length. The OP and ON columns stand side
+       by side between supply shields, in opposite orders in the two latch
+       blocks, and the ON trim row is shifted so that both columns land
+       alike. The imbalance is now +4.0 to +4.9 aF on OP against ON and +1.6
+       to +2.7 aF on DP against DN (``make test`` with the sizes of the sizing
+       study).
+     - ``make symmetry`` on all seven cells in ``make test``, with
+       ``tests/test_symmetry.py``
    * - D4
-     - Each output carries about 50 fF of extracted wiring, so a 1 mV
-       decision takes up to 1281 ps at ss and -40 C and a decision costs up
-       to 1.21 pJ.
+     - Each output carries about 50 fF of extracted wiring, so on the second
+       attempt a 1 mV decision took up to 1281 ps at ss and -40 C and a
+       decision cost up to 1.21 pJ.
      - high
-     - Open. The next attempt stacks the PMOS latch over the NMOS latch,
-       folds each trim side beside that block, drops the OP and ON lines
-       along the axis and shortens the PHIC and clock wiring.
-     - decision bench; the attempts are recorded in the Benches guide
+     - Open. The third attempt took the sizes of the sizing study and gave
+       425 to 945 ps and 1.12 to 1.54 pJ over the six corners. The next
+       attempt stacks the PMOS latch over the NMOS latch, folds each trim side
+       beside that block, drops the OP and ON lines along the axis and
+       shortens the PHIC and clock wiring.
+     - ``clock_to_output`` and ``energy`` rows of the decision bench in
+       ``signoff run``, both missed (``kurtile:spec:clock_to_output``,
+       ``kurtile:spec:energy``). The attempts are recorded in the Benches
+       guide.
 
 Review of the gated-bias trim scheme
 ------------------------------------
@@ -417,9 +563,9 @@ pre-layout netlist from the sizes of the first comparator (input units
 0.42/0.15, tail 4, latch 12 and 4 fingers) with its own diffusion and wiring
 estimates, ideal CLK and PHIC sources with 20 ps edges, and Q4 modelled as one
 16-finger pair a side. Thresholds come from decision sweeps. The decks ran
-in a scratch folder and are not committed, so every figure below stands only
-as the review's reading, not as a project run. None of these faults is fixed
-yet; the trim rows of the specification stay in the pending list.
+in a scratch folder and are not committed, so every figure below is the
+review's own reading and not a project run. None of these faults is fixed
+yet, and the trim rows of the specification stay on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -429,139 +575,160 @@ yet; the trim rows of the specification stay in the pending list.
      - Failing case
      - Severity
      - Fix proposed by the review
-     - Test or run that will cover it
+     - Test or run that covers it
    * - T1
      - The gated line never reaches the bias. With pulses at 400 MHz, VB
        falls to 0.60 to 0.69 V and VBL peaks at 0.35 to 0.44 V in the
        comparator. The line takes about 28 fF, so its refill needs about
-       6.7 uA against the 5.3 uA of MBS at ss cold; the diode carries no
+       6.7 uA against the 5.3 uA of MBS at ss cold. The diode carries no
        charge there, so VB is set by charge balance. The trim range at
        code 31 is 0.01 mV (ss cold) to 1.5 mV (ff hot) against 30 mV, and
        its sign is that of the line's coupling, not of the injected current.
      - high
-     - A static gate line at a replica voltage, each branch selected by
-       switching its gate between the line and VSS; no passive charge
+     - A static gate line at a replica voltage, with each branch selected by
+       switching its gate between the line and VSS, and no passive charge
        sharing.
-     - trim bench, every code of Q4 at six corners
+     - Not built yet. Trim bench, every code of Q4 at six corners
+       (``planned:bench:trim``, ``kurtile:spec:trim_range_positive``,
+       ``kurtile:spec:trim_range_negative``). The fix is
+       ``planned:fix:trim_bias``.
    * - T2
      - With the line held at VB by an ideal driver (a diagnostic only), the
-       one-branch step is 5.9 mV at ss cold and 11.7 mV at ff hot, a spread
-       of 1.97 against the window of 1.29 and above the 4 mV step limit:
-       MBS's current does not follow the input pair's gm.
+       one-branch step is 5.9 mV at ss cold and 11.7 mV at ff hot. That is a
+       spread of 1.97 against the window of 1.29, and above the 4 mV step
+       limit, because the current of MBS does not follow the gm of the input
+       pair.
      - high
      - Derive the branch current from a scaled copy of an input unit at the
        common mode and the tail's evaluation voltage.
-     - trim bench at six corners
+     - Not built yet. Trim bench at six corners (``planned:bench:trim``,
+       ``kurtile:spec:trim_step``).
    * - T3
      - Once the branches conduct, the floating node between injection device
-       and enable gives the comparator a memory: with the ideal driver at
+       and enable gives the comparator a memory. With the ideal driver at
        code 0, the threshold after a +200 mV decision differs from that after
        a -200 mV one by 1.2 mV (ss cold) to 29 mV (ff cold). The 0.2 mV of
        the Comparator guide was measured at tt 125 C only, where the drooped
        line barely turns the devices on.
      - high
-     - One injection device a branch, source on VSS, selected at its gate;
-       a history case (previous decision at full scale of each sign) at six
-       corners.
-     - trim bench with a history case
+     - One injection device a branch, source on VSS, selected at its gate,
+       and a history case (previous decision at full scale of each sign) at
+       six corners.
+     - Not built yet. Trim bench with a history case
+       (``planned:bench:trim``).
    * - T4
-     - Branch mismatch: a 0.42/0.15 injection device has a Vth sigma of
-       about 56 mV by the kit's mismatch coefficients, and three seeds of 31
+     - Branch mismatch. A 0.42/0.15 injection device has a Vth sigma of
+       about 56 mV by the PDK's mismatch coefficients, and three seeds of 31
        branches gave 6 to 14 branches under a quarter of the mean current at
        a 0.45 V gate, and a largest branch of 5 to 8 times the mean.
      - high
-     - Injection devices 0.42 um wide and 2 to 4 um long on a static line;
-       per-code sweeps on a few seeds.
-     - mismatch bench with per-code sweeps
+     - Injection devices 0.42 um wide and 2 to 4 um long on a static line,
+       with per-code sweeps on a few seeds.
+     - Not built yet. Mismatch bench with per-code sweeps
+       (``planned:bench:mismatch``).
    * - T5
-     - Offset of the first comparator sizes on 30 seeds at tt 27 C: sigma
-       39 mV, 13 of 30 seeds beyond 30 mV. By hand the latch PMOS (about
+     - Offset of the first comparator sizes on 30 seeds at tt 27 C is 39 mV
+       sigma, with 13 of 30 seeds beyond 30 mV. By hand the latch PMOS (about
        44 mV a device) and NMOS (about 22 mV) dominate over the input side
        (about 14 mV).
      - high
      - More area in the latch and input devices, checked against kickback
-       and energy; the sizing loop's offset screen counts the input units
-       only, so it misses this.
-     - mismatch bench, 30 seeds
+       and energy. The offset screen of the sizing loop counts the input
+       units only, so it misses this.
+     - Not built yet. Mismatch bench on 30 seeds (``planned:bench:mismatch``,
+       ``kurtile:spec:offset_within_trim``). ``python3 -m
+       kurtile.sizing.offsetcheck`` covers the input pair only (Sizing
+       guide, section Offset screen).
    * - T6
-     - The 62 trim drains add about 11 fF a side; the 1 mV decision takes
+     - The 62 trim drains add about 11 fF a side. The 1 mV decision takes
        653 to 669 ps at ss cold with the trim rows and 415 ps without them in
        the review's netlist.
      - high
      - Share drain strips between branch pairs with the least drain area, or
-       move the trim off OP and ON; put the branch drains into the sizing
+       move the trim off OP and ON, and put the branch drains into the sizing
        loop.
-     - decision bench
+     - ``clock_to_output`` row of the decision bench in ``signoff run``,
+       missed (``kurtile:spec:clock_to_output``)
    * - T7
      - The trim costs 70 to 80 fJ a decision (MBS 22 to 29 fJ, PHICB
        inverter 8 to 9 fJ, drain recharge 37 to 44 fJ) against a 60 fJ share.
      - medium
-     - A static line shared by the seven comparators and fewer drains.
-     - decision bench energy
+     - A static line shared by the seven comparators, and fewer drains.
+     - ``energy`` row of the decision bench in ``signoff run``, missed
+       (``kurtile:spec:energy``). It reports the total only, so the trim
+       share waits for the energy-by-part report (finding R12).
    * - T8
-     - VB depends on cadence and code: VBL ends a pulse at 0.605 V after
-       idle and 0.463 V in continuous pulsing at ss cold; code 0 against 31
-       shifts it 10 to 16 mV, worth a factor of 10 to 100 in subthreshold
-       branch current.
+     - VB depends on cadence and code. VBL ends a pulse at 0.605 V after
+       idle and 0.463 V in continuous pulsing at ss cold, and code 0 against
+       31 shifts it by 10 to 16 mV, worth a factor of 10 to 100 in
+       subthreshold branch current.
      - medium
-     - As T1; add idle-then-decide and calibrate-then-convert cases.
-     - trim and calibration benches
+     - As T1, with idle-then-decide and calibrate-then-convert cases added.
+     - Not built yet. Trim and calibration benches (``planned:bench:trim``,
+       ``planned:bench:calibration``).
    * - T9
-     - The VBL edges couple unequally into OP and ON: with one side's 31
+     - The VBL edges couple unequally into OP and ON. With one side's 31
        gates alone on the line, the threshold moves 35 to 62 mV. Only the
        symmetry of the two sides cancels it, and a 20 aF imbalance gives
        about 0.3 mV.
      - medium
-     - No edges on the gate line; failing that, VBL-to-OP and VBL-to-ON
-       coupling in ``make symmetry``.
-     - ``make symmetry``
+     - No edges on the gate line. Failing that, VBL-to-OP and VBL-to-ON
+       coupling are compared in ``make symmetry``.
+     - ``make symmetry`` compares the total capacitance of OP with that of
+       ON, VBL coupling included. A comparison of the VBL coupling on its
+       own is not built, and ``signoff/pending`` has no row for it.
    * - T10
      - VBL reaches 90 % of its peak 118 to 143 ps after CLK while
        regeneration starts at 115 to 130 ps, and a PHIC made by an inverter
        chain varies by a factor of 1.59 over the corners.
      - medium
-     - A static line; otherwise PHIC timed from a replica inside the cell.
-     - decision and trim benches with PHIC from the array (case C2)
+     - A static line, or else PHIC timed from a replica inside the cell.
+     - Not built yet. Decision and trim benches with PHIC from the array
+       (case C2, ``planned:case:phic_from_array``).
    * - T11
-     - With PHIC held low, codes +-31 still move the threshold by 0.19 mV at
-       ff hot, through leakage of the off injection devices.
+     - With PHIC held low, codes +31 and -31 still move the threshold by
+       0.19 mV at ff hot, through leakage of the off injection devices.
      - medium
      - Longer injection devices, as T4.
-     - trim bench, PHIC-held-low case (finding R11)
+     - Not built yet. Trim bench, case with PHIC held low (finding R11,
+       ``planned:bench:trim``).
    * - T12
      - PHICB lags PHIC by 10 to 16 ps, so MGP and MGD overlap and VBL ends
        6 to 14 mV lower than with an ideal complement.
      - low
      - Make-before-break drive from the phase logic.
-     - trim bench
+     - Not built yet. Trim bench (``planned:bench:trim``).
    * - T13
-     - OP and ON peak at 1.92 to 1.96 V; ff hot is over the 1.95 V model
+     - OP and ON peak at 1.92 to 1.96 V, so ff hot is over the 1.95 V model
        limit, mostly from CLK coupling through the precharge devices.
      - low
-     - No VBL edge at the CLK edge and less CLK-to-output coupling.
-     - conversion bench, device_voltage row
+     - No VBL edge at the CLK edge, and less CLK-to-output coupling.
+     - Not built yet. ``device_voltage`` row of the conversion bench
+       (``kurtile:spec:device_voltage``).
    * - T14
      - CLK draws 44 to 51 fJ a decision against a 40 fJ share.
      - low
      - Smaller tail and precharge devices.
-     - decision bench energy
+     - ``energy`` row of the decision bench in ``signoff run``, missed
+       (``kurtile:spec:energy``). The CLK share waits for the energy-by-part
+       report (finding R12).
 
-The review found these held: the PHIC line's own energy (10 fJ), every code
-giving the code-0 threshold within 0.002 mV with PHIC held low at the cold
-corners, the scheme's own memory figure at its own bias, a tail dip of
--58 to -63 mV, VB, VBL and the middle nodes under 1 V, and start-up of VB in
-about 14 ns by hand.
+The review found these held: the energy of the PHIC line itself (10 fJ),
+every code giving the code-0 threshold within 0.002 mV with PHIC held low at
+the cold corners, the memory figure of the scheme at its own bias, a tail dip
+of -58 to -63 mV, VB, VBL and the middle nodes under 1 V, and start-up of VB
+in about 14 ns by hand.
 
 A separate pre-layout study of the trim bias, made in parallel with that
 review on Q4 rebuilt around the drawn ``kt_interp_pair_4``, did not follow
 the review's static line. It kept one PHIC foot switch a side and made the
-branch a weak-inversion mirror of a diode fed by a long PMOS source, added a
-hold pfet on each branch's middle node, a kick neutralizer on VB, and a PHIC
-that rises at the falling edge of CLK and falls 200 ps after its rising
+branch a weak-inversion mirror of a diode fed by a long PMOS source. It added
+a hold pfet on the middle node of each branch, a kick neutralizer on VB, and a
+PHIC that rises at the falling edge of CLK and falls 200 ps after its rising
 edge. Bisected over six cycles, that scheme gave one-branch steps of 1.4 to
-2.6 mV and ranges of 47 to 69 mV at the seven corners it ran, monotonic at
-every code at ss -40 C and ff 125 C, and a decision energy of 0.26 to
-0.29 pJ; a 1 mV input past the trimmed threshold at code 31 still took
-656 ps at ss -40 C. It was not drawn, extracted or run on mismatch, and its
+2.6 mV and ranges of 47 to 69 mV at the seven corners it ran. It was
+monotonic at every code at ss -40 C and ff 125 C, and a decision cost 0.26 to
+0.29 pJ. A 1 mV input past the trimmed threshold at code 31 still took 656 ps
+at ss -40 C. The scheme was not drawn, extracted or run on mismatch, and its
 decks are not committed, so it stands only as the starting point of the
 pending fix ``planned:fix:trim_bias``.

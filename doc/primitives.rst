@@ -3,15 +3,41 @@ Primitives
 
 Every primitive is a Python function that takes a circuit description and
 returns a klayout.db cell with a report. Coordinates are integers in 1 nm
-database units, and every vertex lies on the 5 nm manufacturing grid. You get
-the layer numbers from the kit's layer-properties file, the rule values from
-the messages of the kit's KLayout DRC deck (the few that the deck does not
-state are listed under their rule names in ``kurtile/tech.py``), the smallest
-transistor (0.42/0.15 um) from the kit's Magic device defaults and the wiring
-capacitance coefficients from the nominal extraction style of Magic's tech
-file. If ``PDK_ROOT`` is unset, points at a folder without sky130A, or you
-ask for another kit, ``kurtile.tech.load`` stops with an error that names
-what is missing.
+database units, and every vertex lies on the 5 nm manufacturing grid. The
+layer numbers come from the PDK's layer-properties file, the rule values from
+the messages of the PDK's KLayout DRC deck, the smallest transistor
+(0.42/0.15 um) from the PDK's Magic device defaults and the wiring capacitance
+coefficients from the nominal extraction style of Magic's tech file. The few
+rules that the deck does not state are listed under their rule names in
+``kurtile/tech.py``. If ``PDK_ROOT`` is unset, points at a folder without
+sky130A, or you ask for another PDK, ``kurtile.tech.load`` stops with an error
+that names what is missing.
+
+Cells
+-----
+
+``make build`` draws 16 cells, and each is signed off on its own. Areas are
+the bounding boxes of the cells as the build draws them with the library's
+input unit of two 0.8/0.18 um fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Cell
+     - Contents
+   * - ``kt_nmos_unit``
+     - one ``nfet_01v8`` of two 0.8/0.18 um fingers in a p-tap guard ring,
+       10.60 um\ :sup:`2`
+   * - ``kt_pmos_unit``
+     - one ``pfet_01v8`` of two 0.8/0.18 um fingers in an n-well guard ring,
+       11.34 um\ :sup:`2`
+   * - ``kt_interp_pair_1`` to ``kt_interp_pair_7``
+     - the 32 input fingers of comparator Qi with end dummies in a p-tap guard
+       ring, 139.5 um\ :sup:`2` each
+   * - ``kt_comparator_q1`` to ``kt_comparator_q7``
+     - comparator Qi with its trim branches and bias, 2271.1 um\ :sup:`2` each
+       (Comparator guide)
 
 The report
 ----------
@@ -21,25 +47,22 @@ count, AD, AS, PD and PS from the drawn diffusion, and the centroid of its
 gates. A diffusion strip shared by two fingers is split equally between them,
 and the perimeter is the whole strip outline, gate edges included, which is
 how Magic reports it. For every net, the report gives an estimate of the
-wiring capacitance in fF: area and fringe capacitance to substrate, sidewall
-coupling between nets on one layer (coefficient over spacing plus offset) and
-overlap coupling between layers. Poly over diffusion counts as gate and is
-left out. The pre-layout netlist (``build/prelayout/CELL.spice``) carries the
-diffusion on every device line and the wiring as capacitors, coupling kept
-between its two nets.
+wiring capacitance in fF. The estimate contains area and fringe capacitance to
+substrate, sidewall coupling between nets on one layer (coefficient over
+spacing plus offset) and overlap coupling between layers. Poly over diffusion
+counts as gate and is left out. Area and fringe capacitance to substrate are
+counted only where no lower conductor shields the wire. The pre-layout
+netlist (``build/prelayout/CELL.spice``) carries the diffusion on every device
+line and the wiring as capacitors, with coupling kept between its two nets.
 
-The estimate was compared with Magic's extraction of the same cells
-(``signoff extract signoff/kurtile.toml CELL``, read with
-``kurtile.extracted``). Area and fringe capacitance to substrate count only
-where no lower conductor shields the wire. On ``kt_interp_pair_1``,
-``kt_interp_pair_4`` and ``kt_interp_pair_7``, drawn with the former
-0.42/0.15 um unit before the sizing study, the estimate lies between 0.93
-and 1.22 times Magic's total on every signal net, and the coupling terms agree
-within about 10 % where they are large (DP to TAIL 3.58 fF against Magic's
-3.57 fF on an earlier drawing of the pair). ``tests/test_against_magic.py`` holds DP, DN, TAIL, VUP and VLN of
-``kt_interp_pair_4`` between 0.8 and 1.25 times Magic's value and the summed AD
-and AS of DP, DN, TAIL and VSS within 2 %; they pass on the 0.8/0.18 um
-unit in ``make test``.
+``tests/test_against_magic.py`` extracts ``kt_interp_pair_4`` with ``signoff
+extract`` and reads Magic's netlist with ``kurtile.extracted``. It must find
+the estimate on DP, DN, TAIL, VUP and VLN between 0.8 and 1.25 times Magic's
+value, the summed AD and AS of DP, DN, TAIL and VSS within 2 % of Magic's, and
+DP within 20 aF of DN. A run of ``python3 -m pytest
+tests/test_against_magic.py -s`` on the present drawing gave ratios of 0.90
+(TAIL) to 1.16 (VLN), the same diffusion as Magic on all four nets, and 8.67 fF
+on both DP and DN.
 
 Unit MOS
 --------
@@ -48,11 +71,22 @@ Unit MOS
 row with shared diffusion. Source and drain strips alternate, starting with
 the source. Each strip carries licon, li1 and mcon over the diffusion and a
 met1 strip down to its met2 track, and each gate has its contact head above
-the row on a met1 bus. The cell ``kt_nmos_unit`` (10.60 um\ :sup:`2`) and
-``kt_pmos_unit`` (11.34 um\ :sup:`2`) hold one unit of two 0.8/0.18 um fingers,
-the library's input unit chosen by the sizing study,
-with its guard ring, and their ports are D, G, S and B. Areas are the
-``area_um2`` figures of ``signoff run signoff/kurtile.toml``.
+the row on a met1 bus. The guard ring closes around everything drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Port
+     - Function
+   * - D
+     - drain, on its met2 track below the row
+   * - G
+     - gate, on the met1 bus above the row
+   * - S
+     - source, on its met2 track below the drain track
+   * - B
+     - body, on the met1 of the guard ring
 
 Widths under 0.42 um, lengths under 0.15 um and sizes off the 5 nm grid are
 refused. ``make sweep`` draws 24 random units (seed 7) and signs off their
@@ -65,12 +99,13 @@ Guard rings
 ``guard_ring.draw`` closes a ring of tap, li1 and met1 around a box, 0.2 um
 clear of it, with licons and mcons along every side. An NMOS ring is p-tap
 under psdm. A PMOS ring is n-tap under nsdm inside an n-well that also covers
-everything the ring encloses.
+everything the ring encloses. ``rules/guard_ring.py`` checks that every
+diffusion of a comparator lies inside a closed ring (``make rules``).
 
 Interpolating pair
 ------------------
 
-``interp_pair.draw`` draws the 32 input fingers of comparator Qi: M1 (i units,
+``interp_pair.draw`` draws the 32 input fingers of comparator Qi. M1 (i units,
 gate VUP) and M2 (8 - i units, gate VLP) drain into DP, M3 (i units, gate VUN)
 and M4 (8 - i units, gate VLN) drain into DN, and all four share TAIL. A unit
 is two fingers. The fingers sit in two rows of 16 with a dummy at each end of
@@ -78,39 +113,73 @@ each row. A unit of M1 has one finger at row r, column c and the other at row
 1 - r, column 15 - c, and the matching unit of M3 takes (r, 15 - c) and
 (1 - r, c). Every device's centroid is therefore the array centre, and
 ``interp_pair.centroid_faults`` names any device whose centroid lies more
-than one grid step from the others.
+than 5 nm from another's (``tests/test_interp_pair.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Port
+     - Function
+   * - DP
+     - drain of M1 and M2, on met2
+   * - DN
+     - drain of M3 and M4, on met2
+   * - TAIL
+     - common source of all four devices, on the met2 track along the axis
+   * - VUP
+     - gate of M1 (i units), on met3
+   * - VUN
+     - gate of M3 (i units), on met3
+   * - VLP
+     - gate of M2 (8 - i units), on met3
+   * - VLN
+     - gate of M4 (8 - i units), on met3
+   * - VSS
+     - body, dummy gates and dummy outer strips, on the met1 of the p-tap ring
 
 Adjacent fingers share a drain strip, so the positive side occupies the left
 half of row 0 and the right half of row 1. Row 1 is drawn as the mirror image
-of row 0 with the positive and negative nets exchanged, about the pair's
-axis, the TAIL track. Between the rows run five met2 tracks one pitch
-(0.42 um) apart: DP, DN, TAIL, DP and DN. All four drain tracks have the same
-length, each drain net has one track next to a row and one next to TAIL, and
-each has one inner and one outer met1 join on each side of the array, so DP
-and DN carry equal wiring. Magic's extraction of ``kt_interp_pair_1``,
-``kt_interp_pair_4`` and ``kt_interp_pair_7`` gave DP and DN within 0.01 aF
-of each other (7.93 to 7.95 fF each) with the former 0.42/0.15 um unit; the
-drawing of the pair is the same for the 0.8/0.18 um unit, and ``make
-symmetry`` checks DP against DN inside every comparator. An earlier drawing with both DP joins
-on one side and both DN joins on the other differed by 367 aF, which is about
-10 mV of offset at the comparator.
+of row 0 about the pair's axis (the TAIL track), with the positive and
+negative nets exchanged. Five met2 tracks run between the rows, one pitch
+(0.42 um) apart, in the order DP, DN, TAIL, DP and DN. All four drain tracks
+have the same length, each drain net has one track next to a row and one
+next to TAIL, and each has one inner and one outer met1 join on each side of
+the array, so DP and DN carry equal wiring. An earlier drawing with both DP
+joins on one side and both DN joins on the other differed by 367 aF, which is
+about 10 mV of offset at the comparator. ``make symmetry`` checks DP against
+DN inside every comparator.
 
-The gate buses lie outside the rows, four levels each (VUP, VUN, VLP, VLN over
-row 0 and the swapped order under row 1), and met3 lines on the left (VUP,
+The gate buses lie outside the rows, four levels each (VUP, VUN, VLP and VLN
+over row 0 and the swapped order under row 1). Met3 lines on the left (VUP,
 VLP) and right (VUN, VLN) join the two rows. Each of those lines spans every
 gate level on both sides, so its shape is symmetric about the axis, and met2
 stays free for the lines that leave the pair along its axis. The dummies have
 their gates on a fifth bus and their outer strips on met1 stubs, both tied to
-the VSS ring, so every dummy is an off device from TAIL to VSS. Each cell is
-139.5 um\ :sup:`2` with the library's 0.8/0.18 um unit.
+the VSS ring, so every dummy is an off device from TAIL to VSS.
 
-m = 0, m = 8, an odd finger count, unequal sides or a finger under 0.42 um
-are refused with an error that says which.
+An index outside 1 to 7, an odd finger count, unequal sides or a finger under
+0.42 um is refused with an error that says which.
+
+Blocks of the comparator
+------------------------
+
+The comparator cell is drawn from further primitives that have no cell of
+their own yet. ``diff_pair.py`` gives the ABBA/BAAB islands of a
+common-centroid pair, ``latch.py`` the NMOS and PMOS blocks of the StrongARM
+latch with the precharge switches and the output inverters, ``trim_array.py``
+the row of 31 trim branches of one output and ``gates.py`` the inverter
+halves that keep a mirrored row symmetric. All of them are built on the
+shared-diffusion rows of ``rows.py``. Their own cells are on the pending list
+(``planned:cell:kt_diff_pair``, ``planned:cell:kt_latch``,
+``planned:cell:kt_trim_array`` and ``planned:cell:kt_inverter``).
 
 Sign-off
 --------
 
-``signoff run signoff/kurtile.toml`` checks DRC (the kit's KLayout deck and
-Magic's full rules), LVS with sizes and pins, and extraction of all nine
-cells. Every other item of the specification stays open until its cell or
-bench exists, and ``signoff/pending`` lists each with its reason.
+``signoff run signoff/kurtile.toml`` checks DRC (the PDK's KLayout deck and
+Magic's full rules), LVS with sizes and pins, and extraction of all 16 cells.
+It also runs the decision and interpolation benches on the seven extracted
+comparators (Benches guide) and the planted faults. Every item of the
+specification whose cell or bench is not built yet, and every row that is
+missed, stays open, and ``signoff/pending`` lists each with its reason.

@@ -13,9 +13,11 @@ Running it
 Pareto front (at most five trials) drawn, extracted and simulated again. It
 writes ``build/sizing/report.json`` and the trial table included below
 (``doc/sizing_trials.rst``, written by ``kurtile.sizing.study``; edit the
-study, not the table). ``make sizing-smoke`` runs three trials with one
-candidate extracted; ``make test`` and CI run it, and it must complete and
-write its report.
+study, not the table). ``make sizing-smoke`` runs three trials with two
+workers and one candidate extracted. The test
+``tests/test_sizing_study.py::test_smoke_study_repeats_with_two_workers``
+runs that smoke study twice in CI and requires the two trial tables to be
+equal.
 
 Every worker has its own run folder under ``build/sizing/trial_NNN``, every
 ngspice run has ``set num_threads=1``, the sampler is TPE with a fixed seed,
@@ -97,10 +99,12 @@ met every constraint: trial 0, the defaults (987 ps, 1.450 pJ, kickback
 alone. Its extracted run gave 945 ps, 1.521 pJ and no error, as in the first
 run. The table at the end of this guide is that last run's.
 
-The study's workers run in parallel, so the order in which trials finish,
-and with it what the sampler proposes next, varies from run to run even with
-seed 11; the first trial and the count of trials are fixed, the sequence is
-not. This is a listed miss of the loop.
+The study asks the sampler for a batch of as many trials as it has workers,
+runs the batch on the workers, and tells the sampler the results in trial
+order before it asks for the next batch. With seed 11 the sequence of trials
+is then the same whatever the order in which the workers finish. The two
+runs above were made before this change, when trials were told as they
+finished, so their sequences are not repeatable.
 
 Chosen sizes
 ------------
@@ -134,11 +138,11 @@ list holds the two missed rows.
 Kickback
 --------
 
-The one-plate deck is compared with a second simulation of the same plate:
-``python3 -m kurtile.sizing.kickcheck`` puts the VUP inputs of the seven
-drawn pre-layout comparators on one floating plate and runs them through a
-real clock edge, beside the one-plate deck with its ideal drain and tail
-waveforms, both at ff 125 C.
+The one-plate deck is compared with a second simulation of the same plate.
+``python3 -m kurtile.sizing.kickcheck`` first runs the one-plate deck with its
+ideal drain and tail waveforms, and then draws the seven pre-layout
+comparators, puts their VUP inputs on one floating plate and runs them through
+a real clock edge, both at ff 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +240,6 @@ What the loop does not cover yet
   58 fF of estimated wiring on OP, and no point of either study came under
   900 ps at ss -40 C, so the clock_to_output row waits for the compact
   floorplan of the Benches guide.
-- The sequence of trials is not repeatable under parallel workers (see
-  Studies run so far).
 
 Trials of the last full study
 -----------------------------

@@ -12,7 +12,20 @@ The cells built so far are the unit MOS cells, the seven interpolating input pai
 
 ## Set-up
 
-You need the sky130A kit under `PDK_ROOT`, Python 3.11 with klayout and numpy, Magic, Netgen, KLayout, ngspice and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
+You need the tools below.
+
+| Tool | What kurtile uses it for | How you get it |
+|---|---|---|
+| Python 3.11 with klayout, numpy and optuna | drawing, netlists, bench post-processing and the sizing loop | pip, from `pyproject.toml` (`pip install -e ".[test]"` also installs pytest) |
+| Magic | extraction and DRC inside `signoff` | comes with the machine's EDA installation |
+| Netgen | LVS inside `signoff` | comes with the machine |
+| KLayout | the PDK's DRC deck inside `signoff` | comes with the machine |
+| ngspice | every bench and the sizing loop | comes with the machine |
+| `signoff` | the sign-off command (`signoff help`) | comes with the machine |
+| GNU make | the build, test and sign-off targets | apt package `make`, which `.ci/run` installs if it is missing |
+| sky130A PDK | layers, rules, device models and Magic's tech file | comes with the machine, under `PDK_ROOT` |
+
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
 
 To build every cell and sign it off, run:
 
@@ -22,17 +35,29 @@ To install kurtile with its test extra and pass the tests, run:
 
     pip install -e ".[test]" && make test
 
-`make test` builds every cell, runs pytest, runs `signoff run signoff/kurtile.toml` whole, runs the project's own guard-ring rule (`make rules`) and capacitance symmetry check (`make symmetry`) on the seven comparators, runs a sizing study of three trials (`make sizing-smoke`), and prints `signoff/pending`. `.ci/run` does the same from a clean clone.
+`make build` draws each cell once, in `JOBS` parallel processes (2 by default, for example `make build JOBS=4`). It remakes `build/.built`, and with it the cells, only when a file of the library under `kurtile/` changes.
+
+`make test` brings the build up to date, runs pytest, runs `signoff run signoff/kurtile.toml` whole, runs the project's own guard-ring rule (`make rules`) and capacitance symmetry check (`make symmetry`) on the seven comparators, and prints `signoff/pending`. Pytest runs the sizing study of three trials twice with two workers and compares the two trial tables (`tests/test_sizing_study.py::test_smoke_study_repeats_with_two_workers`), so `make test` does not run `make sizing-smoke` itself. `.ci/run` installs kurtile into the Python that runs the tests and then runs `make test` from a clean clone.
+
+The Makefile passes its `PYTHON` to `signoff run` as `-D python=...`, so the benches' post-processing and the planted faults run in the same Python as the build.
+
+Measured on 2 cores (`taskset -c 0,1`) in a clean clone of commit 2c01fc7, with other jobs running on the machine's other cores:
+
+| Target | Time | Run |
+|---|---|---|
+| `make build` | 6.8 s (70.1 s for commit e731afc, which drew the cells one after another) | `time make build` after removing `build/gds` |
+| `make test` | 20 min 40 s, the whole of `.ci/run` with an empty HOME | `.ci/run` |
+| `make sizing` | 4 min 46 s for 40 trials | `time make sizing` |
 
 `make sweep` draws 24 unit MOS cells of random width, length, finger count and type (fixed seed) and checks that all are DRC and LVS clean. It is not part of CI.
 
-`make sizing` runs the full sizing study of 40 trials and writes its table for the Sizing guide; `python3 -m kurtile.sizing.kickcheck` and `python3 -m kurtile.sizing.offsetcheck` give the second readings of its kickback deck and of its offset screen. None of them is part of CI.
+`make sizing` runs the full sizing study of 40 trials and writes its table for the Sizing guide. `python3 -m kurtile.sizing.kickcheck` and `python3 -m kurtile.sizing.offsetcheck` give the second readings of its kickback deck and of its offset screen. `make sizing-smoke` runs three trials of the study on its own. None of them is part of CI.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `kurtile/tech.py` | layers from the kit's layer properties, rules from its DRC deck, wiring capacitance from Magic's tech file |
+| `kurtile/tech.py` | layers from the PDK's layer properties, rules from its DRC deck, wiring capacitance from Magic's tech file |
 | `kurtile/primitives/` | `unit_mos.py`, `guard_ring.py`, `interp_pair.py`, `diff_pair.py`, `latch.py`, `trim_array.py`, `gates.py`, the rows and blocks of `rows.py` and the drawing canvas `shapes.py` |
 | `kurtile/cells/comparator.py` | the comparator cell |
 | `kurtile/equations.py` | the paper's hand equations and the sizing screens |
@@ -45,6 +70,6 @@ To install kurtile with its test extra and pass the tests, run:
 | `kurtile/build.py`, `kurtile/sweep.py` | the cell build and the random sweep |
 | `signoff/` | `kurtile.toml`, the locked specification `kurtile.limits.toml` and `pending` |
 | `doc/` | the user guide (primitives, comparator, benches, sizing) and the design review |
-| `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults and their writer |
+| `tests/` | pytest, with the inputs that the project writes in `tests/cases/` and the planted faults and their writer in `tests/faults/` |
 
 The build writes `build/gds/CELL.gds`, the schematic `build/netlists/CELL.spice`, the pre-layout netlist `build/prelayout/CELL.spice` and the drawing's report `build/reports/CELL.json`.
