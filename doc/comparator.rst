@@ -11,32 +11,53 @@ low, four PMOS switches hold OP, ON, DP and DN at VDD. Inverters buffer OP to
 OUTP and ON to OUTN, so both outputs are low during reset and OUTP rises when
 the weighted input is positive.
 
-Each output node carries 31 trim branches. A branch is an injection device
-with its drain on OP (MIPj) or ON (MINj) over an enable switch (gate TPj or
-TNj) whose source is on VSS. The gates of all 62 injection devices share the
-gated bias line VBL, which carries the bias VB only while PHIC is high and
-sits at VSS otherwise, so a branch draws current only during the PHIC pulse
-at the start of evaluation. The enable switch sits below the injection
-device, so every branch's drain stays on its output whatever the code, and
-the code changes only the current, never the load (design review R11). Code
-+k asserts TN1 to TNk and code -k asserts TP1 to TPk.
+Trim
+----
 
-VB is made by a long PMOS current source (MBS) into a diode-connected NMOS
-(MBD), with a MOS reservoir (MBC) on VB. A pass switch (MGP, gate PHIC)
-connects VB to VBL, and a pull-down (MGD) driven by an inverter on PHIC
-(MGIN, MGIP) holds VBL at VSS between pulses.
+Each output has 31 trim branches. A branch j of the P side is an injection
+device MIPj with its gate on the static bias VB, over an enable switch MEPj
+with its gate on the code line TPj; the N side is the same with TNj. Code +k
+asserts TN1 to TNk and code -k asserts TP1 to TPk. You choose one of two
+trim schemes with ``trim_scheme`` of ``ComparatorSizes``; the circuit
+description then holds that scheme's devices, and the drawing reads the
+scheme from them.
 
-This departs from the architecture, which put a PHIC foot switch under each
-side's branches and held the injection gates on a static bias line. That
-topology, drawn and extracted, showed a threshold hysteresis of 510 mV at
-the converter input between a preceding input at 0 and at VDD (Q4, tt at
-125 C, bisection over a second decision). The shared foot node floats once
-PHIC ends, is coupled to its output by about 5.5 fF of wiring, and so
-carries the last decision into the next one (93 mV apart on the two sides
-at the end of reset), and the node between each injection device and its
-enable follows the output down through the injection device. With the foot
-nodes on VSS and the bias line gated by PHIC the same test gives 0.2 mV on
-the extracted cell.
+Reset tap (``reset_tap``, the default)
+   Each output has a pfet tap MSP (MSN), a twin of the output's precharge
+   switch with its drain on OP (ON) and its gate on CLK, whose source YP (YN)
+   feeds an nfet switch MQP (MQN) with its gate on PHIC. The switch's source
+   ZP (ZN) carries the drains of the side's 31 injection devices, and the
+   enable switches below them go to VSS. While CLK is low, the tap and the
+   PHIC switch let the enabled branches draw their current from the output
+   through its precharge switch, so the trimmed output starts the evaluation
+   lower by that current times the precharge switch's resistance. When CLK
+   rises, the tap opens together with the precharge switch, and the output
+   carries only the tap's drain besides the latch and the inverters. The
+   scheme's review is in the Design review, section Review of the reset-tap
+   trim scheme.
+
+Mirror foot (``mirror_foot``)
+   The injection devices have their drains on the output itself, and the
+   enable switch of branch j goes to the side's foot node FP (FN), which one
+   foot switch a side, MFP (MFN) with its gate on PHIC, joins to VSS. A hold
+   device MHPj, a pfet on the same code line, ties the node XPj between the
+   two devices of a branch to VDD while the branch is off. The output sees
+   every branch's drain whatever the code, so the code changes only the
+   current, never the load (Design review, R11). The drawing also takes a
+   description whose feet pull to TAIL, or whose feet a pfet on PHIC (MUP,
+   MUN) lifts to VDD while PHIC is low.
+
+The drawing refuses a description with trim devices that its scheme has no
+place for, or whose taps, switches or branches are joined otherwise, naming
+them.
+
+Bias
+----
+
+VB is made once a cell, for either scheme: a long pfet current source MBS,
+its gate on VSS, feeds a diode-connected nfet MBD that the injection devices
+mirror, and a MOS reservoir MBC holds VB against the charge that the
+branches' gates take.
 
 Ports
 -----
@@ -50,16 +71,18 @@ Ports
      - Function
    * - VDD
      - met1
-     - supply, on the n-tap rings of the PMOS blocks
+     - supply, on the n-tap ring of the PMOS latch block
    * - VSS
      - met1
-     - ground, on the p-tap rings of the NMOS blocks
+     - ground, on the p-tap ring of the tail
    * - CLK
      - met4
-     - comparison clock: high evaluates, low resets
+     - comparison clock on the axis: high evaluates, low resets
    * - PHIC
-     - met3
-     - trim pulse, gate of both foot switches
+     - met4
+     - trim pulse on the axis at the column of the PHIC switches (reset tap)
+       or the feet (mirror foot), and of the pull-ups where the description
+       has them
    * - VUP, VUN
      - met3
      - upper pair inputs (M1 and M3, i units each)
@@ -71,36 +94,105 @@ Ports
      - buffered outputs, low during reset
    * - TP1 to TP31
      - met2
-     - enables of the OP branches, on the top edge
+     - code lines of the branches that trim OP, on the top edge
    * - TN1 to TN31
      - met2
-     - enables of the ON branches, on the bottom edge
+     - code lines of the branches that trim ON, on the bottom edge
 
 Layout
 ------
 
 The cell is mirror-symmetric about a horizontal axis, with every positive net
-above the axis and its negative twin mirrored below it, trim rows and routing
-included. Along the axis sit, from left to right, the bias PMOS (source and
-PHIC inverter), the bias NMOS (diode, reservoir, pass, pull-down and
-inverter), the clocked tail, the interpolating pair, the NMOS latch with the
-inverters' NMOS at its ends, and one n-well block with the PMOS latch, the
-precharge switches and the inverters' PMOS. Each block has two rows, the
-upper one drawn as on the P side and the lower one as its mirror with P and
-N nets exchanged. The latch devices are common-centroid: row 0 holds A B B A
-and row 1 B A A B. Nets pass between blocks on met2 lines one track pitch
-(0.42 um) apart, the positive net above the axis and its twin at the same
-distance below: DN and DP at 0.42 um, DP and DN at 0.84 um, OP and ON at
-1.26 um, a supply line at 1.68 um that keeps OP from ON, ON and OP at
-2.1 um, and OUTP and OUTN at 2.52 um. Met3 columns join the upper and lower
-copies of a net and its gate buses. The OP and ON columns stand in a group
-with a supply column on each side of each, in the order OP then ON in the
-NMOS latch and ON then OP in the PMOS block, so what lies beyond the outer
-columns weighs the same on both outputs. The OP column continues up to the
-OP trim row and the ON column down to the ON trim row, and the ON row is
-shifted by the distance between the two columns so that each lands at the
-same place in its row. The trim rows end at the latch's columns, with the
-enable lines leaving on the top and bottom edges.
+above the axis and its negative twin mirrored below it, trim and routing
+included. Along the axis sit, from left to right, the bias source MBS, the
+pull-ups where the description has them, the block of the PHIC switches (or
+the feet) and the bias diode, the clocked tail, the interpolating pair, the
+NMOS latch with the inverters' NMOS at its ends, and one n-well block with
+the PMOS latch, the precharge switches, the inverters' PMOS and, for the
+reset tap, the taps. Each block has two rows, the upper one drawn as on the P
+side and the lower one as its mirror with P and N nets exchanged. The latch
+devices are common-centroid: row 0 holds A B B A and row 1 B A A B. Nets pass
+between blocks on met2 lines one track pitch (0.42 um) apart, the positive
+net above the axis and its twin at the same distance below: DN and DP at
+0.42 um, DP and DN at 0.84 um, OP and ON at 1.26 um, a supply line at
+1.68 um that keeps OP from ON, ON and OP at 2.1 um, and OUTP and OUTN at
+2.52 um. Met3 columns join the upper and lower copies of a net and its gate
+buses. The OP and ON columns stand in a group with a supply column on each
+side of each, in the order OP then ON in the NMOS latch and ON then OP in the
+PMOS block, so what lies beyond the outer columns weighs the same on both
+outputs.
+
+In the block of the PHIC switches or feet, and in the pull-ups, the two rows
+turn their gate heads to the axis, where they meet, so the P side's switch
+and the N side's below it share one gate and PHIC needs a single met1 bus on
+the axis and one stack to its met4 port. The switches take the fewest strips
+of their drain node, the source strips at both ends (Z Y Z Y Z for a 4-finger
+PHIC switch). VB rises on met3 from the diode to between the rings, then on
+met4 to a landing left of each branch row. An odd finger of the diode sits in
+the upper row, the one place where the drawing is not a mirror image, on VB.
+
+The P side's trim stands above the axis blocks in a p-tap ring, and the N
+side's is its unshifted mirror image below. A branch row holds the branches
+in pairs sharing strips of the row's foot net, VSS X ZP X VSS for the reset
+tap and FP X OP X FP for the mirror foot:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Part
+     - Reset tap
+     - Mirror foot
+   * - tap
+     - MSP in an island of its own at the left end of the PMOS block's upper
+       row, strips YP OP YP, 0.42 um wide in a row of 0.5 um, its gate heads
+       on the row's CLK level; MSN is its mirror in the lower row
+     - none
+   * - Y node
+     - a YP track at 0.42 um in the PMOS block that reaches only from the
+       tap's island to a met3 column left of the block, inside its CLK
+       column; the column rises to a met2 line half a ring gap above the
+       highest axis ring, which runs left to the Y column of the PHIC
+       switches
+     - none
+   * - branch row's node
+     - ZP: its strips drop to the Z track below the row, and a met3 column
+       from the PHIC switches' block lands on that track
+     - OP: its strips drop to the OP track, which runs on to the NMOS latch's
+       OP column; that column continues up on met3, beside two raised VSS
+       shield columns
+   * - branch row's foot
+     - VSS: its strips drop to a track below the Z track, tied to the ring
+       at both ends
+     - FP: its strips drop to the foot track, and FP rises on met3 from the
+       feet
+   * - X node
+     - no contact
+     - a contact on its strip and a met3 line straight up to the drain strip
+       of its hold device
+   * - hold row
+     - none
+     - above the branch row in an n-well ring with n-tap: the first hold
+       device alone, then pairs sharing a VDD strip, each gate under its code
+       line at the branch row's pitch; its VDD strips on li1 alone, joined by
+       an li1 bus under the far heads, and met4 joins its ring to the PMOS
+       latch block's ring
+   * - code lines
+     - met2 from each enable's head straight up past the ring to the edge,
+       where they are named
+     - met2 from each enable's head to the hold gate's near head; the hold
+       gate's poly carries the line across the diffusion, and met2 takes it
+       on to the edge, where it is named
+   * - place of the rows
+     - from the cell's left edge over the bias blocks, so the reservoir finds
+       room right of them
+     - ending just before the NMOS latch's columns
+   * - reservoir
+     - right of the branch row above the latch blocks, rows of MBC in pairs
+       facing a shared VB bus, as few fingers a row as keep it under the
+       trim's top edge; one of its VB buses stands level with the branch
+       row's bias bus, which a met2 line carries across
+     - the same, right of the stacks
 
 Every NMOS block sits in a p-tap ring and every PMOS block in an n-well ring
 with n-tap, and ``rules/guard_ring.py`` checks that every diffusion is
@@ -109,30 +201,120 @@ enclosed (``make rules``).
 Capacitance balance
 -------------------
 
-Extracted offset is very sensitive to wiring imbalance (design review R5),
+Extracted offset is very sensitive to wiring imbalance (Design review, R5),
 so ``make symmetry`` extracts all seven cells with ``signoff extract`` and
 runs ``kurtile.symmetry``, which fails above 20 aF between OP and ON or
-between DP and DN. On the last run of ``make test`` all seven cells passed,
-with OP against ON between +4.0 and +4.9 aF and DP against DN between +1.6
-and +2.7 aF, out of about 61 fF on each output and 31 fF on each drain node
-(the sizes of the sizing study).
-The diffusion on the twins is equal.
+between DP and DN. The results below are of the seven cells drawn with the
+default sizes by ``python3 -m kurtile.build`` (reset tap), and of the same
+seven drawn by ``comparator.draw`` with ``trim_scheme = "mirror_foot"``, each
+set extracted with ``signoff extract`` and checked with ``python3 -m
+kurtile.symmetry``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Pair of nets
+     - Trim
+     - Each net
+     - Difference, Q1 to Q7
+   * - OP against ON
+     - reset tap
+     - 50.93 fF
+     - +2.75 to +2.97 aF
+   * - DP against DN
+     - reset tap
+     - 31.25 to 31.27 fF
+     - +2.40 to +2.42 aF
+   * - OP against ON
+     - mirror foot
+     - 59.54 fF
+     - +2.53 to +5.38 aF
+   * - DP against DN
+     - mirror foot
+     - 30.68 to 30.70 fF
+     - +2.32 to +2.35 aF
+
+The diffusion on the twins is equal. The same check on Q4 at five points of
+the sizing space with the reset-tap trim (injection length 0.15, 0.25 and
+0.5 um, diode of 1, 4 and 6 fingers, bias source of 2, 4 and 8 um, reservoir
+of 12, 24 and 36 fingers, PHIC switch of 2 and 4 fingers, precharge of 2, 6
+and 10 fingers, unit width 0.42, 0.6 and 0.8 um, NMOS latch of 4, 8 and 16
+fingers) kept OP against ON within +0.75 to +4.04 aF and DP against DN
+within +1.41 to +2.47 aF. Two of those points drawn with the mirror-foot trim
+gave -5.60 and +0.47 aF between OP and ON, and +2.34 and +1.96 aF between DP
+and DN. An earlier check of the
+mirror-foot drawing on 8 chosen and 24 random points of the sizing space
+kept OP against ON within -3.0 to +6.8 aF and DP against DN within +0.6 to
++2.7 aF.
+
+Extracted wiring of Q4 with the default sizes, each net's capacitors summed
+(``kurtile.extracted.read`` and ``net_capacitance_ff``), from the same
+extractions:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Net
+     - Reset tap
+     - Mirror foot
+   * - OP, ON
+     - 50.93 fF
+     - 59.54 fF
+   * - DP, DN
+     - 31.25 fF
+     - 30.68 fF
+   * - TAIL
+     - 13.99 fF
+     - 13.99 fF
+   * - CLK
+     - 24.04 fF
+     - 21.30 fF
+   * - PHIC
+     - 1.32 fF
+     - 1.32 fF
+   * - VB
+     - 57.17 fF
+     - 55.15 fF
+   * - YP, YN
+     - 9.86 fF
+     - none
+   * - ZP, ZN
+     - 12.56 fF
+     - none
+   * - FP, FN
+     - none
+     - 13.97 fF
+
+With the reset tap, OP and ON lose the branch row's track and column and the
+foot beside them, 8.6 fF less than with the mirror foot. DP and DN gain
+0.57 fF, because the taps' island and Y column widen the PMOS block by
+2.8 um, and CLK gains 2.7 fF from the same widening and the taps' gates.
+PHIC stays within its budget of 3 fF.
 
 Earlier drawings failed the check, and their causes shaped the floorplan. A
 single CLK column beside the OP column put 527 aF more CLK coupling on OP.
 Drain tracks of unequal length inside the pair gave DP 80 aF more TAIL
 coupling. OP and ON columns at opposite ends of the NMOS latch faced
 different neighbours, about 190 aF each way. With the columns side by side,
-what lay beyond the outer shields and where each column met its trim row
-still left ON about 20 aF heavier, until the two latch blocks took the
-outputs in opposite orders and the ON row was shifted.
+what lay beyond the outer shields still left ON about 20 aF heavier, until
+the two latch blocks took the outputs in opposite orders. With the hold rows,
+a drawing that shifted the ON stack by the distance between the two columns
+left OP up to 24 aF heavier on random points of the sizing space, three of
+24 over the limit; the unshifted mirror image kept the same points within
+8.2 aF.
 
 Sizes
 -----
 
-The sizes below come from trial 19 of the sizing study (Sizing guide), on
-top of the first choice whose reasons are kept in the last column. Widths and
-lengths are per finger.
+The core sizes below come from trial 19 of the sizing study (Sizing guide),
+on top of the first choice whose reasons are kept in the last column. The
+trim and bias sizes are the defaults of the circuit description; the sizing
+space varies the trim scheme, the injection length, the bias source's
+length and the finger counts of the diode, the reservoir and the PHIC
+switches or feet (``foot_fingers`` sets both). Widths and lengths are per
+finger.
 
 .. list-table::
    :header-rows: 1
@@ -171,35 +353,63 @@ lengths are per finger.
    * - inverters
      - 0.5/0.15 x 4 (n and p)
      - drive the 10 fF bench load; four chosen by the sizing study
+   * - MSP, MSN (reset tap)
+     - 0.42/0.15 x 2 each
+     - one island a row of the PMOS block, YP OP YP
+   * - MQP, MQN (reset tap)
+     - 0.42/0.15 x 4 each
+     - all in one row a side, their gates shared across the axis
    * - MIPj, MINj and MEPj, MENj
-     - 0.42/0.5 x 1
-     - length chosen by the sizing study; the branch current is set by VB,
-       not by geometry (design review R10), but the review of the trim
-       scheme (T1 to T4) found the gated line far too weak
+     - 0.42/0.15 x 1
+     - one finger a branch; both share one row, so they share one size
+   * - MHPj, MHNj (mirror foot)
+     - 0.42/0.15 x 1
+     - one finger under each code line
+   * - MFP, MFN (mirror foot)
+     - 0.42/0.15 x 4 each
+     - all in one row a side, their gates shared across the axis
    * - MBS
      - 0.42/4.0 x 2
-     - a few microamperes into the diode; its gate is on VSS
-   * - MBD, MGP, MGD, MGIN, MGIP
-     - 0.42/0.15 x 2 each
-     - one finger in each mirrored row
+     - one finger a row; its gate is on VSS
+   * - MBD
+     - 0.42/0.15 x 2
+     - one finger a row, the injection length
    * - MBC
-     - 0.42/5.0 x 6
-     - about 80 to 100 fF of reservoir on VB for the charge that each pulse
-       draws onto VBL
+     - 0.42/5.0 x 24
+     - twelve fingers a side in the reservoir rows
 
-Each cell measures 2271.1 um\ :sup:`2` (the ``area_um2`` figure of the last
-``signoff run signoff/kurtile.toml`` in ``make test``), most of it the
-trim rows and the wiring between the blocks.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Trim
+     - Area
+     - Width by height
+     - Drawing time on one core, Q1 to Q7
+   * - reset tap
+     - 1629.2 um\ :sup:`2`
+     - 71.77 by 22.70 um
+     - 1.1 to 1.7 s, about 1.1 s of it the wiring estimate
+   * - mirror foot
+     - 2226.4 um\ :sup:`2`
+     - 68.95 by 32.29 um
+     - 2.8 to 3.5 s, about 2.2 s of it the wiring estimate
+
+The areas are the ``area_um2`` figures of ``signoff run`` with ``--only
+drc,lvs,pex`` (reset tap) and ``--only drc,lvs`` (mirror foot) on the cells
+drawn with the default sizes; the times are of ``comparator.draw`` run in
+turn on Q1 to Q7 on one core.
 
 Measured so far
 ---------------
 
-The interpolation and decision-error rows are met at every corner, and the
-clock-to-output and energy rows are missed. The Benches guide gives the
-figures of every attempt, the runs that made them and what the next attempt
-will change. In short, on the run of the third attempt the code-0 offset is
-within 0.014 mV in every cell at every corner, a 1 mV decision takes 425 ps
-(ff, 125 C) to 945 ps (ss, -40 C) against 500 ps, and a decision costs 1.12
-to 1.54 pJ against 0.3 pJ. The review of the trim scheme (Design review,
-T1 to T14) found that the gated bias line cannot give the trim range; the
-trim rows stay drawn as they are until the static line replaces it.
+The Benches guide gives the figures of every attempt, the runs that made
+them and what the next attempt will change. On the reset-tap cells,
+``signoff run signoff/kurtile.toml`` of 2026-12-20 met the four trim rows of
+the specification at all six corners (range 55.2 to 70.9 mV, largest step
+3.89 mV, no reversal) and the project's PHIC-held-low row (0.19 mV). It
+missed the memory row (2.80 mV at ss -40 C against 0.25 mV), the trimmed
+decision row (1039.8 ps at ss -40 C against 500 ps), clock-to-output
+(870.8 ps) and energy (1.354 pJ at ff 125 C). The mirror-foot cells were
+run only in a preview at ss -40 C (Benches guide, section Attempts on the
+trim rows).

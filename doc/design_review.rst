@@ -14,9 +14,10 @@ bench or a budget, look up the rows that name it. Each row gives the case that
 failed or could fail, the rule the design takes against it and the test or run
 that covers it.
 
-The cells built so far are the unit MOS cells, the seven interpolating pairs
-and the seven comparators, with the decision and interpolation benches of
-``signoff run signoff/kurtile.toml``. Where a test or run exists, the last
+The cells built so far are the unit MOS cells, the seven interpolating
+pairs, the seven comparators and the pulse generator, with the decision,
+trim, history and interpolation benches of ``signoff run
+signoff/kurtile.toml``. Where a test or run exists, the last
 column names it (a pytest file and test, a make target, or a bench and row of
 ``signoff run``). Where the block is not built yet, the column says so and
 names its row in ``signoff/pending``.
@@ -732,3 +733,500 @@ monotonic at every code at ss -40 C and ff 125 C, and a decision cost 0.26 to
 at ss -40 C. The scheme was not drawn, extracted or run on mismatch, and its
 decks are not committed, so it stands only as the starting point of the
 pending fix ``planned:fix:trim_bias``.
+
+Review of the mirror-foot trim scheme
+-------------------------------------
+
+The mirror-foot trim scheme was reviewed before it is drawn. It has an
+injection device over an enable in each branch, one PHIC foot switch a side, a
+hold pfet on each middle node, an in-cell mirror bias with a MOS reservoir on
+VB, and a PHIC that rises at the falling CLK edge and falls 200 ps after the
+rising one. The review simulated a pre-layout Q4 with the scheme's core sizes,
+8 fF of wiring on each output and 5 fF on DP and DN, ideal CLK and PHIC
+sources with 30 ps edges, and injection devices of L 0.15, 0.25 and 0.5 um.
+Most cases ran at ss -40 C and ff 125 C, and the steps and ranges of L 0.15
+ran at all six corners. The mismatch cases ran at tt 27 C on five fixed seeds
+of the kit's mismatch models. Each threshold was read from which output rose,
+after ten settling cycles at the code, with inputs 0.1 to 0.5 mV apart, and
+the preceding decision was at +200 mV unless a row says otherwise. Energy was
+counted as the positive part of each source's current over eight decisions at
++50 and -50 mV. The rules cited are those of the architecture, section
+Comparator Qi. The decks ran in a scratch folder outside the repository and
+are not committed, so every figure below is this review's reading and not a
+project run. None of these faults is fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 30 21
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix proposed by the review
+     - Test or run that will cover it
+   * - M1
+     - The first decision after the clock stops is not at the steady
+       threshold. At code +31 with L 0.15, a decision after CLK was held low
+       for 20 ns had its threshold 3.7 mV (ss -40 C) and 3.4 mV (ff 125 C)
+       below the steady one. After CLK was held high for 20 ns it lay 2.2 mV
+       and 3.2 mV above it. L 0.5 gave 3.9 mV below at ss -40 C. The threshold
+       took about six decisions to settle. VB rests at its DC level while the
+       clock is stopped but sits 6 to 7 mV higher in steady running (825
+       against 831 mV at ss -40 C). Each decision kicks VB down by 16 to 19 mV
+       through the drains of the 62 injection devices as the outputs fall, and
+       the diode restores it over several nanoseconds. With VB held by an
+       ideal source, the error at ss -40 C fell to about 0.6 mV on the first
+       decision and was gone from the second.
+     - high
+     - VB is held at a low impedance, so that it lies within about 0.1 mV of
+       its steady level at every rising CLK edge whatever the clock did
+       before. One bias line for the seven comparators, driven by a replica at
+       a higher current and decoupled by a shared capacitor, is one way, to be
+       sized on the trim bench. Otherwise the first conversion after START and
+       every calibration step that follows an idle clock see a different trim
+       from the conversions.
+     - Trim bench, a case with CLK held low and a case with CLK held high for
+       20 ns before a decision at codes +31 and -31, counted in
+       ``trim.memory_mv`` (``planned:bench:trim``).
+   * - M2
+     - A code change between two decisions moves the next threshold. The array
+       changes the code from DTCk to DTFk between the coarse and the fine
+       decision of every conversion. With the change 0.1 ns after the falling
+       CLK edge and L 0.15, the decision right after a change from code 0 to
+       +31 had its threshold 5.6 mV (ss -40 C) and about 5.5 mV (ff 125 C)
+       below the steady +31 threshold. L 0.5 gave 6.7 mV below at ss -40 C. A
+       change from +31 to -31 gave 0.6 mV (ss -40 C) and 0.4 mV (ff 125 C).
+       With the change 0.2 ns before the rising edge, the threshold after a
+       change from 0 to +31 lay more than 28 mV (ss -40 C) and 24 mV
+       (ff 125 C) below the steady one, and after +31 to -31 more than 24 mV
+       and 15 mV inside it. Enabling a branch pulls its middle node from VDD
+       to the foot and forms the channel of its injection device, whose gate
+       charge is drawn from VB. With VB held by an ideal source, the change
+       from 0 to +31 gave the steady threshold within 0.01 mV, and the change
+       from +31 to -31 its mirror within 0.03 mV.
+     - high
+     - The low-impedance VB of M1. The code lines change early in the reset,
+       at a time that the phase logic of ``kt_array`` states and the trim
+       bench holds.
+     - Trim bench, a case that alternates the code between consecutive
+       decisions (0 and +31, +31 and -31, +31 and +30) with the change at the
+       earliest and the latest time the array allows, counted in
+       ``trim.memory_mv`` (``planned:bench:trim``).
+   * - M3
+     - The memory case of rule 3 passes with L 0.15 but misses slow decisions,
+       and it fails with L 0.5. With L 0.15, codes +31 and -31 agreed within
+       0.14 mV after a preceding decision at +200 mV and at -200 mV. After a
+       preceding decision 1 mV from the threshold, which resolves in 440 to
+       640 ps at ss -40 C, the threshold moved toward code 0 by 0.4 to 0.5 mV
+       at +31 and by 0.47 to 0.75 mV at -31, at ss -40 C and ff 125 C. With
+       L 0.5 the case with preceding decisions at +200 and -200 mV gave
+       0.50 mV (ss -40 C) and 0.58 to 0.60 mV (ff 125 C). Both come from the
+       VB kick of M1, and with VB held by an ideal source the L 0.5 case gave
+       0.003 mV at ff 125 C. At code 0 every preceding decision gave the same
+       threshold within 0.05 mV.
+     - high
+     - The low-impedance VB of M1. The memory case adds preceding decisions
+       1 mV either side of the threshold at codes 0, +31 and -31.
+     - ``trim.memory_mv`` of the trim bench with the added preceding inputs,
+       at six corners (``planned:bench:trim``).
+   * - M4
+     - Injection devices of L 0.15 and 0.25 um fail the step under mismatch.
+       On five seeds at tt 27 C with L 0.15, the largest branch drew 2.4 to
+       5.1 times the mean charge of its side in reset and during PHIC, and 2
+       to 8 branches a side drew less than a quarter of it. Scaled by the
+       nominal step profile, the largest step came to 4.0 to 12.2 mV, with 2
+       to 8 reversals a side. On one seed the step from code 24 to 25 was read
+       directly as 10.8 mV, within 5 % of the scaled figure. With L 0.25, two
+       seeds gave up to 3.0 times the mean, a largest step near 5 mV and one
+       reversal. With L 0.5, five seeds gave 1.3 to 1.8 times the mean and no
+       branch under 0.46 of it, a largest step of 1.5 to 2.4 mV and no
+       reversal. Two steps read directly on one seed agreed with the scaled
+       figures within 0.02 mV.
+     - high
+     - Injection devices of L 0.5 um or of larger area, with the foot of M7
+       and the range of M8 set around them.
+     - Mismatch bench on 30 seeds, with the threshold of every code of each
+       seed for ``trim.step_max_mv`` and ``trim.reversals`` and with the
+       ranges under mismatch (``planned:bench:mismatch``).
+   * - M5
+     - Rule 6 is missed before layout. At ss -40 C with L 0.15, a decision
+       1 mV past the decision threshold took 496 to 511 ps at codes +31 and
+       -31 against 446 ps at code 0. The trim at full code therefore adds 50
+       to 65 ps, and the 500 ps is exceeded by up to 11 ps with only 8 fF of
+       wiring on each output. The slowing was not traced to a single node.
+     - high
+     - The latch is sized with the trim at full code, at both signs, in the
+       sizing loop's decision deck.
+     - ``decision.clock_to_output_trimmed_ps`` of the decision bench at codes
+       +31 and -31, at six corners on the extracted cell.
+   * - M6
+     - A threshold read as the zero of OP - ON when the outputs' common mode
+       has fallen by 0.3 V is not the decision threshold at trimmed codes.
+       PHIC falls 120 to 130 ps after that instant, and the floating foot and
+       middle nodes go on taking charge from the output after PHIC falls
+       (4.9 fC after PHIC against 6.2 fC during it, near the threshold at
+       ss -40 C). At code +31 the outputs switched 0.1 to 2.7 mV further out
+       than that zero over the six corners with L 0.15, and 2.2 to 3.4 mV with
+       L 0.5 at ss -40 C and ff 125 C, while at code 0 the two readings agreed
+       within 0.03 mV. A decision 1 mV past the zero at +31 resolved the wrong
+       way at ss -40 C. The pre-layout figures quoted with the scheme were
+       also read in the second and fourth cycles after the operating point,
+       before VB had settled.
+     - medium
+     - Benches read each threshold from the decision itself, after at least
+       ten cycles at the code, and refine it between the two inputs that
+       bracket the change of decision, for example by the sign of OP - ON 250
+       to 600 ps after the rising CLK edge. The scheme's figures are read
+       again that way.
+     - Every threshold of the trim bench (``trim.step_max_mv``,
+       ``trim.reversals``, ``trim.range_positive_mv``,
+       ``trim.range_negative_mv`` and ``trim.memory_mv``), and the trimmed
+       thresholds that the decision bench finds for
+       ``decision.clock_to_output_trimmed_ps``.
+   * - M7
+     - The shared foot switch compresses the steps along the code. At full
+       code it carries 26 to 46 uA and rises 15 to 29 mV, which lowers the
+       current of every enabled branch. With L 0.15 the first step was 2.2 to
+       3.1 mV and the last 1.1 to 1.5 mV over the six corners. The first step
+       is therefore 1.4 to 1.5 times the mean step, and it sets the largest
+       step (3.07 mV at ff 125 C before mismatch). With a foot of 16 fingers
+       the last step matched the first (2.28 against 2.27 mV at ss -40 C, 2.91
+       against 3.13 mV at ff 125 C), and the full-code range rose by 41 to
+       43 %.
+     - medium
+     - A foot wide enough that its rise at full code stays within a few
+       millivolts, with the branch current then lowered to keep the range near
+       its target. The wider foot loads PHIC more, and the PHIC share of the
+       energy is weighed against it.
+     - ``trim.step_max_mv`` and ``trim.reversals`` of the trim bench, every
+       code of Q4 at six corners (``planned:bench:trim``).
+   * - M8
+     - With L 0.5 the nominal range misses the 45 mV that rule 1 sets as the
+       design target. It was 37.0 mV positive and 36.9 mV negative at
+       ss -40 C, and 42.5 to 43.0 mV at ff 125 C. Under mismatch at tt 27 C
+       the range fell up to 12 % below nominal on the five seeds. L 0.25 gave
+       41.5 mV at ss -40 C.
+     - medium
+     - The range is recovered by the wider foot of M7 rather than by more
+       current. Failing that, the branch current is raised by about a quarter
+       and the energy of M10 is counted again.
+     - ``trim.range_positive_mv`` and ``trim.range_negative_mv`` of the trim
+       bench at six corners, and the ranges of the mismatch bench on 30 seeds.
+   * - M9
+     - With PHIC held low, codes +31 and -31 do not give the code-0 threshold
+       within 0.5 mV. With L 0.15 they moved it by up to 2.32 mV at ss -40 C
+       and 2.67 mV at ff 125 C. The larger figures came when the preceding
+       decision had pulled the enabled output low. The foot then never resets,
+       and the middle nodes of the enabled side follow the last decision
+       through the injection devices, so the case measures the floating foot
+       and not the load.
+     - medium
+     - The case of rule 4 runs with PHIC pulsed and VB held at VSS, so that
+       every branch is off and only the load differs between codes. PHIC held
+       low stays a fault case of the pulse generator, with its figure
+       recorded.
+     - ``trim.phic_low_mv`` of the trim bench, with the case as proposed, at
+       six corners (``planned:bench:trim``).
+   * - M10
+     - The trim at full code exceeds its 60 fJ share once the bias is counted.
+       Code +31 cost 50 fJ (ss -40 C) and 29 fJ (ff 125 C) more than code 0
+       with L 0.15, and 46 and 73 fJ more with L 0.5. The bias source draws a
+       further 24 to 28 fJ a decision at every code, so the trim takes 57 to
+       74 fJ with L 0.15 and 70 to 101 fJ with L 0.5. The enabled branches
+       conduct through the whole reset (26 to 46 uA at full code) and hold
+       their output 20 to 31 mV below its twin at the rising CLK edge, so most
+       of the trim does not come from the PHIC pulse. With PHIC held high the
+       threshold at +31 moved by less than 1 mV.
+     - medium
+     - The bias is counted in the trim share. The branches conduct for a
+       shorter part of the reset, for example with a PHIC that rises a fixed
+       time before the rising CLK edge, once its effect on range and memory is
+       measured.
+     - ``decision.energy_pj`` at full code, with the energy-by-part report of
+       finding R12 counting the bias source in the trim share.
+
+The review found these held: the code-0 threshold, which stayed within 0.02 mV
+of zero at every corner and length, the nominal steps and ranges of L 0.15 at
+the six corners (steps of 1.1 to 3.1 mV, ranges of 48.7 to 64.2 mV a side and
+no reversal), a change from code +31 to +30 between decisions (within
+0.23 mV), a shift of the PHIC fall by 50 ps either way (at most 0.25 mV at
+code +31 and 0.04 mV on the first step), the hold pfets, without which code 0
+showed 1.6 mV of memory at ss -40 C, the PHIC source's own 15 to 17 fJ a
+decision against the 40 fJ PHIC share, and the start-up of VB, which settled
+within 80 ns of a 10 ns supply ramp at ss -40 C.
+
+Review of the reset-tap trim scheme
+-----------------------------------
+
+The reset-tap trim scheme was reviewed before it is drawn. Each output has a
+pfet tap gated by CLK, an nfet switch gated by PHIC, and 31 branches that
+mirror an in-cell diode fed by a long pfet source, so the enabled branches
+draw current from the output through its precharge switch while CLK is low.
+The review simulated the scheme's pre-layout Q4 with schematic devices, 8 fF
+of estimated wiring on OP and ON and 5 fF on DP and DN, and an ideal PHIC that
+is CLK inverted with about 50 ps of delay, unless a row names the generator's
+schematic. The sizes were those of the scheme (10-finger precharge of OP and
+ON, 2-finger tap and PHIC switch, 2-finger diode, injection devices of L 0.15)
+unless a row names others. Most cases ran at ss -40 C and ff 125 C, the
+range and the one-branch step ran at tt, ss and ff at -40 C and 125 C, and the
+mismatch sweeps ran at tt 27 C.
+The cases were the first decision after CLK was held low or high for 20 ns,
+code changes between consecutive decisions, preceding decisions at +200,
+-200, +1 and -1 mV, PHIC held low, sweeps of all 63 codes, the kit's mismatch
+models, the precharge size, the energy at full code, and single runs of PHIC
+timing, supply resistance, floating input plates and input common mode.
+Thresholds were found by the search of the project's bench code, run from
+copies of it. The rules cited are those of the architecture, section
+Comparator Qi. The decks ran in a scratch folder outside the repository and
+are not committed, so every figure below is this review's reading and not a
+project run. Energy was counted as the positive part of each source's charge
+over four decisions at +200 and -200 mV after six settling cycles, and the
+ideal PHIC costs nothing in it. Extracted netlists, the generator's extracted
+netlist, mismatch sweeps at corners other than tt 27 C, and a widened tap and
+PHIC switch with L 0.5 were not run, to keep the review to a bounded number of
+runs. None of these faults is fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 30 21
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix proposed by the review
+     - Test or run that will cover it
+   * - N1
+     - The range misses rule 1. With the 2-finger diode the shift from code
+       0 to +31 or -31 is 26.9 mV at ff -40 C, under the 30 mV limit, and
+       32.9 to 41.9 mV at the other five corners, under the 45 mV design
+       range at all six. The 1-finger diode gives 39.5 mV at ff -40 C with
+       L 0.15 and 43.6 mV with L 0.5. The sizing loop takes its trim figures
+       at ss -40 C and ff 125 C only, so it does not see ff -40 C. At
+       ss -40 C the schematic of the library's PHIC generator, loaded as the
+       bench loads it, took a further 1.6 mV off the code +31 threshold in
+       place of the ideal PHIC, and floating 4.5 pF input plates in place of
+       ideal sources took 2.5 mV.
+     - high
+     - The branch current is sized for 45 mV at ff -40 C, with the PHIC of
+       the generator, and ff -40 C is added to the corners of the sizing
+       loop's trim figures.
+     - ``trim.range_positive_mv`` and ``trim.range_negative_mv`` at six
+       corners, and the sizing loop's short form at ff -40 C.
+   * - N2
+     - The range compresses at full code. With the 1-finger diode at
+       ss -40 C the steps fall from about 2.5 mV near code 0 to 0.22 mV next
+       to code -31 and 0.27 mV next to +31, which counts 6 reversals without
+       mismatch, and L 0.5 with the same diode counts 18. With the 2-finger
+       diode at full code the tap drops 0.42 V and the PHIC switch 0.77 V at
+       ss -40 C, so the trimmed side's ZP or ZN sits at 0.56 V, which leaves
+       the injection devices little headroom at a larger current. A 4-finger
+       tap and a 4-finger PHIC switch with the 1-finger diode and L 0.15 gave
+       no reversal, a least step of 1.57 mV and a range of 63.9 mV at
+       ss -40 C.
+     - high
+     - The tap and the PHIC switch are widened with the branch current, and
+       the sweep at ss -40 C is run again with the injection length that is
+       drawn.
+     - ``trim.reversals`` and ``trim.step_max_mv`` at ss -40 C.
+   * - N3
+     - Branch mismatch with L 0.15 breaks rule 2. The branch currents spread
+       by 0.64 (ff 125 C) to 0.86 (ss -40 C) of their mean. Operating points
+       of 30 seeds with every branch on, whose currents followed the swept
+       steps of the same seeds with a correlation of 0.98, put the largest
+       branch, scaled by the nominal mean step, over 4 mV in 16 to 23 of 30
+       seeds and a branch under a quarter of the mean on 51 to 59 of 60
+       sides. Sweeps of seeds 2, 3 and 4 at tt 27 C counted 7 or 8
+       reversals, with largest steps of 3.2 to 5.0 mV and ranges of 16.4 to
+       28.6 mV. With L 0.5 the operating points gave a largest branch of 1.8
+       to 2.2 mV at ff 125 C and ss -40 C and no branch under a quarter, and
+       sweeps of seeds 1 to 3 counted no reversal and at most 2.7 mV. The
+       bias mismatch still brings a side's mean branch current down to 0.75
+       of nominal at ss -40 C.
+     - high
+     - Injection devices and diode of L 0.5 or longer, and a nominal range
+       that holds 30 mV at the low end of the bias mismatch.
+     - The mismatch bench on 30 seeds, with a sweep of every code.
+   * - N4
+     - The size of the previous input moves the trimmed threshold. At codes
+       +31 and -31 the threshold after a decision at +1 or -1 mV differs
+       from that after one at +200 or -200 mV by 2.09 mV at ss -40 C and
+       1.39 mV at ff 125 C, and by 2.78 mV at ss -40 C with a 6-finger
+       precharge. At code 0 the same spread is 0.002 to 0.009 mV, and
+       +200 mV against -200 mV agree within 0.12 mV at every code, so the
+       memory case of the trim bench passes. OP and ON end the reset
+       53.4 mV apart after either history, but TAIL floats in the reset and
+       keeps the previous input's level (0.886 V after 200 mV and 0.850 V
+       after 1 mV at ss -40 C), which changes how the output imbalance is
+       referred to the input. With TAIL held at 0.85 V by an ideal switch in
+       the reset, as a diagnostic only, the spread fell to 0.05 mV.
+     - high
+     - TAIL is set in every reset to a level that does not depend on the
+       input, or the trim acts where its effect does not depend on the
+       tail's start. The memory case gains preceding decisions at +1 and
+       -1 mV.
+     - ``trim.memory_mv`` with preceding decisions at +200, -200, +1 and
+       -1 mV at codes 0, +31 and -31.
+   * - N5
+     - A decision right after a code change misses the new code's threshold,
+       and the later converter changes the code between the coarse and the
+       fine decision. With the benches' 0.3 ns lead the error is -3.5 mV
+       (ss -40 C) and -4.1 mV (ff 125 C) from code 0 to +31, and +6.0 mV and
+       +4.5 mV from +31 to -31, and +8.5 mV from +31 to -31 with the
+       1-finger diode at ss -40 C. With the code changed 1.2 ns ahead, at
+       the start of the reset, 0 to +31 still misses by 2.8 and 3.6 mV. In a
+       sweep, code 0 read right after code -1 lies 0.36 to 0.51 mV off, and
+       the sweep's largest step at ss -40 C (2.0 mV) is the one next to
+       code 0. The imbalance at the end of the reset still holds the
+       recharge of ZP or ZN, whose start depends on the code of the previous
+       evaluation.
+     - high
+     - ZP and ZN are set to one level before PHIC rises in every reset
+       whatever the code, so that the trim settles within the reset. The
+       code lines change at the falling CLK edge, and the sweep settles for
+       a few cycles after each code change.
+     - A case of the trim bench with a decision right after a code change
+       (0 to +31, +31 to -31, -1 to 0), and ``trim.step_max_mv`` from a
+       sweep that settles after each change.
+   * - N6
+     - The trim is not settled at the end of the reset, so it follows the
+       clock's past. After CLK was held low for 20 ns the first code +31
+       threshold was 28.3 mV against 33.4 mV in steady running at ss -40 C
+       (42.1 against 47.5 mV with the 1-finger diode) and 42.0 against
+       39.0 mV at ff 125 C. After CLK was held high for 20 ns it moved by
+       0.1 to 0.9 mV. A PHIC that rises about 200 ps after CLK falls instead
+       of 50 ps moved the code +31 threshold by -5.9 mV at ss -40 C and
+       +4.2 mV at ff 125 C.
+     - medium
+     - As N5. The trim bench also runs with the generator's PHIC, as rule 5
+       asks.
+     - A case of the trim bench with CLK held low and held high for 20 ns
+       before a decision at codes +31 and -31.
+   * - N7
+     - The trim costs about four times its 60 fJ share. At full code it
+       adds 193 to 205 fJ a decision at ff 125 C and 114 to 127 fJ at
+       ss -40 C over code 0, and the bias source draws 6.5 uA (29 fJ a
+       decision) at ff 125 C at every code. The 1-finger diode adds 288 to
+       300 fJ at ff 125 C. At one precharge size the cost follows the branch
+       current. A 6-finger precharge with a 3-finger diode cost 140 to
+       153 fJ, and a 2-finger precharge with a 10-finger diode cost 60 to
+       73 fJ for a range of 73 mV at ff 125 C, but a weaker precharge leaves
+       the memory of N8. The decision
+       bench's ``decision.energy_pj`` was 0.83 pJ at ss -40 C and 0.99 pJ at
+       ff 125 C, and the comparator at code 0 took about 0.70 and 0.75 pJ in
+       the review's energy runs.
+     - high
+     - The branches conduct only in a short window at the end of the reset,
+       once its effect on N5 and N6 is measured, and the bias is counted in
+       the trim share.
+     - ``decision.energy_pj`` at full code at ff 125 C, with the trim share
+       of the energy-by-part report of finding R12.
+   * - N8
+     - A weaker precharge switch saves trim current but leaves a memory. The
+       range follows the switch's resistance. With the 2-finger diode a
+       6-finger precharge gives 60.2 and 73.1 mV and steps of 1.26 and
+       2.10 mV at ss -40 C and ff 125 C. A 2-finger precharge leaves OP and
+       ON 265 mV apart at the end of the reset, and every input up to 300 mV
+       was decided the same way. With 6 fingers at ff 125 C code 0 keeps
+       0.15 mV between +200 and -200 mV, but codes +31 and -31 keep 0.61 and
+       0.67 mV. A 2-finger precharge with a 10-finger diode keeps 1.12 mV at
+       code 0 and 2.44 mV at +31. The sizing loop's short form measures the
+       memory at code 0 only, so it would pass the 6-finger precharge. That
+       precharge also slowed the code-0 decision at ss -40 C from 366 to
+       377 ps and the trimmed ones to 381 to 389 ps.
+     - medium
+     - The 10-finger precharge is kept, and the sizing loop's short form
+       measures the memory at codes +31 and -31 as well.
+     - ``trim.memory_mv`` at ff 125 C, and the sizing loop's short form with
+       the memory at +31 and -31.
+   * - N9
+     - The trim sets an output imbalance, so its input-referred size follows
+       the gain of the input pair, while an offset of the input pair does
+       not. The code +31 threshold is 23.9, 33.4 and 44.2 mV at an input
+       common mode of 1.475, 1.575 and 1.675 V at ss -40 C, and 32.7, 39.0
+       and 44.6 mV at ff 125 C. By that slope a 14 mV common-mode error of
+       the top plates, the size of the kickback limit, moves a full-code
+       threshold by about 1.4 mV at ss -40 C.
+     - medium
+     - The top plates' common-mode error is budgeted against the trim, or
+       the trim acts at the input pair.
+     - A case of the trim bench at codes 0, +31 and -31 with the common
+       mode moved by the kickback limit each way.
+
+The cases that held, at ss -40 C and ff 125 C with the scheme's sizes, were
+PHIC held low (every listed code within 0.005 mV of code 0, which also bounds
+any code dependence of the tap's switching), the memory between +200 and
+-200 mV (0.001 to 0.12 mV at codes 0, +31 and -31), decisions 1 mV past the
++31 and -31 thresholds (no wrong decision, 364 to 365 ps against 366 ps at
+code 0 at ss -40 C and 177 to 178 ps against 175 ps at ff 125 C), a change
+from code +31 to +30 between decisions (0.06 to 0.10 mV), a 20 ohm supply
+with 2 pF beside the cell (0.20 to 0.25 mV at code +31), and the clock load
+of the two taps (about 4 fJ a decision).
+
+The reset-tap trim as drawn
+---------------------------
+
+The reset-tap trim was drawn with the sizes of the library's default point
+(tap 2 fingers, PHIC switch 4, injection devices 0.42/0.15 um, diode 2
+fingers, reservoir 24, precharge of OP and ON 10) and measured on the
+extracted cells by ``signoff run signoff/kurtile.toml -j 6`` on 2026-12-20,
+with PHIC from the extracted ``kt_pulse`` at every corner. The table gives
+each row of the review above against that run. The figures are in the
+Benches guide, section Results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - \#
+     - What the drawn cells showed
+     - Covered by
+   * - N1
+     - The range held at all six corners: 55.2 to 70.9 mV on Q1, Q4 and Q7,
+       55.6 mV at ff -40 C, over the 45 mV design range.
+     - ``trim.range_positive_mv`` and ``trim.range_negative_mv``, met
+   * - N2
+     - No reversal at any corner, largest step 3.26 to 3.89 mV. The largest
+       steps lie next to code 0 (see N5).
+     - ``trim.reversals`` and ``trim.step_max_mv``, met
+   * - N3
+     - Not measured: the mismatch bench is not built, and the injection
+       devices are still 0.42/0.15 um.
+     - ``planned:bench:mismatch`` and ``planned:fix:trim_injection_length``
+   * - N4
+     - Missed. The threshold after +200 mV and after -200 mV differed by
+       2.80 mV at ss -40 C and 0.18 to 0.69 mV at the other corners, and by
+       0.8 mV at code 0 at ss -40 C. The second reading of the threshold
+       found 1.59 mV between two nearby histories at code +16.
+     - ``history.memory_mv`` (row ``trim_memory``), and
+       ``planned:fix:trim_tail_reset``
+   * - N5
+     - Seen in the sweep: code 0 read right after code -1 lay 1.5 mV below
+       code 0 held at ff 125 C, and the step from 0 to +1 was 3.84 mV at
+       ss -40 C against 1.7 to 1.9 mV elsewhere in the sweep.
+     - ``trim.step_max_mv``, and ``planned:fix:trim_z_preset`` with
+       ``planned:case:trim_code_change``
+   * - N6
+     - Not run: the bench has no idle case yet.
+     - ``planned:case:trim_code_change``
+   * - N7
+     - The decision bench's energy at full code was 1.11 to 1.35 pJ; the
+       trim's share is not split out until the energy-by-part report.
+     - ``decision.energy_pj`` (row ``energy``, missed) and
+       ``planned:fix:trim_energy``
+   * - N8
+     - The 10-finger precharge was kept. The history bench measures the
+       memory at codes 0, +31 and -31, and the sizing loop's short form at
+       codes 0 and +31.
+     - ``history.memory_mv``
+   * - N9
+     - Not run.
+     - ``planned:case:trim_common_mode``
+
+Rule 4 held: with PHIC held low every listed code stayed within 0.19 mV of
+code 0 held steady at all six corners (``history.phic_low_mv``, row
+``trim_phic_low``). Rule 6 did not: decisions 1 mV past the thresholds of
+codes +31 and -31 took up to 1039.8 ps at ss -40 C, 169 ps more than at code
+0, because the trimmed output starts its evaluation lower
+(``decision.clock_to_output_trimmed_ps``, row ``clock_to_output_trimmed``).
+The planted fault ``trim_device_open`` (MIN31 of Q4 on a dead net) gave one
+reversal at tt -40 C and at tt 125 C.

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from kurtile import circuit, netlist, tech as techmod
-from kurtile.cells import comparator
+from kurtile.cells import comparator, pulse
 from kurtile.primitives import interp_pair, unit_mos
 
 FOLDERS = ("gds", "netlists", "prelayout", "reports")
@@ -25,6 +25,7 @@ def cells():
     table = [(circuit.unit_mos("nfet"), unit_mos.draw), (circuit.unit_mos("pfet"), unit_mos.draw)]
     table += [(circuit.interp_pair(i), interp_pair.draw) for i in range(1, 8)]
     table += [(circuit.comparator(i), comparator.draw) for i in range(1, 8)]
+    table.append((circuit.pulse(), pulse.draw))
     return table
 
 

@@ -99,9 +99,13 @@ class Size:
     fingers: int
 
 
+# trim schemes: branches on the output over a foot that PHIC grounds, or behind a tap that CLK opens in reset
+TRIM_SCHEMES = ("reset_tap", "mirror_foot")
+
+
 @dataclass
 class ComparatorSizes:
-    """Device sizes of one comparator; the defaults are trial 19 of the sizing study (Sizing guide)."""
+    """Device sizes and trim scheme of one comparator."""
 
     unit_w: float = UNIT_W
     unit_l: float = UNIT_L
@@ -112,15 +116,17 @@ class ComparatorSizes:
     reset_drain: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))
     inverter_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
     inverter_p: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
-    inject: Size = field(default_factory=lambda: Size(0.42, 0.5, 1))
-    enable: Size = field(default_factory=lambda: Size(0.42, 0.5, 1))
+    trim_scheme: str = "reset_tap"
+    inject: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
+    enable: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
+    hold: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
+    foot: Size = field(default_factory=lambda: Size(0.42, 0.15, 4))
+    tap: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
+    gate: Size = field(default_factory=lambda: Size(0.42, 0.15, 4))
     bias_source: Size = field(default_factory=lambda: Size(0.42, 4.0, 2))
     bias_diode: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
-    bias_cap: Size = field(default_factory=lambda: Size(0.42, 5.0, 6))
-    gate_pass: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
-    gate_pull: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
-    gate_inv_n: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
-    gate_inv_p: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
+    bias_cap: Size = field(default_factory=lambda: Size(0.42, 5.0, 24))
+
 
 TRIM_BRANCHES = 31
 
@@ -159,22 +165,61 @@ def comparator(i, sizes=None, name=None, bias=True):
     add("MONN", "nfet", "OUTN", "ON", "VSS", sizes.inverter_n)
     add("MONP", "pfet", "OUTN", "ON", "VDD", sizes.inverter_p)
 
-    # trim branches: injection device on the output, gate on the gated bias line, enable switch below
+    # trim branches
+    if sizes.trim_scheme not in TRIM_SCHEMES:
+        raise CircuitError(f"unknown trim scheme {sizes.trim_scheme!r}; known: {', '.join(TRIM_SCHEMES)}")
     for side, node in (("P", "OP"), ("N", "ON")):
-        for j, enable in enumerate(trim_ports(side), start=1):
-            add(f"MI{side}{j}", "nfet", node, "VBL", f"X{side}{j}", sizes.inject)
-            add(f"ME{side}{j}", "nfet", f"X{side}{j}", enable, "VSS", sizes.enable)
+        if sizes.trim_scheme == "reset_tap":
+            # the tap joins the output to the branches while CLK resets it, and PHIC lets the current through
+            add(f"MS{side}", "pfet", node, "CLK", f"Y{side}", sizes.tap)
+            add(f"MQ{side}", "nfet", f"Y{side}", "PHIC", f"Z{side}", sizes.gate)
+            for j, enable in enumerate(trim_ports(side), start=1):
+                add(f"MI{side}{j}", "nfet", f"Z{side}", "VB", f"X{side}{j}", sizes.inject)
+                add(f"ME{side}{j}", "nfet", f"X{side}{j}", enable, "VSS", sizes.enable)
+        else:
+            # injection on the output, enable to the side's foot, hold to VDD while disabled
+            for j, enable in enumerate(trim_ports(side), start=1):
+                add(f"MI{side}{j}", "nfet", node, "VB", f"X{side}{j}", sizes.inject)
+                add(f"ME{side}{j}", "nfet", f"X{side}{j}", enable, f"F{side}", sizes.enable)
+                add(f"MH{side}{j}", "pfet", f"X{side}{j}", enable, "VDD", sizes.hold)
+            add(f"MF{side}", "nfet", f"F{side}", "PHIC", "VSS", sizes.foot)
 
-    # bias: a static level VB on a reservoir, passed to the branches' gates only while PHIC is high
+    # bias: a long pfet source into a diode that the injection devices mirror, on a MOS reservoir
     if bias:
         add("MBS", "pfet", "VB", "VSS", "VDD", sizes.bias_source)
         add("MBD", "nfet", "VB", "VB", "VSS", sizes.bias_diode)
         add("MBC", "nfet", "VSS", "VB", "VSS", sizes.bias_cap)
-        add("MGP", "nfet", "VB", "PHIC", "VBL", sizes.gate_pass)
-        add("MGD", "nfet", "VBL", "PHICB", "VSS", sizes.gate_pull)
-        add("MGIN", "nfet", "PHICB", "PHIC", "VSS", sizes.gate_inv_n)
-        add("MGIP", "pfet", "PHICB", "PHIC", "VDD", sizes.gate_inv_p)
 
     ports = (["VDD", "VSS", "CLK", "PHIC", "VUP", "VUN", "VLP", "VLN", "OUTP", "OUTN"]
-             + trim_ports("P") + trim_ports("N") + ([] if bias else ["VBL"]))
+             + trim_ports("P") + trim_ports("N") + ([] if bias else ["VB"]))
     return Circuit(name=name or f"kt_comparator_q{i}", ports=ports, devices=devices)
+
+
+@dataclass
+class PulseSizes:
+    """Device sizes of the PHIC generator: three inverters, each a size of its own."""
+
+    first_n: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
+    first_p: Size = field(default_factory=lambda: Size(0.84, 0.15, 1))
+    buffer_n: Size = field(default_factory=lambda: Size(0.42, 0.15, 2))
+    buffer_p: Size = field(default_factory=lambda: Size(0.84, 0.15, 2))
+    driver_n: Size = field(default_factory=lambda: Size(0.84, 0.15, 2))
+    driver_p: Size = field(default_factory=lambda: Size(1.8, 0.15, 2))
+
+
+def pulse(sizes=None, name="kt_pulse"):
+    """PHIC generator: CLK inverted through three inverters, so PHIC is high while the comparators reset."""
+    sizes = sizes or PulseSizes()
+    devices = []
+
+    def add(name, model, d, g, s, size):
+        body = "VSS" if model == "nfet" else "VDD"
+        devices.append(Device(name, model, d, g, s, body, size.w, size.l, size.fingers))
+
+    # invert, buffer and drive
+    for stage, (a, y, n, p) in enumerate((("CLK", "D1", sizes.first_n, sizes.first_p),
+                                          ("D1", "D2", sizes.buffer_n, sizes.buffer_p),
+                                          ("D2", "PHIC", sizes.driver_n, sizes.driver_p)), start=1):
+        add(f"MC{stage}N", "nfet", y, a, "VSS", n)
+        add(f"MC{stage}P", "pfet", y, a, "VDD", p)
+    return Circuit(name=name, ports=["VDD", "VSS", "CLK", "PHIC"], devices=devices)

@@ -15,8 +15,24 @@ from kurtile.primitives.shapes import Canvas, snap
 RELATIVE = 0.01
 ABSOLUTE_FF = 0.01
 
-CELLS = {"kt_comparator_q4": lambda kit: comparator.draw(circuit.comparator(4), kit),
+# the comparator's cases: Q4 with the default sizes and each trim scheme, whatever scheme the defaults name
+SCHEMES = {scheme: dataclasses.replace(circuit.ComparatorSizes(), trim_scheme=scheme)
+           for scheme in ("mirror_foot", "reset_tap")}
+
+
+def drawn_comparator(scheme):
+    """Draw comparator Q4 with the default sizes and one trim scheme."""
+    sizes = SCHEMES[scheme]
+    return lambda kit: comparator.draw(circuit.comparator(4, sizes=sizes), kit, sizes=sizes)
+
+
+# each case's file name and its drawing
+CELLS = {"kt_comparator_q4": drawn_comparator("mirror_foot"),
+         "kt_comparator_q4_reset_tap": drawn_comparator("reset_tap"),
          "kt_interp_pair_4": lambda kit: interp_pair.draw(circuit.interp_pair(4), kit)}
+
+# rules that differed when a case was written: the pair's case had a via2 landing pad on met2 290 nm tall
+WRITTEN_WITH = {"kt_interp_pair_4": {"via2.4": 0.045}}
 
 
 def estimate(kit, shapes):
@@ -46,18 +62,18 @@ def kept(request, kit, cases):
     name = request.param
     case = json.loads((cases / "wiring" / f"{name}.json").read_text())
 
-    # draw the via2 landing pad on met2 290 nm tall, as it was when the cases were written
-    then = dataclasses.replace(kit, rules={**kit.rules, "via2.4": 0.045})
-    print(f"drawing {name} for its kept case", flush=True)
+    # draw with the rules the case was written with
+    then = dataclasses.replace(kit, rules={**kit.rules, **WRITTEN_WITH.get(name, {})})
+    print(f"drawing {name} for its kept case, rules changed: {WRITTEN_WITH.get(name, {})}", flush=True)
     _, report = CELLS[name](then)
     return name, case, report
 
 
 def test_case_names_its_source(kept):
-    name, case, _ = kept
+    name, case, report = kept
     print(f"{name}: {case.get('written_by')}", flush=True)
     assert next(iter(case)) == "written_by"
-    assert case["cell"] == name
+    assert case["cell"] == report.cell
 
 
 @pytest.mark.parametrize("kind", ["ground_ff", "coupling_ff"])

@@ -1,17 +1,21 @@
 """StrongARM latch."""
 
 from kurtile.primitives import diff_pair, gates
-from kurtile.primitives.rows import TRACK_PITCH, Row, check_size, draw_mirrored, row_rules
+from kurtile.primitives.rows import TRACK_PITCH, Row, aligned_rules, check_size, draw_mirrored, row_rules
 from kurtile.primitives.shapes import DrawError
 
-SWAP = {"OP": "ON", "ON": "OP", "DP": "DN", "DN": "DP", "OUTP": "OUTN", "OUTN": "OUTP",
+SWAP = {"OP": "ON", "ON": "OP", "DP": "DN", "DN": "DP", "OUTP": "OUTN", "OUTN": "OUTP", "YP": "YN", "YN": "YP",
         "MN1": "MN2", "MN2": "MN1", "MP1": "MP2", "MP2": "MP1", "MR1": "MR2", "MR2": "MR1",
-        "MR3": "MR4", "MR4": "MR3", "MOPN": "MONN", "MONN": "MOPN", "MOPP": "MONP", "MONP": "MOPP"}
+        "MR3": "MR4", "MR4": "MR3", "MOPN": "MONN", "MONN": "MOPN", "MOPP": "MONP", "MONP": "MOPP",
+        "MSP": "MSN", "MSN": "MSP"}
 
 # lines along the comparator's axis, in track pitches above it; the mirror below carries the swapped
 # net, and a supply line between OP and ON keeps their coupling, which regeneration doubles, small
 LINES = {net: k * TRACK_PITCH
          for k, net in enumerate(("TAIL", "DN", "DP", "OP", "SHIELD", "ON", "OUTP"))}
+
+# Run the tap's Y track in the PMOS block at DN's height, which no net of that block takes.
+TAP_LINE = LINES["DN"]
 
 
 def SIDE_BY_SIDE(supply, first="OP"):
@@ -55,8 +59,26 @@ def draw_nmos(cv, sizes, tallies):
                          shields=[("VSS", LINES["SHIELD"])])
 
 
-def draw_pmos(cv, sizes, tallies):
-    """PMOS cross-coupled pair, precharge switches and the inverters' PMOS, VDD on the axis."""
+def tap_island(cv, rules, size):
+    """The reset tap MSP in an island of its own, a Y strip first: YP OP YP for two fingers.
+
+    Its gate is on CLK like the precharge switches', and a tap narrower than
+    the row keeps its heads on the row's bus levels.
+    """
+    w, l = round(size.w * 1000), round(size.l * 1000)
+    check_size(cv.tech, w, l, size.fingers)
+    strips = ["YP" if k % 2 == 0 else "OP" for k in range(size.fingers + 1)]
+    own = None if (w, l) == (rules.w, rules.l) else aligned_rules(cv.tech, rules, w, l)
+    return Row(fingers=[("MSP", "CLK")] * size.fingers, strips=strips, levels={}, rules=own)
+
+
+def draw_pmos(cv, sizes, tallies, tap=None):
+    """PMOS cross-coupled pair, precharge switches, the inverters' PMOS and the reset tap, VDD on the axis.
+
+    The reset tap, where tap gives its size, stands at the left end with a
+    YP column next to the block, inside the CLK column; it is left out where
+    tap is None.
+    """
     size = _same([sizes.latch_p, sizes.reset_out, sizes.reset_drain, sizes.inverter_p], "PMOS latch")
     rules = _rules(cv, size)
     for name, count in (("latch_p", sizes.latch_p.fingers), ("reset_out", sizes.reset_out.fingers),
@@ -95,5 +117,13 @@ def draw_pmos(cv, sizes, tallies):
     tracks = {"VDD": 0, "DP": LINES["DP"], "OP": LINES["OP"], "ON": LINES["ON"], "OUTP": LINES["OUTP"]}
     levels = {"ON": 0, "OP": 1, "CLK": 2}
     columns = SIDE_BY_SIDE("VDD", first="ON") + [("CLK", "left")]
+
+    # Add the tap at the left end, its Y track reaching only from the island to its column, off the DP track.
+    local = []
+    if tap is not None:
+        islands.insert(0, tap_island(cv, rules, tap))
+        tracks["YP"] = TAP_LINE
+        columns.insert(len(columns) - 1, ("YP", "left"))
+        local.append("YP")
     return draw_mirrored(cv, rules, "pfet", tallies, islands, SWAP, levels, tracks, columns,
-                         shields=[("VDD", LINES["SHIELD"])])
+                         shields=[("VDD", LINES["SHIELD"])], local=local)

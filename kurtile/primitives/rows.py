@@ -1,22 +1,22 @@
 """Shared-diffusion rows and blocks."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from kurtile.primitives.shapes import DeviceReport, DrawError, Report, snap
 from kurtile.tech import GRID
 
-# met2 track pitch in nm, which leaves more than m2.2 between a via2 landing pad and the next track
+# Space met2 tracks 420 nm apart, which leaves more than m2.2 between a via2 landing pad and the next track.
 TRACK_PITCH = 420
 
-# rules of each cut: its width, then the lower and upper metal's enclosure all round and on one pair of sides.
-# The deck checks via2.5 on met2 although its message names met3, so both pads of via2 take it.
+# List each cut's width, then the lower and upper metal's enclosure all round and on one pair of sides.
+# Give both pads of via2 the via2.5 enclosure, because the deck checks it on met2 although its message names met3.
 CUT_RULES = {"via": ("via.1a_a", "via.4a", "via.5a", "m2.4", "m2.5"),
              "via2": ("via2.1a_a", "via2.4", "via2.5", "m3.4", "via2.5"),
              "via3": ("via3.1_a", "via3.4", "via3.5", "m4.3", "m4.3")}
 
-# minimum area of the metals that a via stack can pass through
-MIN_AREA = {"met2": "m2.6", "met3": "m3.6"}
+# Pad metals to these minimum areas: met2 and met3 where a via stack only passes through, met4 under a lone port.
+MIN_AREA = {"met2": "m2.6", "met3": "m3.6", "met4": "m4.4a"}
 
 
 @dataclass
@@ -38,31 +38,57 @@ class RowRules:
     track_pitch: int
 
 
-def row_rules(tech, w, l):
-    """Derive row pitches from the finger size and the kit's rules."""
+def row_rules(tech, w, l, pitch=None):
+    """Derive row pitches from the finger size and the kit's rules.
+
+    A pitch wider than the least one widens the strips, so that the fingers
+    of this row can stand over those of another row.
+    """
     licon = tech.nm("licon.3")
     gap = 2 * tech.nm("licon.11") + licon
-    # keep half a pitch on the grid
+    # keep half pitches on grid
     if (l + gap) % (2 * GRID):
         gap += GRID
-    end = max(tech.nm("poly.7"), tech.nm("licon.11") + licon + tech.nm("licon.5c"))
+    if pitch is not None:
+        if pitch < l + gap or pitch % (2 * GRID):
+            raise DrawError(f"a pitch of {pitch} nm is under {l + gap} nm or off the grid for a {l} nm gate")
+        gap = pitch - l
+    # Keep the end strips' contacts half a pitch from the gate, so that a widened pitch moves them out too.
+    end = max(tech.nm("poly.7"), tech.nm("licon.11") + licon + tech.nm("licon.5c"),
+              (l + gap) // 2 + licon // 2 + tech.nm("licon.5c") - (l - snap(l // 2)))
     head_w = licon + 2 * tech.nm("licon.8")
     head_h = licon + 2 * tech.nm("licon.8a")
     bus_h = licon + 2 * tech.nm("m1.5")
-    # keep diagonal poly heads of neighbouring fingers apart
+    # Space the bus levels so that diagonal poly heads of neighbouring fingers stay poly.2 apart.
     pitch = l + gap
     dx = pitch - head_w
     dy = tech.nm("poly.2") ** 2 - dx ** 2
     head_gap = 0 if dy <= 0 else int(dy ** 0.5) + GRID
     bus_pitch = snap(max(bus_h + tech.nm("m1.2"), head_h + head_gap), up=True, step=2 * GRID)
     strip_w = tech.nm("via.1a_a") + 2 * tech.nm("m2.4")
-    # first head clear of the diffusion, of the implant over it and of the strips' li
+    # Put the first head clear of the diffusion, of the implant over it and of the strips' li1, as licon.14,
+    # licon.9 and li.3 ask.
     li_over = tech.nm("li.5") - tech.nm("licon.5c")
     first_head = max(tech.nm("licon.14") + 20, tech.nm("psd.5a") + tech.nm("licon.9") + 20,
                      li_over + tech.nm("li.3") + tech.nm("li.5")) + licon // 2
     return RowRules(w=w, l=l, pitch=pitch, end=end, gap=gap, head_w=head_w, head_h=head_h,
                     bus_pitch=bus_pitch, bus_h=bus_h, first_head=first_head,
                     strip_w=strip_w, endcap=tech.nm("poly.8"), track_pitch=TRACK_PITCH)
+
+
+def aligned_rules(tech, rules, w, l):
+    """Rules of an island narrower than its row, with its gate heads on the row's bus levels.
+
+    The island's diffusion starts where the row's does, and its first head
+    moves out by the difference in width.
+    """
+    own = row_rules(tech, w, l)
+    if w > rules.w:
+        raise DrawError(f"an island {w} nm wide can't stand in a row {rules.w} nm wide")
+    if own.bus_pitch > rules.bus_pitch:
+        raise DrawError(f"an island with {l} nm gates needs bus levels {own.bus_pitch} nm apart, "
+                        f"more than its row's {rules.bus_pitch} nm")
+    return replace(own, first_head=rules.first_head + rules.w - w, bus_pitch=rules.bus_pitch)
 
 
 def check_size(tech, w, l, fingers):
@@ -89,6 +115,7 @@ class Row:
     bare: set = field(default_factory=set)        # strip indices drawn without contacts
     own_layers: bool = True             # implant and npc drawn for this row alone
     rules: object = None                # an island's own rules where its gate length differs
+    lower: int = None                   # fingers kept in the lower row of a block with shared gates, all if None
 
 
 def head_y(rules, level):
@@ -111,43 +138,59 @@ def _contacts_along(length, size, space, margin):
     return [start + k * (size + space) for k in range(count)]
 
 
+def strip_contacts(tech, w):
+    """Heights of a strip's contacts and the bottom and top of its li1, in a row's frame."""
+    licon = tech.nm("licon.3")
+    ys = _contacts_along(w, licon, tech.nm("licon.2"), tech.nm("licon.5c"))
+    if not ys:
+        raise DrawError(f"finger width {w} nm holds no contact")
+    return ys, ys[0] - licon // 2 - tech.nm("li.5"), ys[-1] + licon // 2 + tech.nm("li.5")
+
+
+def draw_head(cv, rules, x, y, left, right, net):
+    """Draw one gate head at (x, y): poly pad, contact, li1 and mcon."""
+    t = cv.tech
+    licon = t.nm("licon.3")
+    if rules.l > rules.head_w:
+        cv.box("poly", x - left, y - rules.head_h // 2, x + right, y + rules.head_h // 2, net)
+    else:
+        cv.centred("poly", x, y, rules.head_w, rules.head_h, net)
+    cv.centred("licon1", x, y, licon, licon)
+    cv.centred("li1", x, y, licon, licon + 2 * t.nm("li.5"), net)
+    cv.centred("mcon", x, y, licon, licon)
+
+
 def draw_row(cv, rules, row, model, devices):
     """Draw one row in the canvas frame and add its diffusion to the device reports."""
     t = cv.tech
     w, l, pitch = rules.w, rules.l, rules.pitch
     n = len(row.fingers)
     licon = t.nm("licon.3")
-    # put the gate edges on the grid, an odd half to the right
+    # Put the gate edges on the grid with the odd half to the right, because a length may be an odd number of grids.
     left = snap(l // 2)
     right = l - left
     x_left = row.x_first - left - rules.end
     x_right = row.x_first + (n - 1) * pitch + right + rules.end
 
-    # diffusion and implant
+    # draw diffusion and implant
     cv.box("diff", x_left, 0, x_right, w)
     implant = "nsdm" if model == "nfet" else "psdm"
     enc = t.nm("nsd.5a")
     if row.own_layers:
         cv.box(implant, x_left - enc, -enc, x_right + enc, w + enc)
 
-    # gates and their heads
+    # draw gates and heads
     for k, (device, net) in enumerate(row.fingers):
         x = row.x_first + k * pitch
         level = row.levels[net]
         yh = head_y(rules, level)
         cv.box("poly", x - left, -rules.endcap, x + right, yh + rules.head_h // 2, net)
         cv.gate(device, x - left, 0, x + right, w)
-        if l > rules.head_w:
-            cv.box("poly", x - left, yh - rules.head_h // 2, x + right, yh + rules.head_h // 2, net)
-        else:
-            cv.centred("poly", x, yh, rules.head_w, rules.head_h, net)
-        cv.centred("licon1", x, yh, licon, licon)
-        cv.centred("li1", x, yh, licon, licon + 2 * t.nm("li.5"), net)
-        cv.centred("mcon", x, yh, licon, licon)
+        draw_head(cv, rules, x, yh, left, right, net)
         if k + 1 < n and row.fingers[k + 1][1] == net:
             cv.box("poly", x, yh - rules.head_h // 2, x + pitch, yh + rules.head_h // 2, net)
 
-    # npc over every head
+    # cover heads with npc
     levels = sorted({row.levels[net] for _, net in row.fingers})
     npc = t.nm("licon.15")
     if row.own_layers:
@@ -155,13 +198,9 @@ def draw_row(cv, rules, row, model, devices):
                row.x_first + (n - 1) * pitch + rules.head_w // 2 + npc,
                head_y(rules, levels[-1]) + licon // 2 + npc)
 
-    # source and drain strips
-    ys = _contacts_along(w, licon, t.nm("licon.2"), t.nm("licon.5c"))
-    if not ys:
-        raise DrawError(f"finger width {w} nm holds no contact")
-    li_bottom = ys[0] - licon // 2 - t.nm("li.5")
-    li_top = ys[-1] + licon // 2 + t.nm("li.5")
-    # mcons within the licon span, so met1 stays clear of the gate buses
+    # draw source and drain strips
+    ys, li_bottom, li_top = strip_contacts(t, w)
+    # Keep the mcons within the licon span, so that met1 stays clear of the gate buses.
     span_bottom = ys[0] - licon // 2
     mcon_ys = [span_bottom + c for c in _contacts_along(ys[-1] + licon // 2 - span_bottom, licon, t.nm("ct.2"), 0)]
     m1_top = mcon_ys[-1] + licon // 2 + t.nm("m1.5")
@@ -182,7 +221,7 @@ def draw_row(cv, rules, row, model, devices):
         if target is not None:
             cv.centred("via", x, target, via, via)
 
-    # diffusion shares for AD, AS, PD and PS
+    # tally AD, AS, PD, PS
     for k, (device, _) in enumerate(row.fingers):
         rep = devices[device]
         drain, source = rep.drain, rep.source
@@ -192,7 +231,7 @@ def draw_row(cv, rules, row, model, devices):
             width = rules.end if end else rules.gap
             share = 1 if end else 2
             area = width * w / share * 1e-6
-            # count the whole strip outline, gate edges included, as Magic does
+            # Count the whole strip outline, gate edges included, because Magic does.
             perim = (2 * width + 2 * w) / share * 1e-3
             is_drain = net == drain and (net != source or side == "left")
             if is_drain:
@@ -265,8 +304,8 @@ def layout_row(rules, tech, islands, x_start=0):
     edge = x_start
     for row in islands:
         own = row.rules or rules
-        if own.w != rules.w:
-            raise DrawError("islands of one row must share the finger width")
+        if head_y(own, 0) != head_y(rules, 0):
+            raise DrawError("islands of one row must put their gate heads on the row's bus levels")
         left = snap(own.l // 2)
         row.x_first = edge + own.end + left
         edge += island_width(own, len(row.fingers)) + space
@@ -305,7 +344,7 @@ def via_stack(cv, x, y, bottom, top, net):
             cv.centred(layer, x, y, width, height, net)
             pads.setdefault(layer, []).append((width, height))
 
-    # pad out a metal that the stack only passes through to its minimum area
+    # Pad a metal that the stack only passes through out to its minimum area, which two pads may miss.
     for layer, drawn in pads.items():
         if len(drawn) < 2:
             continue
@@ -315,7 +354,7 @@ def via_stack(cv, x, y, bottom, top, net):
             cv.centred(layer, x, y, side, side, net)
 
 
-def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, columns, shields=()):
+def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, columns, shields=(), local=()):
     """Draw row 0 above the axis and row 1 as its mirror below, the nets of row 1 swapped.
 
     tracks maps each net of row 0's strips to the height of its met2 track
@@ -324,7 +363,9 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
     of row 0 its bus level above the row. columns lists (net, side) for met3
     columns that join a net's tracks and buses, with side "left" or "right".
     shields lists (net, height) for supply tracks that no strip lands on,
-    drawn above the axis and mirrored below.
+    drawn above the axis and mirrored below. The tracks of the nets in local,
+    and their twins' below, run only as far as their strips and columns,
+    where every other track runs the block's whole width.
     """
     t = cv.tech
     flip = lambda net: swap.get(net, net)
@@ -332,7 +373,7 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
     via = t.nm("via.1a_a")
     reach = via // 2 + t.nm("m2.5")
 
-    # row 0 sits above its highest track
+    # place row 0 above tracks
     top_track = max(list(tracks.values()) + [height for _, height in shields])
     row_y = top_track + half + rules.endcap + 170
     right = layout_row(rules, t, islands)
@@ -342,7 +383,7 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
         row.x_first += shift
     x_lo, x_hi = shift, shift + width
 
-    # both rows, strips to their tracks
+    # draw both rows
     for r in range(2):
         nets = (lambda n: n) if r == 0 else flip
         for row in islands:
@@ -355,7 +396,7 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
             with cv.placed(dy=row_y if r == 0 else -row_y, mirror_y=r == 1):
                 draw_row(cv, row.rules or rules, drawn, model, tallies)
 
-    # implant and npc over both rows
+    # cover rows with implant, npc
     enc = t.nm("nsd.5a")
     implant = "nsdm" if model == "nfet" else "psdm"
     licon = t.nm("licon.3")
@@ -367,7 +408,7 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
             cv.box("npc", x_lo, head_y(rules, used[0]) - licon // 2 - npc,
                    x_hi, head_y(rules, used[-1]) + licon // 2 + npc)
 
-    # columns beside the rows
+    # place the columns
     pitch = 700
     column_x, placed, full = {}, [], set()
     sides = {"left": x_lo - 600, "right": x_hi + 600}
@@ -382,7 +423,7 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
     span_lo = min([x_lo - 300] + [x - 400 for _, x in placed])
     span_hi = max([x_hi + 300] + [x + 400 for _, x in placed])
 
-    # gate buses above row 0 and below row 1
+    # draw the gate buses
     bus_y = {}
     for net, level in levels.items():
         y = row_y + head_y(rules, level)
@@ -390,16 +431,26 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
             cv.box("met1", span_lo, height - rules.bus_h // 2, span_hi, height + rules.bus_h // 2, name)
             bus_y.setdefault(name, []).append(height)
 
-    # tracks, mirrored below for row 1
+    # draw the tracks
     track_at = {}
     for net, y in list(tracks.items()) + list(shields):
         track_at.setdefault(net, set()).add(y)
         track_at.setdefault(flip(net), set()).add(-y)
+    ends = {}
+    for net in local:
+        xs = [strip_x(row.rules or rules, row, s) for row in islands for s, name in enumerate(row.strips)
+              if name == net and s not in row.bare]
+        xs_column = [x for name, x in placed if name == net]
+        if not xs:
+            raise DrawError(f"local track {net} has no strip to join")
+        ends[net] = ends[flip(net)] = (min([x - reach for x in xs] + [x - 200 for x in xs_column]),
+                                       max([x + reach for x in xs] + [x + 200 for x in xs_column]))
     for net, heights in track_at.items():
+        x1, x2 = ends.get(net, (span_lo, span_hi))
         for y in heights:
-            cv.box("met2", span_lo, y - half, span_hi, y + half, net)
+            cv.box("met2", x1, y - half, x2, y + half, net)
 
-    # columns join tracks and buses of their net
+    # join tracks and buses
     reach_y = max(abs(y) for heights in bus_y.values() for y in heights)
     for net, x in placed:
         points = [(y, "met2") for y in track_at.get(net, ())] + [(y, "met1") for y in bus_y.get(net, ())]
@@ -415,3 +466,111 @@ def draw_mirrored(cv, rules, model, tallies, islands, swap, levels, tracks, colu
     top = row_y + head_y(rules, used[-1]) + rules.head_h // 2
     return Mirrored(x_lo=span_lo, x_hi=span_hi, row_y=row_y, bus_y=bus_y, column_x=column_x,
                     top=top, bottom=-top, columns=placed)
+
+
+@dataclass
+class Facing:
+    """Where a two-row block with shared gates put its parts, in the block's frame."""
+
+    x_lo: int
+    x_hi: int
+    track_y: dict
+    column_x: dict
+
+
+def facing_track(rules, index):
+    """Height above the axis of the index-th track outside row 0 of a block with shared gates."""
+    return rules.w + rules.first_head + rules.strip_w // 2 + rules.endcap + 170 + index * rules.track_pitch
+
+
+def draw_facing(cv, rules, model, tallies, islands, swap, tracks, columns):
+    """Draw row 0 above the axis and row 1 as its mirror below, their gates shared across the axis.
+
+    Both rows turn their heads to the axis, where they meet, so the finger of
+    row 0 and the one below it in row 1 share one gate, and each gate net
+    needs a single met1 bus on the axis. tracks lists the nets of row 0's
+    strips, each with a met2 track outside the row, the first nearest; row 1's
+    strip of a net X lands on the track of swap(X) mirrored below. columns
+    lists (net, side) for met3 columns beside the rows, side "left" or
+    "right", that join a net's tracks and its bus on the axis.
+    """
+    t = cv.tech
+    flip = lambda net: swap.get(net, net)
+    gates = {gate for row in islands for _, gate in row.fingers}
+    twins = sorted(gate for gate in gates if flip(gate) != gate)
+    if twins:
+        raise DrawError(f"gates shared across the axis can't carry twin nets: {', '.join(twins)}")
+    height = {net: facing_track(rules, k) for k, net in enumerate(tracks)}
+    half = rules.strip_w // 2
+    axis = rules.w + rules.first_head
+
+    # centre the islands
+    width = layout_row(rules, t, islands)
+    shift = snap(-width // 2)
+    for row in islands:
+        row.x_first += shift
+    x_lo, x_hi = shift, shift + width
+
+    # draw both rows
+    for r in range(2):
+        nets = (lambda n: n) if r == 0 else flip
+        for row in islands:
+            kept = len(row.fingers) if r == 0 or row.lower is None else row.lower
+            if kept == 0:
+                continue
+            drawn = Row(fingers=[(d if r == 0 else flip(d), g) for d, g in row.fingers[:kept]],
+                        strips=[nets(n) for n in row.strips[:kept + 1]], levels={g: 0 for g in gates},
+                        bare=set(row.bare), own_layers=False, x_first=row.x_first)
+            drawn.targets = {k: axis - height[row.strips[k]] for k in range(kept + 1) if k not in row.bare}
+            with cv.placed(dy=axis if r == 0 else -axis, mirror_y=r == 0):
+                draw_row(cv, row.rules or rules, drawn, model, tallies)
+
+    # cover rows and heads
+    enc = t.nm("nsd.5a")
+    implant = "nsdm" if model == "nfet" else "psdm"
+    licon, npc = t.nm("licon.3"), t.nm("licon.15")
+    for sign in (1, -1):
+        with cv.placed(dy=sign * axis, mirror_y=sign > 0):
+            cv.box(implant, x_lo - enc, -enc, x_hi + enc, rules.w + enc)
+    heads = {}
+    for row in islands:
+        for k, (_, gate) in enumerate(row.fingers):
+            heads.setdefault(gate, []).append(row.x_first + k * (row.rules or rules).pitch)
+    xs = [x for found in heads.values() for x in found]
+    cv.box("npc", min(xs) - rules.head_w // 2 - npc, -licon // 2 - npc, max(xs) + rules.head_w // 2 + npc,
+           licon // 2 + npc)
+
+    # place the columns
+    pitch = 700
+    column_x, sides = {}, {"left": x_lo - 600, "right": x_hi + 600}
+    for net, side in columns:
+        column_x[net] = sides[side]
+        sides[side] += -pitch if side == "left" else pitch
+    span_lo = min([x_lo - 300] + [x - 400 for x in column_x.values()])
+    span_hi = max([x_hi + 300] + [x + 400 for x in column_x.values()])
+
+    # run the gate buses
+    for gate, found in heads.items():
+        ends = [x + sign * rules.head_w for x in found for sign in (-1, 1)]
+        if gate in column_x:
+            ends += [column_x[gate] + sign * 200 for sign in (-1, 1)]
+        cv.box("met1", min(ends), -rules.bus_h // 2, max(ends), rules.bus_h // 2, gate)
+
+    # draw the tracks
+    for net, y in height.items():
+        for name, level in ((net, y), (flip(net), -y)):
+            cv.box("met2", span_lo, level - half, span_hi, level + half, name)
+
+    # join tracks and buses
+    for net, x in column_x.items():
+        points = [(y, "met2") for name, y in height.items() if name == net]
+        points += [(-y, "met2") for name, y in height.items() if flip(name) == net]
+        if net in heads:
+            points.append((0, "met1"))
+        if not points:
+            raise DrawError(f"column {net} has nothing to join")
+        ys = [y for y, _ in points]
+        cv.box("met3", x - 165, min(ys) - 180, x + 165, max(ys) + 180, net)
+        for y, layer in points:
+            via_stack(cv, x, y, layer, "met3", net)
+    return Facing(x_lo=span_lo, x_hi=span_hi, track_y=height, column_x=column_x)

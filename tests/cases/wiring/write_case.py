@@ -3,17 +3,40 @@
 import json
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
-from kurtile import circuit, tech as techmod
-from kurtile.cells import comparator
-from kurtile.primitives import interp_pair
-
 HERE = Path(__file__).resolve().parent
+
+# Put the repository first on the path, so that a kurtile installed elsewhere is not the one estimated.
+sys.path.insert(0, str(HERE.parents[2]))
+
+from kurtile import circuit, tech as techmod  # noqa: E402
+from kurtile.cells import comparator  # noqa: E402
+from kurtile.primitives import interp_pair  # noqa: E402
+
 DRAWING = ("kurtile/circuit.py", "kurtile/tech.py", "kurtile/primitives", "kurtile/cells")
 COMMAND = "python3 tests/cases/wiring/write_case.py"
-CELLS = {"kt_comparator_q4": (comparator.draw, circuit.comparator, 4),
-         "kt_interp_pair_4": (interp_pair.draw, circuit.interp_pair, 4)}
+
+# the comparator cases keep their trim scheme, whatever scheme the library's default sizes name
+SCHEMES = {scheme: replace(circuit.ComparatorSizes(), trim_scheme=scheme) for scheme in ("mirror_foot", "reset_tap")}
+
+
+def drawn_comparator(scheme):
+    """Draw comparator Q4 with the default sizes and one trim scheme."""
+    sizes = SCHEMES[scheme]
+    return lambda kit: comparator.draw(circuit.comparator(4, sizes=sizes), kit, sizes=sizes)
+
+
+# each case's file name, its drawing and what it holds
+CELLS = {"kt_comparator_q4": (drawn_comparator("mirror_foot"),
+                              "comparator Q4 with the default sizes and the mirror_foot trim (hold rows, feet, "
+                              "static bias and reservoir)"),
+         "kt_comparator_q4_reset_tap": (drawn_comparator("reset_tap"),
+                                        "comparator Q4 with the default sizes and the reset_tap trim (taps in the "
+                                        "PMOS latch block, PHIC switches, branch rows without hold rows, static "
+                                        "bias and reservoir)"),
+         "kt_interp_pair_4": (lambda kit: interp_pair.draw(circuit.interp_pair(4), kit), "interpolating pair 4")}
 
 
 def source():
@@ -28,13 +51,12 @@ def source():
 
 def main(names):
     tech = techmod.load()
-    written_by = f"Canvas.wiring of commit {source()}, by {COMMAND}"
     for name in names or CELLS:
-        draw, describe, index = CELLS[name]
+        draw, holds = CELLS[name]
         print(f"estimating {name}", flush=True)
-        _, report = draw(describe(index), tech)
-        case = {"written_by": written_by, "cell": name,
-                "ground_ff": report.ground_ff, "coupling_ff": report.coupling_ff}
+        _, report = draw(tech)
+        case = {"written_by": f"Canvas.wiring of {holds}, drawn by commit {source()}, by {COMMAND} {name}",
+                "cell": report.cell, "ground_ff": report.ground_ff, "coupling_ff": report.coupling_ff}
         (HERE / f"{name}.json").write_text(json.dumps(case, indent=1) + "\n")
         print(f"wrote {name}.json: {len(report.ground_ff)} nets, {len(report.coupling_ff)} pairs", flush=True)
 
