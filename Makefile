@@ -10,7 +10,7 @@ COMPARATORS := $(foreach i,1 2 3 4 5 6 7,kt_comparator_q$(i))
 SOURCES := $(shell find kurtile -name '*.py')
 BUILT := build/.built
 
-.PHONY: all build signoff test pytest sweep rules symmetry sizing sizing-smoke clean
+.PHONY: all build signoff test pytest sweep rules symmetry sizing sizing-smoke crosscheck clean
 
 all: build
 
@@ -48,13 +48,19 @@ sweep:
 
 # the full sizing study, its front drawn and extracted, and its table for the sizing report
 sizing:
-	$(PYTHON) -m kurtile.sizing.study --trials 40 --seed 11 --workers 6 --candidates 5 \
+	$(PYTHON) -m kurtile.sizing.study --trials 24 --seed 11 --workers 6 --candidates 3 \
 		--out build/sizing --table doc/sizing_trials.rst --signoff $(SIGNOFF)
 
-# three trials that must complete and write their report; pytest runs it twice and compares the tables
+# three trials that must complete and write their report, run by hand after a change to the benches
 sizing-smoke:
 	$(PYTHON) -m kurtile.sizing.study --trials 3 --seed 11 --workers 2 --candidates 1 --out build/sizing_smoke \
 		--signoff $(SIGNOFF)
+
+# second readings of the trim and decision benches on Q4 at ss_cold, from the header.spice and cells.spice that
+# `signoff sim signoff/kurtile.toml trim --corner ss_cold` leaves in its folder (run that first); about 3 minutes
+crosscheck:
+	$(PYTHON) benches/crosscheck.py all --header build/signoff/kurtile.sim.trim/spec/trim/ss_cold/header.spice \
+		--netlist build/signoff/kurtile.sim.trim/spec/trim/ss_cold/cells.spice --out build/crosscheck
 
 clean:
 	rm -rf build

@@ -13,12 +13,15 @@ PERIOD_NS = 2.5
 FIRST_RISE_NS = 0.5
 HIGH_NS = 1.22
 EDGE_PS = 30
-# trim pulse: rises with CLK and lasts this long
-PHIC_WIDTH_NS = 0.2
+# the PHIC generator, driven by the bench's clock
+PULSE = "kt_pulse"
 COMMON_MODE = equations.common_mode(equations.K)
 LOAD_FF = 10
 # print step, which ngspice also takes as the largest time step
 STEP_PS = 20
+# near-threshold differentials drift with the step at the default truncation tolerance
+# (Benches guide, section Accuracy)
+TRTOL = 1
 # input levels of the decision bench, differential at the comparator
 SMALL_MV = 1.0
 LARGE_MV = 200.0
@@ -37,7 +40,7 @@ def header(title, stop_ns):
              f".param vcm={COMMON_MODE:.6g}",
              "Vdd vdd 0 {vdd}",
              f"Vclk clk 0 pulse(0 {{vdd}} {FIRST_RISE_NS}n {EDGE_PS}p {EDGE_PS}p {HIGH_NS}n {PERIOD_NS}n)",
-             f"Vphic phic 0 pulse(0 {{vdd}} {FIRST_RISE_NS}n {EDGE_PS}p {EDGE_PS}p {PHIC_WIDTH_NS}n {PERIOD_NS}n)"]
+             f"Xpulse vdd 0 clk phic {PULSE}"]
     return lines
 
 
@@ -71,78 +74,12 @@ def instance(name, index, vup, vun, vlp, vln, tp, tn):
 
 # code changes come this long before a rising edge, while the comparators reset
 CODE_LEAD_NS = 0.3
-# energy is counted over four whole periods from this long before a rising edge
-WINDOW_LEAD_NS = 0.4
 # a measure that finds no edge keeps this time, in s, so its figure fails plainly
 NO_EDGE_S = 1
-# expected sign of the code-0 decisions: -large, +small, +large, -small
-EXPECT = (-1, 1, 1, -1)
-# outputs are read this long after each code-0 clock edge, in ns
+# outputs are read this long after each clock edge, for the wrong-decision count
 READ_AFTER_NS = 1.1
-# sources whose delivered charge counts as energy, and the decisions counted
-SOURCES = ("vdd", "vclk", "vphic", "vtp", "vtn")
-ENERGY_DECISIONS = 8
 # interpolation inputs lie this far above and below each threshold, at VIP
 STEP_MV = 2.0
-
-
-def may_fail():
-    """Measures of output edges that a wrong or late decision leaves without a value."""
-    return [f"tout{index}_{cycle}" for index in range(1, len(CELLS) + 1) for cycle in (1, 3)]
-
-
-def stimulus(inputs, codes):
-    """Input and code sources of a decision run, a level a cycle.
-
-    The differential input in mV is split about vcm on both pairs; TN is high
-    at positive codes and TP at negative ones.
-    """
-    return [f"Vin vin 0 {pwl(list(inputs), 0.6, scale='m')}",
-            "Eup vup 0 vol='vcm+v(vin)/2'", "Eun vun 0 vol='vcm-v(vin)/2'",
-            "Elp vlp 0 vol='vcm+v(vin)/2'", "Eln vln 0 vol='vcm-v(vin)/2'",
-            f"Vtn tn 0 {pwl(['{vdd}' if c > 0 else '0' for c in codes], CODE_LEAD_NS)}",
-            f"Vtp tp 0 {pwl(['{vdd}' if c < 0 else '0' for c in codes], CODE_LEAD_NS)}"]
-
-
-def charge_measures(windows):
-    """Measures of the positive charge every source delivers in each (start, end) window, in ns."""
-    control = []
-    for source in SOURCES:
-        control += [f"let out_{source} = -i({source})", f"let pos_{source} = out_{source} * (out_{source} gt 0)"]
-        for k, (start, end) in enumerate(windows):
-            control.append(f"meas tran q_{source}_{k} integ pos_{source} from={start:.4f}n to={end:.4f}n")
-    return control
-
-
-def decision():
-    """All seven cells at 400 MHz: code-0 decisions at small and large inputs, then full codes for energy."""
-    # cycles: -L, +s, +L, -s at code 0, five at +31 and five at -31 with no input
-    inputs = [-LARGE_MV, SMALL_MV, LARGE_MV, -SMALL_MV] + [0.0] * 10
-    codes = [0, 0, 0, 0] + [31] * 5 + [-31] * 5
-    windows = [(rise(5) - WINDOW_LEAD_NS, rise(9) - WINDOW_LEAD_NS),
-               (rise(10) - WINDOW_LEAD_NS, rise(14) - WINDOW_LEAD_NS)]
-    stop = windows[-1][1] + 0.1
-    lines = header("kurtile decision bench: seven comparators at 400 MHz", stop)
-    lines += stimulus(inputs, codes)
-    for index, name in enumerate(CELLS, start=1):
-        lines += instance(name, index, "vup", "vun", "vlp", "vln", "tp", "tn")
-
-    # measurements only; benches/post.py turns them into figures
-    control = [".control", "set num_threads=1", f"tran {STEP_PS}p {stop:.3f}n",
-               "let vhalf = v(vdd)[0] / 2", "let vdd_v = v(vdd)[0]", 'echo "vdd_v = $&vdd_v"']
-    for index in range(1, len(CELLS) + 1):
-        for cycle, edge in ((1, "outp"), (3, "outn")):
-            control.append(f"meas tran tout{index}_{cycle} when v({edge}{index})=$&vhalf rise=1 td={rise(cycle)}n")
-        for cycle in range(len(EXPECT)):
-            at = rise(cycle) + READ_AFTER_NS
-            control += [f"meas tran vp{index}_{cycle} find v(outp{index}) at={at:.4f}n",
-                        f"meas tran vn{index}_{cycle} find v(outn{index}) at={at:.4f}n"]
-        for cycle in (1, 3):
-            control += sample(index, cycle)
-
-    control += charge_measures(windows)
-    control += [f'echo "simulated_ns = {stop:.3f}"', ".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
 
 
 def interpolation():
@@ -163,7 +100,7 @@ def interpolation():
             lines.append(f"V{node}{index} {node}{index} 0 {pwl(levels, 0.6)}")
             nodes.append(f"{node}{index}")
         lines += instance(name, index, *nodes, "tp", "tn")
-    control = [".control", "set num_threads=1", f"tran {STEP_PS}p {stop:.3f}n"]
+    control = [".control", "set num_threads=1", "option klu", f"option trtol={TRTOL}", f"tran {STEP_PS}p {stop:.3f}n"]
     for index in range(1, len(CELLS) + 1):
         for cycle in (1, 2):
             control += sample(index, cycle)
@@ -171,7 +108,7 @@ def interpolation():
     return "\n".join(lines + control) + "\n"
 
 
-DECKS = {"decision": decision, "interpolation": interpolation}
+DECKS = {"interpolation": interpolation}
 
 
 def main(argv=None):

@@ -3,7 +3,7 @@
 .param vcm=1.575
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0.5n 30p 30p 1.22n 2.5n)
-Vphic phic 0 pulse(0 {vdd} 0.5n 30p 30p 0.2n 2.5n)
+Xpulse vdd 0 clk phic kt_pulse
 Vtn tn 0 0
 Vtp tp 0 0
 Vvup1 vup1 0 pwl(0 1.7718750 2.4000n 1.7718750 2.4500n 1.7716250 4.9000n 1.7716250 4.9500n 1.7721250)
@@ -71,6 +71,8 @@ Cp7 outp7 0 10f
 Cn7 outn7 0 10f
 .control
 set num_threads=1
+option klu
+option trtol=1
 tran 20p 8.100n
 let cm1 = v(x1.op) + v(x1.on)
 let level = 2 * (v(vdd)[0] - 0.3)

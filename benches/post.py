@@ -42,54 +42,6 @@ def need(found, name):
     return value
 
 
-def delay_ps(found, name, cycle):
-    """Clock-to-output of one output edge, in ps; an edge that never came counts as NO_EDGE_S."""
-    edge = decks.rise(cycle) + decks.EDGE_PS / 2000
-    out = need(found, name) if name in found else decks.NO_EDGE_S
-    return (out - edge * 1e-9) * 1e12
-
-
-def wrong(found, high_name, low_name, sign, vdd):
-    """Whether a decision of the given sign left the expected output low or the other one high."""
-    high, low = need(found, high_name), need(found, low_name)
-    if sign < 0:
-        high, low = low, high
-    return not (high > vdd / 2 and low < vdd / 2)
-
-
-def energy_pj(found, windows, decisions, vdd):
-    """VDD times the charge every source delivered over the windows, a decision, in pJ."""
-    charge = sum(need(found, f"q_{source}_{window}") for source in decks.SOURCES for window in range(windows))
-    return charge * vdd / decisions * 1e12
-
-
-def decision(found, cells=len(decks.CELLS)):
-    """Figures of the decision bench: clock-to-output, wrong decisions, code-0 offset, energy."""
-    vdd = need(found, "vdd_v")
-    figures = []
-
-    # clock-to-output of each cell and output edge
-    for index in range(1, cells + 1):
-        for cycle in (1, 3):
-            figures.append(("clock_to_output_ps", delay_ps(found, f"tout{index}_{cycle}", cycle)))
-
-    # wrong decisions, read 1.1 ns after each clock edge
-    errors = sum(wrong(found, f"vp{index}_{cycle}", f"vn{index}_{cycle}", sign, vdd)
-                 for index in range(1, cells + 1) for cycle, sign in enumerate(decks.EXPECT))
-    figures.append(("errors", errors))
-
-    # offset from the outputs' difference at +1 mV and -1 mV
-    for index in range(1, cells + 1):
-        above, below = need(found, f"d{index}_1"), need(found, f"d{index}_3")
-        if above == below:
-            raise PostError(f"cell {index}: equal samples at both inputs, so no threshold can be drawn")
-        figures.append(("offset_mv", -decks.SMALL_MV * (above + below) / (above - below)))
-
-    # energy over both windows of every source
-    figures.append(("energy_pj", energy_pj(found, 2, decks.ENERGY_DECISIONS * cells, vdd)))
-    return figures
-
-
 def interpolation(found, cells=len(decks.CELLS)):
     """Figures of the interpolation bench: each cell's coarse threshold and its error, in mV at VIP."""
     figures = []
@@ -104,7 +56,7 @@ def interpolation(found, cells=len(decks.CELLS)):
     return figures
 
 
-BENCHES = {"decision": decision, "interpolation": interpolation}
+BENCHES = {"interpolation": interpolation}
 
 
 def main(argv=None):

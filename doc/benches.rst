@@ -1,45 +1,184 @@
 Benches
 =======
 
-Each bench is a plain ngspice deck in ``benches/`` that ``signoff run``
-simulates on the extracted comparators at all six corners. The decks are
-written by ``benches/decks.py`` from the project's constants (``python3
-benches/decks.py`` rewrites them), and they print only the raw measures.
-``benches/post.py`` reads each run's log and prints the figures that the
-specification judges, together with the simulated nanoseconds and the run
-time. The common mode of all inputs is 1.575 V, the level the top plates
-take with CM2 sampled at VDD (design review C4). Every output carries 10 fF.
+``signoff run`` simulates four benches on the extracted cells at all six
+corners. The decision, trim and history benches run one comparator at a
+time, with the extracted pulse generator ``kt_pulse`` driving its PHIC. They
+are commands (``benches/bench.py``) that write their own ngspice decks,
+because each threshold is found by a search over several runs. The
+interpolation bench is a plain deck written by ``benches/decks.py``
+(``python3 benches/decks.py`` rewrites it) and read by ``benches/post.py``.
+Each bench prints the figures that the specification judges, together with
+its simulated nanoseconds and its run time.
 
-Decision bench
---------------
+The common mode of all inputs is 1.575 V, the level the top plates take with
+CM2 sampled at VDD (design review C4). Every output carries 10 fF. The clock
+runs at 400 MHz with 1.22 ns high, so a cycle is 2.5 ns.
 
-All seven cells run in one transient at 400 MHz. The first four cycles are
-at code 0 with inputs of -200 mV, +1 mV, +200 mV and -1 mV (differential,
-applied equally to both pairs), so each small input follows a large one of
-the other sign. Then five cycles run at code +31 and five at code -31.
+How a run is built
+------------------
+
+Every run of the command benches is one comparator over a list of cycles.
+Each cycle has a differential input, a trim code and PHIC either running or
+held low. The input is split equally about the common mode on both pairs.
+The code lines change 0.3 ns before a rising CLK edge. PHIC comes from the
+extracted ``kt_pulse``, clocked by the bench's CLK. Besides the simulated
+comparator, PHIC carries the PHIC gates of six more comparators (read from
+the cell's own netlist and added up into one device of each size) and
+18 fF of wiring. A run that holds PHIC low drives PHIC with a 0 V source
+instead. Every run starts with four warm-up cycles at ±50 mV.
+
+The runs use KLU, a largest time step of 50 ps and ``trtol = 1`` (see
+Accuracy below). The waveforms of OP, ON, OUTP, OUTN, CLK and PHIC and the
+supply currents are written out and read in Python (``benches/cycles.py``).
+
+For each cycle the reader takes the following:
 
 .. list-table::
    :header-rows: 1
    :widths: 25 75
 
+   * - Reading
+     - How it is made
+   * - delay
+     - from the middle of CLK's rising edge to OUTP or OUTN crossing VDD/2;
+       an edge that never comes within the cycle counts as 1 s
+   * - decision
+     - OUTP high and OUTN low, or the reverse, 1.1 ns after the edge; a
+       cycle whose outputs have not moved is judged by the sign of OP - ON
+       at the end of its trace
+   * - differential
+     - OP - ON every 10 ps for 1.2 ns after the edge (the trace)
+
+Thresholds
+----------
+
+A threshold is found from pairs of decisions, one above and one below a
+guess. The two traces of a pair are read at the latest point where both are
+still under 0.3 V, before regeneration, and the threshold is the input where
+the line through the two readings crosses zero. The decisions themselves
+bound the threshold from both sides, and a reading that lies outside those
+bounds is not used. A wide pass (±15 mV) gives the first guesses, and narrow
+passes (±3 mV) follow until each pair's crossing lies within 1 mV of the
+pair's middle. A pair that does not straddle its threshold moves towards
+it, and one whose crossing swings from side to side between passes is
+re-centred where the line through its last two misses crosses zero.
+
+Unless a threshold names its preceding decisions, the decision above the
+guess is measured first and the one below right after it. The first pair of
+a run is led by two cycles at the guess +50 and -50 mV, and after a code
+change of 8 codes or more the new code runs for six cycles about the guess
+before its pair (with PHIC held low these settling cycles are left out,
+because no current flows). So every decision above a guess follows a
+decision below a threshold, and every decision below follows one above.
+
+Decision bench
+--------------
+
+The bench runs each of the seven cells in turn.
+
+1. Code 0 at -200, +1, +200 and -1 mV. Each small input follows a large one
+   of the other sign.
+2. The thresholds at codes +31 and -31, each after a -200 mV decision and
+   after a +200 mV decision. The first cell searches them from wide passes;
+   each later cell starts from the thresholds of the cell before.
+3. Pairs 1 mV on each side of those four thresholds, re-centred until each
+   pair's crossing lies within 0.2 mV of its middle. The decision above is
+   timed after -200 mV and the one below after +200 mV, as at code 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
    * - Figure
      - How it is made
    * - ``clock_to_output_ps``
-     - from CLK's 50 % point to OUTP (at +1 mV) or OUTN (at -1 mV) crossing
-       VDD/2, for every cell and both edges; an edge that never comes counts
-       as 1 s
+     - the delays of the +1 mV and -1 mV decisions of step 1, every cell
+   * - ``clock_to_output_trimmed_ps``
+     - the delays of the four timed decisions of step 3, every cell (the
+       project's row ``clock_to_output_trimmed``, at most 500 ps)
    * - ``errors``
-     - code-0 cycles in which, 1.1 ns after the clock edge, the expected
-       output is not above VDD/2 or the other is not below it
+     - wrong decisions among the four cycles of step 1, the timed decisions
+       and the -200 or +200 mV decisions before them
    * - ``energy_pj``
-     - VDD times the charge each of VDD, CLK, PHIC and the two enable sources
-       delivers while it drives (the positive part of its current), over
-       four whole periods at each full code, divided by the 56 decisions;
-       the code changes 0.3 ns before a clock edge, outside both windows
+     - VDD times the positive charge of VDD, CLK and the 62 code sources,
+       plus a seventh of the generator's supply charge, over the windows of
+       the timed pairs (four cycles each) at full code, divided by their 16
+       decisions
    * - ``offset_mv``
-     - the input where OP - ON crosses zero, interpolated between the +1 mV
-       and -1 mV cycles; OP - ON is sampled when the outputs' common mode has
-       fallen by 0.3 V, before regeneration
+     - the code-0 threshold, interpolated between the +1 mV and -1 mV
+       cycles of step 1
+   * - ``threshold_plus_mv``, ``threshold_minus_mv``
+     - the mean of the two thresholds at code +31 and at code -31
+   * - ``history_mv``
+     - the larger difference between the thresholds after -200 mV and after
+       +200 mV, at code +31 or -31
+   * - ``phic_fall_ps``, ``phic_rise_ps``
+     - PHIC's falling and rising 50 % points after CLK's rising and falling
+       50 % points, in the first run of each cell
+
+Trim bench
+----------
+
+The trim bench sweeps every code of Q4 from -31 to +31 in one pass of
+pairs, after a wide pass at codes -31, -24, -17, -10, -4, 0, 4, 10, 17, 24
+and 31, which are less than 8 codes apart so that the pass needs no settling.
+Then it finds codes -31, 0 and +31 of Q1 and Q7, starting from Q4's
+thresholds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - How it is made
+   * - ``range_positive_mv``
+     - threshold at code +31 minus that at code 0, for Q4, Q1 and Q7
+   * - ``range_negative_mv``
+     - threshold at code 0 minus that at code -31, for the same cells
+   * - ``step_max_mv``
+     - the largest step between adjacent codes of Q4, in size
+   * - ``reversals``
+     - the steps of Q4 that are reversed or smaller than a quarter of the
+       mean step, so a dead code counts
+   * - ``mean_step_mv``
+     - Q4's range from -31 to +31 over 62 steps
+
+The bench prints Q4's threshold at every code to its log
+(``command.log`` of each corner).
+
+History bench
+-------------
+
+The history bench holds the memory and PHIC-held-low cases of the trim.
+They were part of the trim bench at first. They are a bench of their own
+because the planted fault ``trim_device_open`` reruns the whole trim bench
+(at tt -40 C and tt 125 C), and these cases would add about a minute a
+corner to that rerun without bearing on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - How it is made
+   * - ``memory_mv``
+     - Q4's threshold at codes 0, +31 and -31, each found with both
+       decisions of every pair following a +200 mV decision and again
+       following a -200 mV one; the largest difference (the project's row
+       ``trim_memory``, at most 0.25 mV)
+   * - ``code_zero_mv``
+     - the mean of the two code-0 thresholds above, code 0 held since its
+       settling cycles
+   * - ``phic_low_mv``
+     - with PHIC held low, Q4's threshold at codes 0, ±1, ±2, ±4, ±8, ±16 and
+       ±31 against ``code_zero_mv``; the largest difference (the project's row
+       ``trim_phic_low``, at most 0.5 mV)
+
+The PHIC-held-low thresholds are measured against code 0 held steady, not
+against code 0 of the sweep, because the sweep reads code 0 right after code
+-1, and that code's last reset moves code 0 by up to 1.6 mV (see the
+results).
 
 Interpolation bench
 -------------------
@@ -47,47 +186,353 @@ Interpolation bench
 Each cell's four inputs are driven with the coarse-phase top-plate voltages
 of k = 0.25 (``kurtile.equations.coarse_top_plates``) for VIP 2 mV above and
 2 mV below its threshold i/8·VDD, after a cycle at the threshold itself. The
-threshold is interpolated from OP - ON sampled as in the decision bench, and
-``threshold_error_mv`` is its distance from i/8·VDD in mV at VIP.
+threshold is interpolated from OP - ON sampled when the outputs' common mode
+has fallen by 0.6 V, and ``threshold_error_mv`` is its distance from i/8·VDD
+in mV at VIP. The deck runs with ``trtol = 1`` and a 20 ps step.
 
-For Q4 at tt and 125 C the interpolation gave 900.53 mV and a bisection of
-the same extracted cell over two decisions gave 901.2 mV, 0.67 mV apart (on
-the drawing before the second decision attempt).
+Accuracy
+--------
+
+With ngspice's default truncation tolerance (``trtol = 7``), the delay of a
+decision 10 mV past its threshold at ss and -40 C moved with the largest
+time step: 838 ps at 20 ps, 867 ps at 50 ps, 600 ps at 10 ps and 613 ps at
+5 ps, all on the same 30 ns deck of the extracted Q4. With ``trtol = 1`` a
+50 ps step gave 609 ps, and the other cycles of the deck agreed with the
+5 ps run within 4 ps. KLU gave the same figures as the default solver, 20 %
+faster. The benches therefore run with ``trtol = 1``, KLU and a 50 ps step.
+The figures of the earlier attempts in the tables below (attempts 0 to 3)
+were made with the default tolerance and a 20 ps step, so their delays near
+threshold read late.
 
 Second readings
 ---------------
 
-``python3 benches/crosscheck.py RUN NETLIST`` reads one decision run twice.
-It reruns the deck with the raw waveforms of cell 1 written out and takes
-both delays from them by linear interpolation, and it adds up C·V² of the
-nodes that switch in a decision (one output and its buffer, both drains, the
-tail, the clock, the pulse and the gated bias line), with wiring from the
-extracted netlist and device capacitance from the drawn sizes.
+``benches/crosscheck.py`` reads three figures of the benches a second way on
+``kt_comparator_q4``, with the same deck writer, pulse generator and warm-up
+as the benches. It prints both values, their difference and PASS or FAIL
+against a stated tolerance, and exits with 1 when a judged reading fails or
+can't be read. You give it the model header of one corner and the extracted
+netlists that hold ``kt_comparator_q4`` and ``kt_pulse``::
+
+   python3 benches/crosscheck.py all --header HEADER --netlist CELLS --out FOLDER
+
+``make crosscheck`` runs it on the ``header.spice`` and ``cells.spice`` that
+``signoff sim signoff/kurtile.toml trim --corner ss_cold`` leaves in
+``build/signoff/kurtile.sim.trim/spec/trim/ss_cold/``, so you run that first.
+At most two ngspice runs go at once, each on one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - Reading
+     - First value
+     - Second value
+     - Tolerance
+   * - threshold at code +16
+     - ``cycles.search`` on ``Target(16)``, as the trim bench settles a code
+     - bisection on single decisions, to a bracket 0.1 mV wide, once after
+       the cycles that come before the pair's decision above and once after
+       those before its decision below; the mean of the two
+     - 0.5 mV, and the threshold must lie more than 1 mV from zero, so a
+       swapped sign or a factor of 2 fails
+   * - one-branch step
+     - threshold at code +1 minus code 0, and code 0 minus code -1, from one
+       ``cycles.search`` of the three codes
+     - by hand: the extra droop of the trimmed output at the end of the
+       reset, times I\ :sub:`D`/g\ :sub:`m` of the input pair at its peak
+       current, over the fall of DP and DN below VDD when the latch NMOS turn
+       on, all read from one decision at each code
+     - a factor of 1.5 either way, for both steps
+   * - clock-to-output at code 0
+     - ``cycles.readings`` of the +1 mV and -1 mV decisions
+     - ngspice's own ``meas`` on the same run, from the same edge point
+     - 2 ps
+
+On the extracted cells of this issue's drawing at ss and -40 C (the header
+and netlists of a ``signoff sim`` trim run), the script simulated 619 ns in
+32 runs in 178 s and gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Reading
+     - First value
+     - Second value
+     - Result
+   * - threshold at code +16
+     - 30.113 mV
+     - 30.075 mV (29.279 and 30.871 mV)
+     - PASS, 0.038 mV apart
+   * - step, code 0 to +1
+     - 1.826 mV
+     - 0.604 mV
+     - FAIL, a factor of 3.02 (listed miss)
+   * - step, code -1 to 0
+     - 1.103 mV
+     - 0.610 mV
+     - FAIL, a factor of 1.81 (listed miss)
+   * - OUTP at +1 mV
+     - 870.844 ps
+     - 870.840 ps
+     - PASS
+   * - OUTN at -1 mV
+     - 867.972 ps
+     - 867.970 ps
+     - PASS
+
+The two bisections of the threshold lie 1.59 mV apart, because the
+threshold depends on the preceding decision (the memory of the history
+bench). A pair whose decisions follow different decisions therefore reads
+about the mean of the two, and that is what the reading judges. Against the
+bisection after the decision above alone, the search lies 0.83 mV off; that
+comparison is printed as a listed miss and not judged.
+
+The hand estimate of the step misses by a factor of 1.8 to 3. It was fixed
+before the search's steps were seen and is kept as it is. Two runs outside
+the script showed why: a +1 mV input leaves DP - DN at -2.45 mV when the
+latch NMOS turn on, about half of what the formula assumes, and after that
+point the differential on DP and DN collapses and reverses while the droop
+stays on the outputs, so the droop acts for longer than the integration the
+formula counts. The formula that the issue named, the branch current over
+the input pair's g\ :sub:`m` (0.46 mV), does not apply to the reset-tap
+trim, because its branch current flows only in the reset and never meets
+the pair's current. The step asymmetry (1.83 mV up against 1.10 mV down)
+follows from code 0 read after code -1 (see the history bench).
+``tests/test_crosscheck.py`` holds both step misses as expected failures.
 
 Run time
 --------
 
-The decision deck simulates 35.2 ns and the interpolation deck 8.1 ns. One
-run of seven extracted comparators at one corner took about 2.5 minutes for
-the decision bench and 20 seconds for the interpolation bench on this
-machine, one thread each.
+The table gives the simulated nanoseconds and run time of each command
+bench and the run time of the interpolation deck at each corner, from the
+``signoff run signoff/kurtile.toml -j 6`` of this drawing on 2026-12-20
+(attempt 4 below). That run shared the 8-core machine with the sizing study,
+so the times read long. Each ngspice run is one thread.
 
-On the tt, 125 C run of ``make test`` after the second attempt, the raw
-waveform gave 682.0 ps and 680.6 ps for cell 1's two edges, the same as the
-bench to 0.1 ps. The same run gave 1.151 pJ a decision, and the count of
-switched nodes 0.969 pJ: 0.251 pJ on the output node, 0.230 pJ on both
-drains, 0.167 pJ on PHIC and PHICB, 0.107 pJ on the clock, 0.080 pJ on the
-gated bias line, 0.074 pJ on the tail and 0.060 pJ on the buffer output. The
-rest is current that flows through the latch while it regenerates slowly,
-the trim current and the static bias current, which the count leaves out.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Decision (ns, s)
+     - Trim (ns, s)
+     - History (ns, s)
+     - Interpolation (s)
+   * - tt -40 C
+     - 920.0, 401
+     - 841.0, 306
+     - 262.4, 113
+     - 44
+   * - tt 125 C
+     - 863.8, 362
+     - 840.4, 323
+     - 287.4, 121
+     - 39
+   * - ss -40 C
+     - 796.4, 328
+     - 816.0, 281
+     - 287.4, 133
+     - 46
+   * - ss 125 C
+     - 709.6, 296
+     - 850.4, 284
+     - 262.4, 111
+     - 38
+   * - ff -40 C
+     - 1027.4, 429
+     - 608.0, 211
+     - 241.8, 106
+     - 39
+   * - ff 125 C
+     - 946.2, 391
+     - 749.8, 265
+     - 262.4, 116
+     - 44
+
+The four benches take about 80 core-minutes at six corners, and the
+planted fault ``trim_device_open`` reruns the trim bench at up to three
+corners. The whole of ``.ci/run`` on 2 cores is given in the README.
+
+Results
+-------
+
+The figures below come from the same run. Each cell gives the worst
+value at the corner over every comparator (and for the ranges over Q1, Q4
+and Q7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt -40 C
+     - tt 125 C
+     - ss -40 C
+     - ss 125 C
+     - ff -40 C
+     - ff 125 C
+   * - clock-to-output, code 0 (ps)
+     - 600.9
+     - 480.5
+     - 870.8
+     - 619.5
+     - 421.3
+     - 380.2
+   * - clock-to-output, codes ±31 (ps)
+     - 640.7
+     - 510.2
+     - 1039.8
+     - 657.7
+     - 494.7
+     - 395.6
+   * - energy (pJ)
+     - 1.183
+     - 1.289
+     - 1.124
+     - 1.206
+     - 1.226
+     - 1.354
+   * - wrong decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - range, code 0 to +31 (mV)
+     - 56.79
+     - 65.92
+     - 57.34
+     - 62.93
+     - 56.08
+     - 69.15
+   * - range, code -31 to 0 (mV)
+     - 55.94
+     - 64.48
+     - 55.20
+     - 60.83
+     - 55.56
+     - 68.15
+   * - largest step (mV)
+     - 3.50
+     - 3.67
+     - 3.89
+     - 3.74
+     - 3.26
+     - 3.65
+   * - reversals
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - memory (mV)
+     - 0.391
+     - 0.182
+     - 2.799
+     - 0.333
+     - 0.694
+     - 0.390
+   * - PHIC held low (mV)
+     - 0.128
+     - 0.172
+     - 0.160
+     - 0.192
+     - 0.084
+     - 0.182
+   * - threshold after -200 mV against +200 mV at ±31, decision bench (mV)
+     - 0.53
+     - 0.67
+     - 2.76
+     - 0.37
+     - 0.57
+     - 0.61
+   * - PHIC fall and rise delay, Q1 (ps)
+     - 196, 215
+     - 217, 205
+     - 235, 258
+     - 263, 245
+     - 167, 188
+     - 183, 180
+   * - interpolation error (mV)
+     - 4.87
+     - 2.00
+     - 2.26
+     - 1.78
+     - 6.92
+     - 2.20
+
+The code-0 offset of every cell stayed within 0.026 mV. The largest steps
+lie next to code 0: at ss -40 C the sweep's steps run at 1.7 to 1.9 mV
+except 3.84 mV from code 0 to +1 and 0.75 mV from +1 to +2, because code 0
+is read right after code -1 and ZN starts its first trimmed reset from the
+level that the evaluation left it at (Design review, N5). The sweep's code 0
+lies 1.5 mV below code 0 held steady at ff 125 C for the same reason, which
+is why the PHIC-held-low case compares against code 0 held.
+
+The planted fault ``trim_device_open`` leaves MIN31 of Q4 on a dead net.
+In the same run its trim bench gave one reversal at tt -40 C and at tt
+125 C: the step from code +30 to +31 fell to 0.24 mV against a mean of
+1.82 mV at tt -40 C, while the range still read 57.0 mV.
+
+Attempts on the trim rows
+-------------------------
+
+The trim rows were first measured on this drawing. Before it, the gated
+bias line gave 0.01 to 1.5 mV of range in the review's own netlist (Design
+review, T1) and was never drawn again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Attempt
+     - Drawing
+     - Figures
+   * - 1
+     - the mirror-foot trim drawn on the core of attempt 3 of the decision
+       rows (injection devices 0.42/0.15 um on the outputs, enable to a PHIC
+       foot a side, hold pfets), extracted
+     - a preview of Q1 and Q2 at ss -40 C with the first form of the trim
+       bench (default truncation tolerance): code-0 delay 939 ps, trimmed
+       delays 931 to 1151 ps, 3 wrong decisions, 1.12 pJ, thresholds at ±31
+       of ±149.6 mV (range far over the 45 mV design range, steps over the
+       4 mV limit). Not run at six corners. The review's rows M1 to M10 found
+       the evaluation-phase current gave decisions that did not follow the
+       code at ss -40 C, so the scheme was set aside.
+   * - 2
+     - the reset-tap trim (Comparator guide), sizes of the library's default
+       point: tap 2 fingers, PHIC switch 4, injection 0.42/0.15 um, diode 2
+       fingers, reservoir 24; extracted, cell area 1629.2 um\ :sup:`2`
+     - range 55.2 to 70.9 mV, largest step 3.26 to 3.89 mV, no reversal and
+       PHIC held low within 0.19 mV at all six corners, so those rows are
+       met. Memory 2.80 mV at ss -40 C and 0.18 to 0.69 mV elsewhere, and
+       trimmed delays up to 1039.8 ps, so ``trim_memory`` and
+       ``clock_to_output_trimmed`` are missed. From the
+       ``signoff run signoff/kurtile.toml -j 6`` of 2026-12-20 (the tables
+       above).
+   * - 3
+     - the sizing study of 24 trials over both schemes (Sizing guide)
+     - no trial met every constraint; the front (trials 3, 4 and 5), drawn
+       and extracted, gave ranges of 18.3, 24.6 and 33.5 mV at the study's
+       corners, under the 45 mV design range, and memories of 0.18 to
+       1.21 mV, so the library keeps the sizes of attempt 2
+
+The memory at ss -40 C is the largest miss. The review found that TAIL
+floats through the reset and keeps the previous input's level, and that the
+droop of the trimmed output has not settled when CLK rises; a diagnostic
+that held TAIL at one level in the reset cut the memory to 0.05 mV
+pre-layout (Design review, N4). The next attempt resets TAIL every cycle.
 
 Attempts on the decision rows
 -----------------------------
 
 ``clock_to_output`` and ``energy`` are missed, and each attempt is recorded
-here with the ``signoff run`` that measured it. ``decision_errors`` is met at
-every corner since the third attempt. The interpolation row is met at every
-corner (8.6 mV worst, ff at -40 C, on the run of the third attempt).
+here with the ``signoff run`` that measured it. Attempts 0 to 3 used the old
+decision deck, with the default truncation tolerance (see Accuracy).
 
 .. list-table::
    :header-rows: 1
@@ -117,24 +562,31 @@ corner (8.6 mV worst, ff at -40 C, on the run of the third attempt).
        only, all late decisions; energy 0.90, 1.15, 0.81, 1.01, 1.07 and
        1.21 pJ at the same corners
    * - 3
-     - sizes of trial 19 of the sizing study (Sizing guide): input units of
-       two 0.8/0.18 um fingers, tail 6, NMOS latch 16, precharge of OP and
-       ON 10, inverters 4, injection and enable devices 0.42/0.5 um; cell
-       area 2271.1 um\ :sup:`2`
+     - sizes of trial 19 of the first sizing study (Sizing guide): input
+       units of two 0.8/0.18 um fingers, tail 6, NMOS latch 16, precharge of
+       OP and ON 10, inverters 4, injection and enable devices 0.42/0.5 um,
+       gated bias line; cell area 2271.1 um\ :sup:`2`
      - clock-to-output worst 668, 540, 945, 705, 459 and 425 ps at tt -40,
        tt 125, ss -40, ss 125, ff -40 and ff 125 C, so both ff corners meet
        500 ps; errors 0 at every corner; energy 1.23, 1.42, 1.12, 1.33, 1.32
        and 1.54 pJ at the same corners; interpolation 8.6 mV worst (ff
        -40 C). From ``signoff run signoff/kurtile.toml`` in ``make test`` on
        2026-12-19.
+   * - 4
+     - the same core with the reset-tap trim in place of the gated bias line
+       (attempt 2 on the trim rows); cell area 1629.2 um\ :sup:`2`
+     - clock-to-output worst 600.9, 480.5, 870.8, 619.5, 421.3 and 380.2 ps
+       at tt -40, tt 125, ss -40, ss 125, ff -40 and ff 125 C; errors 0;
+       energy 1.183, 1.289, 1.124, 1.206, 1.226 and 1.354 pJ at the same
+       corners. From the ``signoff run signoff/kurtile.toml -j 6`` of
+       2026-12-20, with ``trtol = 1`` (Accuracy).
 
-The second attempt's extracted Q4 carries 50 fF of wiring on OP and on ON
+The second attempt's extracted Q4 carried 50 fF of wiring on OP and on ON
 and 26 fF on DP and on DN. A run of the same cell with 20 fF added to each
 output in the schematic already took 650 ps at ss and -40 C with the stronger
-latch, so the wiring, not the latch alone, sets the speed. The third attempt
-took the sizes of the sizing study and traded energy for speed. The next
-attempt will change the floorplan: the PMOS latch stacked over the NMOS latch so that
-OP and ON stay inside one block, each trim side folded into rows beside that
-block instead of one 27 um row, no OP and ON lines along the axis, and the
-PHIC and clock wiring shortened (18 fF each now). The latch and the input
-units will then be sized by the sizing loop.
+latch, so the wiring, not the latch alone, sets the speed. The next attempt
+changes the floorplan: the PMOS latch stacked over the NMOS latch so that OP
+and ON stay inside one block, each trim side folded into rows beside that
+block instead of one long row, no OP and ON lines along the axis, and the
+PHIC and clock wiring shortened. The latch and the input units will then be
+sized by the sizing loop.

@@ -2,13 +2,14 @@
 
 kurtile draws matched SKY130 layout primitives with klayout.db and builds from them the interpolating comparator array of the interpolated subranging ADC of "A 6-bit, 1-GS/s, 9.9-mW, Interpolated Subranging ADC in 65-nm CMOS". Every cell is drawn from a circuit description, and its schematic is written from the same description by a separate netlist writer, so LVS checks that the drawing implements the circuit. The process is sky130A with `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1` at 1.8 V.
 
-The cells built so far are the unit MOS cells, the seven interpolating input pairs and the seven comparators, and the decision and interpolation benches run on them at six corners. The sizing loop chose the comparator's current sizes. The CDAC, the array and the other benches are not built yet, and each of them has a row in `signoff/pending`, as does every row of the specification that is missed.
+The cells built so far are the unit MOS cells, the seven interpolating input pairs, the seven comparators and the PHIC pulse generator, and the decision, trim, history and interpolation benches run on them at six corners. The sizing loop chose the comparator's current sizes and its trim scheme. The CDAC, the array and the other benches are not built yet, and each of them has a row in `signoff/pending`, as does every row of the specification that is missed.
 
 | Cell | Contents | Ports |
 |---|---|---|
 | `kt_nmos_unit`, `kt_pmos_unit` | one `nfet_01v8` or `pfet_01v8` of two 0.8/0.18 um fingers, the library's input unit, in its guard ring | D, G, S, B |
 | `kt_interp_pair_1` to `kt_interp_pair_7` | the four input devices of comparator Qi (M1 and M3 of i units, M2 and M4 of 8 - i units, two fingers a unit) with end dummies, in a p-tap ring | DP, DN, TAIL, VUP, VUN, VLP, VLN, VSS |
-| `kt_comparator_q1` to `kt_comparator_q7` | comparator Qi: pair, clocked tail, StrongARM latch, output inverters, 31 trim branches on each output and their gated bias line, in guard rings | VDD, VSS, CLK, PHIC, VUP, VUN, VLP, VLN, OUTP, OUTN, TP1 to TP31, TN1 to TN31 |
+| `kt_comparator_q1` to `kt_comparator_q7` | comparator Qi: pair, clocked tail, StrongARM latch, output inverters, and the reset-tap trim (a tap and a PHIC switch on each output, 31 mirrored branches a side and their bias), in guard rings | VDD, VSS, CLK, PHIC, VUP, VUN, VLP, VLN, OUTP, OUTN, TP1 to TP31, TN1 to TN31 |
+| `kt_pulse` | the PHIC generator: CLK inverted through three inverters, one for all seven comparators | VDD, VSS, CLK, PHIC |
 
 ## Set-up
 
@@ -37,7 +38,7 @@ To install kurtile with its test extra and pass the tests, run:
 
 `make build` draws each cell once, in `JOBS` parallel processes (2 by default, for example `make build JOBS=4`). It remakes `build/.built`, and with it the cells, only when a file of the library under `kurtile/` changes.
 
-`make test` brings the build up to date, runs pytest, runs `signoff run signoff/kurtile.toml` whole, runs the project's own guard-ring rule (`make rules`) and capacitance symmetry check (`make symmetry`) on the seven comparators, and prints `signoff/pending`. Pytest runs the sizing study of three trials twice with two workers and compares the two trial tables (`tests/test_sizing_study.py::test_smoke_study_repeats_with_two_workers`), so `make test` does not run `make sizing-smoke` itself. `.ci/run` installs kurtile into the Python that runs the tests and then runs `make test` from a clean clone.
+`make test` brings the build up to date, runs pytest, runs `signoff run signoff/kurtile.toml` whole, runs the project's own guard-ring rule (`make rules`) and capacitance symmetry check (`make symmetry`) on the seven comparators, and prints `signoff/pending`. Pytest runs the sizing study's batch loop twice on three workers with a stand-in for the ngspice runs and compares the trials (`tests/test_sizing_study.py::test_study_repeats_with_three_workers`). It does not run the study's ngspice runs, which take about ten minutes a trial, so `make sizing-smoke` is run by hand after a change to the benches. `.ci/run` installs kurtile into the Python that runs the tests and then runs `make test` from a clean clone.
 
 The Makefile passes its `PYTHON` to `signoff run` as `-D python=...`, so the benches' post-processing and the planted faults run in the same Python as the build.
 
@@ -51,7 +52,7 @@ Measured on 2 cores (`taskset -c 0,1`) in a clean clone of commit 2c01fc7, with 
 
 `make sweep` draws 24 unit MOS cells of random width, length, finger count and type (fixed seed) and checks that all are DRC and LVS clean. It is not part of CI.
 
-`make sizing` runs the full sizing study of 40 trials and writes its table for the Sizing guide. `python3 -m kurtile.sizing.kickcheck` and `python3 -m kurtile.sizing.offsetcheck` give the second readings of its kickback deck and of its offset screen. `make sizing-smoke` runs three trials of the study on its own. None of them is part of CI.
+`make sizing` runs the full sizing study of 24 trials and writes its table for the Sizing guide. `make crosscheck` gives the second readings of the trim and decision benches (Benches guide). `python3 -m kurtile.sizing.kickcheck` and `python3 -m kurtile.sizing.offsetcheck` give the second readings of its kickback deck and of its offset screen. `make sizing-smoke` runs three trials of the study on its own. None of them is part of CI.
 
 ## Layout of the repository
 
@@ -59,17 +60,17 @@ Measured on 2 cores (`taskset -c 0,1`) in a clean clone of commit 2c01fc7, with 
 |---|---|
 | `kurtile/tech.py` | layers from the PDK's layer properties, rules from its DRC deck, wiring capacitance from Magic's tech file |
 | `kurtile/primitives/` | `unit_mos.py`, `guard_ring.py`, `interp_pair.py`, `diff_pair.py`, `latch.py`, `trim_array.py`, `gates.py`, the rows and blocks of `rows.py` and the drawing canvas `shapes.py` |
-| `kurtile/cells/comparator.py` | the comparator cell |
+| `kurtile/cells/comparator.py`, `kurtile/cells/pulse.py` | the comparator cell and the PHIC generator |
 | `kurtile/equations.py` | the paper's hand equations and the sizing screens |
 | `kurtile/sizing/` | the sizing loop: the space of sizes, the pre-layout decision and kickback decks, the batch ngspice runner, the Optuna study and the second readings of kickback and offset |
 | `kurtile/symmetry.py` | the OP/ON and DP/DN capacitance check on extracted netlists |
 | `rules/guard_ring.py` | the guard-ring rule, in KLayout Python |
-| `benches/` | the decks, their writer `decks.py`, the figure post-processing `post.py` and the second readings `crosscheck.py` |
+| `benches/` | the decision, trim and history benches (`bench.py`, run by `signoff` as commands, on the cycle runner `cycles.py`), the interpolation deck with its writer `decks.py` and post-processing `post.py`, and the second readings `crosscheck.py` |
 | `kurtile/circuit.py`, `kurtile/netlist.py` | circuit descriptions and the SPICE writer |
 | `kurtile/extracted.py` | the reader of Magic's extracted netlists |
 | `kurtile/build.py`, `kurtile/sweep.py` | the cell build and the random sweep |
 | `signoff/` | `kurtile.toml`, the locked specification `kurtile.limits.toml` and `pending` |
-| `doc/` | the user guide (primitives, comparator, benches, sizing) and the design review |
+| `doc/` | the user guide (primitives, comparator, pulse generator, benches, sizing) and the design review |
 | `tests/` | pytest, with the inputs that the project writes in `tests/cases/` and the planted faults and their writer in `tests/faults/` |
 
 The build writes `build/gds/CELL.gds`, the schematic `build/netlists/CELL.spice`, the pre-layout netlist `build/prelayout/CELL.spice` and the drawing's report `build/reports/CELL.json`.
