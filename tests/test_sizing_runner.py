@@ -1,7 +1,6 @@
 """Sizing runner and deck tests."""
 
 import math
-import re
 from pathlib import Path
 
 import pytest
@@ -9,7 +8,6 @@ import pytest
 from kurtile.sizing import decks, runner
 
 CASES = Path(__file__).resolve().parent / "cases" / "sizing"
-HALF = 0.9
 
 
 def case(name):
@@ -121,108 +119,6 @@ def test_limits_that_disagree_or_are_missing_raise(tmp_path, monkeypatch):
         runner.models_header("tt", 27)
 
 
-# decision figures
-
-def edge(cycle, delay_ps):
-    """Output edge time delay_ps after the middle of a cycle's clock edge, in s."""
-    return (decks.bench.rise(cycle) + decks.bench.EDGE_PS / 2000) * 1e-9 + delay_ps * 1e-12
-
-
-def decision_measures(**changes):
-    """Measures of a run that decided right, with some changed or dropped."""
-    found = {"vdd_v": 1.8, "tout1": edge(1, 300), "tout3": edge(3, 250)}
-    for cycle, sign in enumerate(decks.EXPECT):
-        found[f"vp{cycle}"], found[f"vn{cycle}"] = (1.8, 0.0) if sign > 0 else (0.0, 1.8)
-    for source in decks.bench.SOURCES:
-        for window in (0, 1):
-            found[f"q_{source}_{window}"] = 0.0
-    for name, value in changes.items():
-        if value is None:
-            found.pop(name)
-        else:
-            found[name] = value
-    return found
-
-
-@pytest.mark.parametrize("first, second", [(300, 250), (250, 300)])
-def test_clock_to_output_takes_the_later_edge(first, second):
-    print(f"edges {first} ps and {second} ps", flush=True)
-    figures = decks.decision_figures(decision_measures(tout1=edge(1, first), tout3=edge(3, second)))
-    assert figures["clock_to_output_ps"] == pytest.approx(300)
-    assert figures["errors"] == 0
-
-
-@pytest.mark.parametrize("missing", ["tout1", "tout3"])
-def test_missing_edge_counts_as_no_edge(missing):
-    print(f"{missing} missing", flush=True)
-    figures = decks.decision_figures(decision_measures(**{missing: None}))
-    assert figures["clock_to_output_ps"] > 0.99e12
-
-
-@pytest.mark.parametrize("high, low, errors", [
-    (HALF + 1e-6, HALF - 1e-6, 0),
-    (HALF - 1e-6, HALF - 2e-6, 1),
-    (HALF + 2e-6, HALF + 1e-6, 1),
-    (HALF, 0.0, 1),
-])
-def test_errors_just_past_half(high, low, errors):
-    # cycle 1 expects OUTP high, cycle 3 expects OUTN high: the same levels in both orders
-    print(f"expected output {high} V, other {low} V", flush=True)
-    plus = decks.decision_figures(decision_measures(vp1=high, vn1=low))
-    minus = decks.decision_figures(decision_measures(vn3=high, vp3=low))
-    assert plus["errors"] == minus["errors"] == errors
-
-
-def test_errors_count_every_wrong_cycle():
-    print("all four code-0 cycles swapped", flush=True)
-    changes = {}
-    for cycle, sign in enumerate(decks.EXPECT):
-        changes[f"vp{cycle}"], changes[f"vn{cycle}"] = (0.0, 1.8) if sign > 0 else (1.8, 0.0)
-    assert decks.decision_figures(decision_measures(**changes))["errors"] == 4
-
-
-def test_energy_by_hand():
-    # (2e-13 + 2e-13 + 1e-14) C · 1.8 V over 4 decisions = 0.1845 pJ
-    print("energy of 0.41 pC over four decisions", flush=True)
-    figures = decks.decision_figures(decision_measures(q_vdd_0=2e-13, q_vdd_1=2e-13, q_vclk_0=1e-14))
-    assert figures["energy_pj"] == pytest.approx(0.1845)
-
-
-@pytest.mark.parametrize("name, value", [("vp2", None), ("q_vtn_1", None), ("vdd_v", None),
-                                         ("vn0", "abc"), ("tout1", float("nan")), ("vdd_v", 0.0)])
-def test_missing_or_garbled_measure_raises(name, value):
-    print(f"{name} = {value!r}", flush=True)
-    with pytest.raises(decks.DeckError):
-        decks.decision_figures(decision_measures(**{name: value}))
-
-
-def test_decision_deck_keeps_code_changes_out_of_energy():
-    netlist = case("comparator_ports.spice")
-    deck = decks.decision_deck(netlist, "kt_comparator_q4", "tt", 27)
-    windows = [(float(start), float(end)) for start, end in re.findall(r"integ \S+ from=(\S+)n to=(\S+)n", deck)]
-    changes = []
-    for line in deck.splitlines():
-        if not line.startswith(("Vtn", "Vtp")):
-            continue
-        # read the points as time and level pairs
-        words = line.split("pwl(")[1].rstrip(")").split()
-        points = [(float(words[k].rstrip("n")), words[k + 1]) for k in range(0, len(words), 2)]
-        changes += [time for (time, before), (_, after) in zip(points, points[1:]) if before != after]
-    print(f"windows {sorted(set(windows))}, code changes {sorted(changes)}", flush=True)
-    assert windows and changes
-    assert not [time for time in changes for start, end in windows if start <= time <= end]
-
-
-def test_decision_deck_refuses_a_wrong_cell():
-    netlist = case("comparator_ports.spice")
-    print("netlist without the named cell, then one without its trim ports", flush=True)
-    with pytest.raises(decks.DeckError, match="no .subckt"):
-        decks.decision_deck(netlist, "kt_comparator_q5", "tt", 27)
-    short = netlist.replace(" TN31", "")
-    with pytest.raises(decks.DeckError, match="TN31"):
-        decks.decision_deck(short, "kt_comparator_q4", "tt", 27)
-
-
 # kickback figure
 
 @pytest.mark.parametrize("low, high, expected", [(1.790, 1.801, 10.0), (1.799, 1.812, 12.0)])
@@ -262,24 +158,6 @@ def test_kickback_run_at_ff_hot(tmp_path):
     kick = decks.kickback_figure(runner.run(deck, tmp_path, "kickback"))
     print(f"kickback_mv = {kick:.3f}", flush=True)
     assert 0 < kick < 100
-
-
-def test_decision_run_on_prelayout_q4(tmp_path):
-    from kurtile import circuit, netlist
-    from kurtile.cells import comparator
-
-    print("drawing Q4 for its pre-layout netlist", flush=True)
-    cell = circuit.comparator(4)
-    _, report = comparator.draw(cell)
-    text = netlist.prelayout(cell, report)
-    print("decision deck at tt 27 C", flush=True)
-    deck = decks.decision_deck(text, cell.name, "tt", 27)
-    found = runner.run(deck, tmp_path, "decision", may_fail=decks.DECISION_MAY_FAIL)
-    figures = decks.decision_figures(found)
-    print(f"figures {figures}", flush=True)
-    assert set(figures) == {"clock_to_output_ps", "errors", "energy_pj"}
-    assert all(isinstance(value, (int, float)) and math.isfinite(value) for value in figures.values())
-    assert figures["energy_pj"] > 0
 
 
 # the plate drawn from kit MIM units

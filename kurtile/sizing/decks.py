@@ -6,18 +6,6 @@ import numbers
 from kurtile import circuit, equations
 from kurtile.sizing import runner
 
-# share the signoff bench's clock, load and sources, so both benches agree
-bench = runner.post.decks
-
-# code-0 inputs in mV at the comparator: -large, +small, +large, -small
-CODE_ZERO_MV = (-bench.LARGE_MV, bench.SMALL_MV, bench.LARGE_MV, -bench.SMALL_MV)
-EXPECT = bench.EXPECT
-# full-code cycles: a lead cycle keeps each code change out of the energy windows
-FULL_CODES = (31, -31)
-LEAD_CYCLES = 1
-COUNTED_CYCLES = 2
-DECISION_MAY_FAIL = ("tout1", "tout3")
-
 # kickback bench: one plate of input units, drains like DP and sources like TAIL
 KICK_EDGE_NS = 0.5
 KICK_HIGH_NS = 1.25
@@ -27,7 +15,7 @@ DRAIN_FALL_PS = 100
 TAIL_LEVEL = 1.15
 TAIL_FALL_PS = 100
 RESET_RISE_PS = 400
-# the tail dips below VSS when CLK falls (kurtile architecture, section CDACs, budget 1)
+# the tail dips about 70 mV below VSS when CLK falls
 TAIL_DIP = -0.07
 TAIL_SETTLE_NS = 0.6
 
@@ -78,92 +66,6 @@ def subckt_ports(netlist_text, cell_name):
             ports += follow[1:].split()
         return [port for port in ports if "=" not in port]
     raise DeckError(f"the netlist defines no .subckt {cell_name}")
-
-
-def bench_nets(ports):
-    """The bench net of every comparator port, in port order."""
-    fixed = {"VDD": "vdd", "VSS": "0", "CLK": "clk", "PHIC": "phic", "VUP": "vup", "VUN": "vun",
-             "VLP": "vlp", "VLN": "vln", "OUTP": "outp", "OUTN": "outn"}
-    trim = {port: side for side in ("P", "N") for port in circuit.trim_ports(side)}
-    upper = [port.upper() for port in ports]
-
-    # check the port set
-    expected = set(fixed) | set(trim)
-    missing = sorted(expected - set(upper))
-    unknown = sorted(set(upper) - expected)
-    if missing or unknown or len(set(upper)) != len(upper):
-        raise DeckError(f"comparator ports differ from the cell's: missing {missing}, unknown {unknown}")
-    return [fixed[port] if port in fixed else f"t{trim[port].lower()}" for port in upper]
-
-
-def decision_deck(netlist_text, cell_name, corner, temp):
-    """One comparator at 400 MHz: four code-0 decisions, then full codes of both signs for energy.
-
-    The cell is the pre-layout or extracted subckt in netlist_text, whose
-    devices are flat. Cycles 0 to 3 take -200 mV, +1 mV, +200 mV and -1 mV at
-    code 0, applied equally to both pairs around the common mode; then each
-    full code has one lead cycle, whose code change stays out of the energy
-    windows, and two counted cycles at zero input.
-    """
-    nets = bench_nets(subckt_ports(netlist_text, cell_name))
-    inputs = list(CODE_ZERO_MV)
-    codes = [0] * len(CODE_ZERO_MV)
-    windows = []
-    for code in FULL_CODES:
-        first = len(codes) + LEAD_CYCLES
-        inputs += [0.0] * (LEAD_CYCLES + COUNTED_CYCLES)
-        codes += [code] * (LEAD_CYCLES + COUNTED_CYCLES)
-        windows.append((bench.rise(first) - bench.WINDOW_LEAD_NS,
-                        bench.rise(first + COUNTED_CYCLES) - bench.WINDOW_LEAD_NS))
-    stop = windows[-1][1] + 0.1
-
-    # add title, models and cell
-    models = runner.models_header(corner, temp)
-    lines = [f"* kurtile sizing decision bench: {cell_name} at {corner} {temp:g} C, 400 MHz", *models,
-             f".param vdd={equations.VDD:g}", f".param vcm={bench.COMMON_MODE:.6g}",
-             netlist_text.rstrip("\n")]
-
-    # drive clock, inputs and codes
-    lines += ["Vdd vdd 0 {vdd}",
-              f"Vclk clk 0 pulse(0 {{vdd}} {bench.FIRST_RISE_NS}n {bench.EDGE_PS}p {bench.EDGE_PS}p "
-              f"{bench.HIGH_NS}n {bench.PERIOD_NS}n)",
-              f"Vphic phic 0 pulse(0 {{vdd}} {bench.FIRST_RISE_NS}n {bench.EDGE_PS}p {bench.EDGE_PS}p "
-              f"{bench.PHIC_WIDTH_NS}n {bench.PERIOD_NS}n)"]
-    lines += bench.stimulus(inputs, codes)
-
-    # place the loaded cell
-    lines.append("X1 " + " ".join(nets[:10]))
-    lines += ["+ " + " ".join(nets[start:start + 20]) for start in range(10, len(nets), 20)]
-    lines[-1] += f" {cell_name}"
-    lines += [f"Cp outp 0 {bench.LOAD_FF}f", f"Cn outn 0 {bench.LOAD_FF}f"]
-
-    # measure code-0 edges and levels
-    control = [".control", "set num_threads=1", f"tran {bench.STEP_PS}p {stop:.3f}n",
-               "let vhalf = v(vdd)[0] / 2", "let vdd_v = v(vdd)[0]", 'echo "vdd_v = $&vdd_v"']
-    for cycle, edge in ((1, "outp"), (3, "outn")):
-        control.append(f"meas tran tout{cycle} when v({edge})=$&vhalf rise=1 td={bench.rise(cycle)}n")
-    for cycle in range(len(CODE_ZERO_MV)):
-        at = bench.rise(cycle) + bench.READ_AFTER_NS
-        control += [f"meas tran vp{cycle} find v(outp) at={at:.4f}n",
-                     f"meas tran vn{cycle} find v(outn) at={at:.4f}n"]
-
-    # count charge delivered while driving high
-    control += bench.charge_measures(windows)
-    control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
-
-
-def decision_figures(measures):
-    """Clock-to-output (worst edge, ps), wrong code-0 decisions and energy a decision (pJ)."""
-    post = runner.post
-    vdd = _positive("measure vdd_v", _need(measures, "vdd_v"))
-    try:
-        delays = [post.delay_ps(measures, f"tout{cycle}", cycle) for cycle in (1, 3)]
-        errors = sum(post.wrong(measures, f"vp{cycle}", f"vn{cycle}", sign, vdd) for cycle, sign in enumerate(EXPECT))
-        energy = post.energy_pj(measures, len(FULL_CODES), COUNTED_CYCLES * len(FULL_CODES), vdd)
-    except post.PostError as error:
-        raise DeckError(str(error)) from None
-    return {"clock_to_output_ps": max(delays), "errors": errors, "energy_pj": energy}
 
 
 def _units(count, unit_w, unit_l):

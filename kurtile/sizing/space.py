@@ -3,7 +3,7 @@
 from dataclasses import replace
 
 from kurtile import equations
-from kurtile.circuit import ComparatorSizes, Size
+from kurtile.circuit import TRIM_SCHEMES, ComparatorSizes, Size
 
 # choices of each sized quantity; finger counts keep the drawing's symmetry rules
 CHOICES = {
@@ -14,17 +14,22 @@ CHOICES = {
     "latch_p_fingers": (4, 12),
     "reset_out_fingers": (2, 6, 10),
     "inverter_fingers": (2, 4),
-    "inject_l": (0.15, 0.3, 0.5),
-    "bias_source_l": (2.0, 4.0, 8.0),
     "cdac_unit_ff": (40, 70, 100, 150, 200),
+    "trim_scheme": TRIM_SCHEMES,
+    "inject_l": (0.15, 0.18, 0.25, 0.5),
+    "bias_source_l": (2.0, 4.0, 8.0),
+    "bias_diode_fingers": (1, 2, 4, 6),
+    "bias_cap_fingers": (12, 24, 36),
+    "foot_fingers": (2, 4),
 }
 
-# the library's current sizes, as a point of the space: trial 19 of the study with seed 11, its CDAC
-# unit raised from 40 to 150 fF so that the one-plate kickback bench stays under the limit with the
-# plate at the kit's low MIM corner (Sizing guide, section Kickback)
+# the library's current sizes, as a point of the space: the core of trial 19 of the first study with seed 11,
+# its CDAC unit raised from 40 to 150 fF so that the one-plate kickback bench stays under the limit with the
+# plate at the PDK's low MIM corner (Sizing guide, section Kickback), and the trim of the trim-scheme study
 DEFAULT = {"unit_w": 0.8, "unit_l": 0.18, "tail_fingers": 6, "latch_n_fingers": 16, "latch_p_fingers": 4,
-           "reset_out_fingers": 10, "inverter_fingers": 4, "inject_l": 0.5, "bias_source_l": 4.0,
-           "cdac_unit_ff": 150}
+           "reset_out_fingers": 10, "inverter_fingers": 4, "cdac_unit_ff": 150, "trim_scheme": "reset_tap",
+           "inject_l": 0.15, "bias_source_l": 4.0, "bias_diode_fingers": 2, "bias_cap_fingers": 24,
+           "foot_fingers": 4}
 
 # the offset that 30 seeds must keep inside a 30 mV trim range, as three sigma
 OFFSET_SIGMA_LIMIT_MV = 10.0
@@ -58,9 +63,14 @@ def sizes(point):
                    reset_out=Size(base.reset_out.w, base.reset_out.l, point["reset_out_fingers"]),
                    inverter_n=Size(base.inverter_n.w, base.inverter_n.l, point["inverter_fingers"]),
                    inverter_p=Size(base.inverter_p.w, base.inverter_p.l, point["inverter_fingers"]),
+                   trim_scheme=point["trim_scheme"],
                    inject=Size(base.inject.w, point["inject_l"], base.inject.fingers),
                    enable=Size(base.enable.w, point["inject_l"], base.enable.fingers),
-                   bias_source=Size(base.bias_source.w, point["bias_source_l"], base.bias_source.fingers))
+                   bias_diode=Size(base.bias_diode.w, point["inject_l"], point["bias_diode_fingers"]),
+                   bias_source=Size(base.bias_source.w, point["bias_source_l"], base.bias_source.fingers),
+                   bias_cap=Size(base.bias_cap.w, base.bias_cap.l, point["bias_cap_fingers"]),
+                   foot=Size(base.foot.w, base.foot.l, point["foot_fingers"]),
+                   gate=Size(base.gate.w, base.gate.l, point["foot_fingers"]))
 
 
 def plate_pf(point):
