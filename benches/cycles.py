@@ -505,6 +505,9 @@ def next_guess(pair, expand_mv):
     return outer + direction * expand_mv
 
 
+DAMPED_MV = 1.0
+
+
 def next_centre(last, centre, value):
     """The next pair's centre after a straddling pair centred at centre gave value.
 
@@ -512,9 +515,11 @@ def next_centre(last, centre, value):
     decision, so it can swing about the threshold from pass to pass; after
     two straddling pairs the centre is where a line through their
     (centre, value - centre) points crosses zero, kept between the two values.
+    A first miss of at most DAMPED_MV moves the centre half way.
     """
+    # go half way after a first small miss, which is where a swing of the usual size settles
     if last is None:
-        return value
+        return value if abs(value - centre) > DAMPED_MV else (centre + value) / 2
     last_centre, last_value = last
     miss, last_miss = value - centre, last_value - last_centre
     if miss == last_miss:
@@ -623,7 +628,8 @@ def search(simulate_cycles, targets, step_guess_mv=2.0, wide_mv=15.0, narrow_mv=
         guesses = [float(np.interp(target.code, codes, rough)) for target in targets]
         return _settle(simulate_cycles, targets, guesses, narrow_mv, tolerance_mv, passes, runs, where), runs
 
-    # settle the anchors of a sweep wide, then every code narrow from a linear interpolation of them
+    # settle the anchors of a sweep wide, then every code narrow from a linear interpolation of them; the anchors
+    # are measured again in the dense pass, because a threshold moves with the code before it
     anchors = sorted({c for c in SPREAD if codes[0] <= c <= codes[-1]} | {codes[0], codes[-1]})
     rough = _settle(simulate_cycles, [Target(code) for code in anchors], [code * step_guess_mv for code in anchors],
                     wide_mv, wide_mv, passes, runs)

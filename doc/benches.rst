@@ -61,8 +61,10 @@ bound the threshold from both sides, and a reading that lies outside those
 bounds is not used. A wide pass (±15 mV) gives the first guesses, and narrow
 passes (±3 mV) follow until each pair's crossing lies within 1 mV of the
 pair's middle. A pair that does not straddle its threshold moves towards
-it, and one whose crossing swings from side to side between passes is
-re-centred where the line through its last two misses crosses zero.
+it. The crossing leans towards the pair's nearer decision, so it can swing
+from side to side between passes: after a first miss of at most 1 mV the
+pair moves half way, and after two misses it is re-centred where the line
+through them crosses zero.
 
 Unless a threshold names its preceding decisions, the decision above the
 guess is measured first and the one below right after it. The first pair of
@@ -120,10 +122,14 @@ The bench runs each of the seven cells in turn.
 Trim bench
 ----------
 
-The trim bench sweeps every code of Q4 from -31 to +31 in one pass of
-pairs, after a wide pass at codes -31, -24, -17, -10, -4, 0, 4, 10, 17, 24
-and 31, which are less than 8 codes apart so that the pass needs no settling.
-Then it finds codes -31, 0 and +31 of Q1 and Q7, starting from Q4's
+The trim bench sweeps every code of Q4 from -31 to +31 in narrow passes,
+after a wide pass at codes -31, -24, -17, -10, -4, 0, 4, 10, 17, 24 and 31
+(less than 8 codes apart, so the pass needs no settling cycles) gives the
+first guesses. Every code is measured in the dense pass, each right after
+the code below it, because a threshold moves with the code before it (see
+Results); settling the anchors narrow first and sweeping only the other
+codes gave no shorter run and measured the anchors in another context.
+Then the bench finds codes -31, 0 and +31 of Q1 and Q7, starting from Q4's
 thresholds.
 
 .. list-table::
@@ -152,9 +158,8 @@ History bench
 
 The history bench holds the memory and PHIC-held-low cases of the trim.
 They were part of the trim bench at first. They are a bench of their own
-because the planted fault ``trim_device_open`` reruns the whole trim bench
-(at tt -40 C and tt 125 C), and these cases would add about a minute a
-corner to that rerun without bearing on it.
+because they need none of the sweep's thresholds, so ``signoff run`` can run
+them beside the trim bench.
 
 .. list-table::
    :header-rows: 1
@@ -351,9 +356,18 @@ so the times read long. Each ngspice run is one thread.
      - 262.4, 116
      - 44
 
-The four benches take about 80 core-minutes at six corners, and the
-planted fault ``trim_device_open`` reruns the trim bench at up to three
-corners. The whole of ``.ci/run`` on 2 cores is given in the README.
+The four benches take about 80 core-minutes at six corners. In the first
+``.ci/run`` of this drawing on 2 cores (4156 s in all, over the 60 minutes
+that CI allows), the planted fault ``trim_device_open``, then declared with
+``fails = "spec:trim_monotonic"``, reran the whole trim bench at all six
+corners one after another and took 1751 s. The fault now runs
+``benches/monotonic.py`` as its command instead: the trim bench's own sweep
+of every code of the extracted Q4 and its dead-code rule, at tt -40 C,
+where the planted fault gave a reversal (at ss -40 C the dead code still
+stepped by 0.70 mV, over a quarter of the mean step, so it was not caught
+there). ``signoff run`` runs it on a clean copy, where it must pass, and on
+the planted one, where it must fail. The whole of ``.ci/run`` on 2 cores is
+given in the README.
 
 Results
 -------
@@ -476,7 +490,9 @@ is why the PHIC-held-low case compares against code 0 held.
 The planted fault ``trim_device_open`` leaves MIN31 of Q4 on a dead net.
 In the same run its trim bench gave one reversal at tt -40 C and at tt
 125 C: the step from code +30 to +31 fell to 0.24 mV against a mean of
-1.82 mV at tt -40 C, while the range still read 57.0 mV.
+1.82 mV at tt -40 C, while the range still read 57.0 mV. At ss -40 C the
+same step was 0.70 mV against a mean of 1.84 mV, and no reversal was
+counted.
 
 Attempts on the trim rows
 -------------------------

@@ -1229,4 +1229,5 @@ codes +31 and -31 took up to 1039.8 ps at ss -40 C, 169 ps more than at code
 0, because the trimmed output starts its evaluation lower
 (``decision.clock_to_output_trimmed_ps``, row ``clock_to_output_trimmed``).
 The planted fault ``trim_device_open`` (MIN31 of Q4 on a dead net) gave one
-reversal at tt -40 C and at tt 125 C.
+reversal at tt -40 C and at tt 125 C, and none at ss -40 C, where the dead
+code still stepped by 0.70 mV.
