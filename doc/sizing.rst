@@ -9,15 +9,17 @@ study found, and what it does not yet cover.
 Running it
 ----------
 
-``make sizing`` runs the full study: 40 trials, seed 11, six workers, the
-Pareto front (at most five trials) drawn, extracted and simulated again. It
+``make sizing`` runs the full study: 24 trials, seed 11, six workers, the
+Pareto front (at most three trials) drawn, extracted and simulated again. It
 writes ``build/sizing/report.json`` and the trial table included below
 (``doc/sizing_trials.rst``, written by ``kurtile.sizing.study``; edit the
 study, not the table). ``make sizing-smoke`` runs three trials with two
-workers and one candidate extracted. The test
-``tests/test_sizing_study.py::test_smoke_study_repeats_with_two_workers``
-runs that smoke study twice in CI and requires the two trial tables to be
-equal.
+workers and one candidate extracted. A trial takes about ten minutes of one
+core, so neither runs in CI. Instead
+``tests/test_sizing_study.py::test_study_repeats_with_three_workers`` runs
+the study's batch loop twice over 14 trials with a stand-in for the ngspice
+runs that finishes in an order set by the point, and requires the two
+sequences of trials to be equal.
 
 Every worker has its own run folder under ``build/sizing/trial_NNN``, every
 ngspice run has ``set num_threads=1``, the sampler is TPE with a fixed seed,
@@ -28,112 +30,112 @@ What a trial does
 
 1. Picks one value of each quantity in ``space.CHOICES``: input unit width
    and length, tail, NMOS latch, PMOS latch, output precharge and inverter
-   finger counts, the length of the injection and enable devices, the length
-   of the bias source, and the CDAC unit capacitance.
+   finger counts, the CDAC unit capacitance, and the trim: its scheme
+   (``reset_tap`` or ``mirror_foot``, Comparator guide), the length of the
+   injection and enable devices, the length of the bias source, the finger
+   counts of the bias diode and reservoir, and the finger count of the PHIC
+   switch or foot.
 2. Screens by the hand equations: ``equations.offset_sigma`` gives the offset
    sigma of eight units a side, which must be at most 10 mV (three sigma
    inside the 30 mV trim range).
 3. Draws Q4 with those sizes and writes its pre-layout netlist with the
    drawn AD, AS, PD and PS of every device and the wiring estimate of every
-   net.
-4. Runs the decision deck at ss -40 C and ff 125 C and keeps the worst
-   clock-to-output, errors and energy.
+   net. The pulse generator is drawn once for the study.
+4. At ss -40 C and ff 125 C, runs the decision bench's cell procedure
+   (``bench.decision_cell``, Benches guide) with the pre-layout pulse
+   generator, and the trim bench's short form: thresholds at codes 0, +1,
+   +31 and -31, and the memory (+200 mV against -200 mV) at codes 0 and +31.
+   It keeps the worst clock-to-output (code 0 and trimmed), errors, energy,
+   one-branch step, range (the smaller side) and memory.
 5. Runs the one-plate kickback deck: 28 input units under one floating top
    plate of 16 units over k (k = 0.25), precharged to VDD, at ff 125 C
    (design review, finding R2). The plate is drawn from kit MIM units
    (``sky130_fd_pr__cap_mim_m3_1``) of the trial's CDAC unit, so it takes the
    kit's low capacitor corner, which the limits file pairs with ff.
 6. Reuses the runs of an earlier trial when the sampler proposes the same
-   point again.
+   point again. A point whose thresholds can't be found is recorded as
+   failed, infeasible and last on both objectives, and the study goes on.
 
 The objectives are clock-to-output and energy. Errors, kickback (at most
-14 mV) and the offset screen are constraints.
+14 mV), the offset screen, the trim range (at least 45 mV, the design range
+of rule 1 of the architecture), the step (at most 4 mV) and the memory (at
+most 0.25 mV) are constraints.
 
 Studies run so far
 ------------------
 
-The first ``make sizing`` ran on 2026-12-19 with the former defaults
-(0.42/0.15 um units, tail 4, latch 12 and 4, precharge 6, inverters 2) as its
-first trial and with an ideal plate capacitor at its nominal value in the
-kickback deck: 40 trials in 249 s on the 8-core machine, which was shared
-with other runs at the time. No trial met every constraint. Only trial 19
-made no decision error at both corners; its kickback broke the 14 mV limit
-because it drew a 40 fF CDAC unit. The front of all trials was 5, 11 and 19,
-and all three were drawn, extracted with ``signoff extract`` and run again on
-the same decks (worst of ss -40 C and ff 125 C, from that run's
-``build/sizing/report.json``):
+Two studies on 2026-12-19 chose the core sizes of the library's default,
+trial 19 of the first study with a 150 fF CDAC unit: its extracted Q4 gave
+945 ps and 1.521 pJ, within 5 % of its pre-layout figures, on the decision
+deck of that time (default truncation tolerance, Benches guide, section
+Accuracy). Their trials were told to the sampler as they finished, so their
+sequences are not repeatable. The study now asks the sampler for a batch of
+as many trials as it has workers, runs the batch, and tells the results in
+trial order, so with seed 11 the sequence of trials is the same whatever the
+order in which the workers finish.
+
+The last ``make sizing`` ran on 2026-12-20 with the trim in the space, the
+default point as its first trial, and the bench code of commit dae7c1d: 24
+trials in 2466 s on the 8-core machine, shared with other runs. No trial met
+every constraint. Six trials failed, four of them because the threshold at
+code +31 or -31 did not settle in ten passes and two because a pair decided
+backwards (the input above the guess went low and the one below went high),
+all of them points with a 2-finger precharge or the mirror-foot trim, whose
+threshold moves by several mV with the preceding decision. The trials that
+gave figures show the trade that the memory constraint sets: trial 12, the
+only one within 0.25 mV of memory (0.216 mV), has a range of 37.7 mV, under
+the 45 mV design range, and a kickback of 21.3 mV; the trials with a range
+over 45 mV kept 0.48 to 13.6 mV of memory. The front of all trials was 3, 4,
+5, 13 and 15, and the first three were drawn, extracted and run again at
+ss -40 C and ff 125 C:
 
 .. list-table::
    :header-rows: 1
 
    * - Trial
-     - Pre-layout (ps, pJ, errors)
-     - Extracted (ps, pJ, errors)
-     - Kickback (mV)
-     - Offset sigma (mV)
+     - Trim
+     - Pre-layout (ps, pJ, range, memory)
+     - Extracted (ps, pJ, range, memory)
+   * - 3
+     - reset tap, injection l 0.25, diode 4
+     - 1100, 1.080, 21.5 mV, 0.261 mV
+     - 1041, 1.135, 18.3 mV, 0.184 mV
+   * - 4
+     - reset tap, injection l 0.18, diode 6
+     - 1041, 1.148, 28.2 mV, 1.487 mV
+     - 1031, 1.222, 24.6 mV, 1.207 mV
    * - 5
-     - no edge, 0.953, 2
-     - no edge, 1.013, 2
-     - 7.0
-     - 15.6
-   * - 11
-     - 1257, 1.263, 2
-     - 1239, 1.346, 2
-     - 6.2
-     - 10.8
-   * - 19
-     - 987, 1.450, 0
-     - 945, 1.521, 0
-     - 31.8
-     - 7.4
+     - mirror foot, injection l 0.5, diode 4
+     - 1174, 1.041, 35.4 mV, 0.507 mV
+     - no edge, 1.123, 33.5 mV, 0.374 mV
 
-Trial 19's sizes, with a 150 fF CDAC unit, became the defaults (next
-section), and the kickback deck then drew its plate from kit MIM units. A
-second run found the sampler trying one point up to seven times; the study
-now reuses the runs of a point it has already tried and leaves repeats out
-of the front. The last ``make sizing``, with that code and the new defaults
-as its first trial, ran 40 trials (33 distinct points) in 158 s. Two trials
-met every constraint: trial 0, the defaults (987 ps, 1.450 pJ, kickback
-10.0 mV, offset sigma 7.4 mV), and trial 39 (1019 ps, 1.526 pJ, 8.6 mV,
-9.1 mV). Trial 39 is beaten on both objectives, so the front is trial 0
-alone. Its extracted run gave 945 ps, 1.521 pJ and no error, as in the first
-run. The table at the end of this guide is that last run's.
-
-The study asks the sampler for a batch of as many trials as it has workers,
-runs the batch on the workers, and tells the sampler the results in trial
-order before it asks for the next batch. With seed 11 the sequence of trials
-is then the same whatever the order in which the workers finish. The two
-runs above were made before this change, when trials were told as they
-finished, so their sequences are not repeatable.
+None of the three keeps the 30 mV range of the specification after
+extraction, and trial 5 left a decision without an edge. The library
+therefore keeps the default point, trial 0 (1119 ps, 1.282 pJ, step
+1.61 mV, range 63.1 mV, memory 1.051 mV pre-layout), whose extracted cells
+meet the four trim rows at six corners (Benches guide). The memory row is
+missed by every point that the study tried with enough range, so the next
+attempt changes the circuit (a TAIL reset, Design review N4) rather than
+the sizes.
 
 Chosen sizes
 ------------
 
-Trial 0 of the last run (trial 19 of the first) is the library's default
-(``circuit.ComparatorSizes``, ``circuit.UNIT_W``, ``circuit.UNIT_L`` and
-``space.DEFAULT``): input units of two 0.8/0.18 um fingers, tail 6 fingers,
-NMOS latch 16, PMOS latch 4, output precharge 10, inverters 4, injection and
-enable devices 0.42/0.5 um, bias source 0.42/4.0 um, and a CDAC unit of
-150 fF. The CDAC is not drawn yet, so that last value is a rule for
-``kt_cdac`` (see Kickback below).
+The library's default (``circuit.ComparatorSizes``, ``circuit.UNIT_W``,
+``circuit.UNIT_L`` and ``space.DEFAULT``) is input units of two 0.8/0.18 um
+fingers, tail 6 fingers, NMOS latch 16, PMOS latch 4, output precharge 10,
+inverters 4, a CDAC unit of 150 fF, and the reset-tap trim with injection
+and enable devices of 0.42/0.15 um, a bias source of 0.42/4.0 um, a 2-finger
+diode, a 24-finger reservoir and a 4-finger PHIC switch. The CDAC is not
+drawn yet, so the unit is a rule for ``kt_cdac`` (see Kickback below).
 
-Pre-layout against extracted for the chosen sizes: clock-to-output 987 ps
-before and 945 ps after extraction (-4.3 %), energy 1.450 pJ before and
-1.521 pJ after (+4.9 %). Both gaps are inside 15 %, so no estimate of the
-primitives' reports is named as short here.
-
-The loop's own decision deck was set against the sign-off decision bench on
-the chosen cell: the loop's extracted Q4 gave 945.376 ps at ss -40 C, and
-``signoff run`` in ``make test`` gave 945.376 ps as the worst of its seven
-extracted cells at ss_cold, Q4 at its -1 mV cycle in that run. For energy the
-loop read 1.521 pJ for Q4 at ff 125 C and the bench 1.537 pJ a decision
-over its seven cells at ff_hot, 1 % apart.
-
-The six-corner figures of the chosen sizes come from ``signoff run
-signoff/kurtile.toml`` in ``make test`` and are given in the Benches guide
-(third attempt): no decision error at any corner, clock-to-output 425 to
-945 ps against 500 ps, energy 1.12 to 1.54 pJ against 0.3 pJ. The pending
-list holds the two missed rows.
+Pre-layout against extracted for the default point at ss -40 C and ff
+125 C: clock-to-output 1119 ps before and the decision bench's 1039.8 ps
+worst after extraction (trimmed decisions, ss -40 C), energy 1.282 pJ
+before and 1.354 pJ after (+5.6 %). The delays of the two are not like for
+like: the loop's figure is the worst of code 0 and the trimmed decisions of
+one cell at two corners, pre-layout, with one extracted generator load, and
+the bench's the worst of seven extracted cells.
 
 Kickback
 --------
@@ -230,16 +232,16 @@ What the loop does not cover yet
 - The offset screen counts the input units only. The review of the trim
   scheme (Design review, finding T5) found the latch devices dominate the
   offset of the first sizes on 30 seeds; the mismatch bench is not built.
-- The decision runs of each trial cover two corners; the chosen sizes are
-  judged at all six by ``signoff run``.
-- The trim devices' length now comes from the study (0.5 um), but no trim
-  bench exists, so its effect on the trim range is not measured; the review
-  of the trim scheme (findings T1 to T4) found the range far short with the
-  gated bias line itself.
-- The space holds sizes only, no floorplan. The chosen cell carries about
-  58 fF of estimated wiring on OP, and no point of either study came under
-  900 ps at ss -40 C, so the clock_to_output row waits for the compact
-  floorplan of the Benches guide.
+- The runs of each trial cover two corners, ss -40 C and ff 125 C; the
+  review of the reset-tap trim found the range shortest at ff -40 C
+  (Design review, N1). The chosen sizes are judged at all six corners by
+  ``signoff run``.
+- The short trim form measures the memory at codes 0 and +31 only, and no
+  branch mismatch.
+- The space holds sizes and the trim scheme, no floorplan and no core
+  topology. The chosen cell carries about 51 fF of extracted wiring on OP,
+  and no point of any study came under 900 ps at ss -40 C, so the
+  clock-to-output row waits for the compact floorplan.
 
 Trials of the last full study
 -----------------------------
