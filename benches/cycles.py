@@ -505,9 +505,6 @@ def next_guess(pair, expand_mv):
     return outer + direction * expand_mv
 
 
-DAMPED_MV = 1.0
-
-
 def next_centre(last, centre, value):
     """The next pair's centre after a straddling pair centred at centre gave value.
 
@@ -515,11 +512,9 @@ def next_centre(last, centre, value):
     decision, so it can swing about the threshold from pass to pass; after
     two straddling pairs the centre is where a line through their
     (centre, value - centre) points crosses zero, kept between the two values.
-    A first miss of at most DAMPED_MV moves the centre half way.
     """
-    # go half way after a first small miss, which is where a swing of the usual size settles
     if last is None:
-        return value if abs(value - centre) > DAMPED_MV else (centre + value) / 2
+        return value
     last_centre, last_value = last
     miss, last_miss = value - centre, last_value - last_centre
     if miss == last_miss:

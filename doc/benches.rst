@@ -62,9 +62,13 @@ bounds is not used. A wide pass (±15 mV) gives the first guesses, and narrow
 passes (±3 mV) follow until each pair's crossing lies within 1 mV of the
 pair's middle. A pair that does not straddle its threshold moves towards
 it. The crossing leans towards the pair's nearer decision, so it can swing
-from side to side between passes: after a first miss of at most 1 mV the
-pair moves half way, and after two misses it is re-centred where the line
-through them crosses zero.
+from side to side between passes: after two misses the pair is re-centred
+where the line through them crosses zero. Where a crossing lies outside the
+bracket that the decisions of earlier passes left, the search bisects on the
+decisions with a narrower pair. In one CI run this narrowed a timed pair of
+the decision bench (Q2 at ff -40 C, code -31) to 0.4 mV, and the decision
+below it went the wrong way; a half-way step after a first small miss had
+been added for that run and was taken out again.
 
 Unless a threshold names its preceding decisions, the decision above the
 guess is measured first and the one below right after it. The first pair of

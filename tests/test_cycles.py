@@ -510,9 +510,7 @@ def test_pair_that_decides_backwards_fails():
 
 
 @pytest.mark.parametrize("last, centre, value, expected", [
-    (None, 49.0, 49.5, 49.25),
-    (None, 49.0, 50.0, 49.5),
-    (None, 49.0, 50.01, 50.01),
+    (None, 49.0, 49.5, 49.5),
     (None, 49.0, 47.99, 47.99),
     ((49.015, 49.5), 49.489, 49.09, 49.275),
     ((49.489, 49.09), 49.015, 49.5, 49.275),
@@ -546,3 +544,27 @@ def test_swinging_interpolation_settles():
     found, runs = cycles.search(leaning, [Target(0)], guesses=[50.0], narrow_mv=1.0, tolerance_mv=0.2)
     print(f"threshold {found[0]:.3f} mV after {len(runs)} runs", flush=True)
     assert found[0] == pytest.approx(49.3, abs=0.3) and len(runs) <= 6
+
+
+def test_timed_pair_keeps_its_step():
+    # the first run decides at 10.0 mV and every later one at 9.6 mV, so the first run's bracket goes stale; this
+    # case keeps its 1 mV pair, while the CI case that narrowed a timed pair (Q2 at ff -40 C) is not reproduced here
+    print("threshold at 10.0 mV in run 1 and 9.6 mV after, pairs of 1 mV", flush=True)
+    calls = []
+
+    def simulate(program, windows=()):
+        calls.append(1)
+        threshold = 10.0 if len(calls) == 1 else 9.6
+        readings = []
+        for cycle in program:
+            up = cycle.input_mv > threshold
+            readings.append(Reading(0.01 * (threshold - cycle.input_mv), 300.0, 300.0, 1.8 if up else 0.0,
+                                    0.0 if up else 1.8))
+        return Run(readings)
+
+    where = {}
+    cycles.search(simulate, [Target(0)], guesses=[10.5], narrow_mv=1.0, tolerance_mv=0.2, where=where)
+    run, above, below, _ = where[0]
+    program_inputs = [r.difference for r in (run.readings[above], run.readings[below])]
+    print(f"last pair's differentials {program_inputs}", flush=True)
+    assert program_inputs[1] - program_inputs[0] == pytest.approx(0.02, abs=1e-6)
