@@ -42,13 +42,13 @@ To install kurtile with its test extra and pass the tests, run:
 
 The Makefile passes its `PYTHON` to `signoff run` as `-D python=...`, so the benches' post-processing and the planted faults run in the same Python as the build.
 
-Measured on 2 cores (`taskset -c 0,1`) in a clean clone of commit 2c01fc7, with other jobs running on the machine's other cores:
+Measured on 2 cores (`taskset -c 0,1`) in a clean clone, with an empty HOME and with other jobs running on the machine's other cores:
 
 | Target | Time | Run |
 |---|---|---|
-| `make build` | 6.8 s (70.1 s for commit e731afc, which drew the cells one after another) | `time make build` after removing `build/gds` |
-| `make test` | 20 min 40 s, the whole of `.ci/run` with an empty HOME | `.ci/run` |
-| `make sizing` | 4 min 46 s for 40 trials | `time make sizing` |
+| `make build` | 6.8 s (70.1 s for commit e731afc, which drew the cells one after another) | `time make build` after removing `build/gds`, at commit 2c01fc7 |
+| `make test` | 39 min 10 s (2349 s), the whole of `.ci/run`; SIGNOFF OPEN, 730 tests passed and 4 listed misses | `.ci/run` at commit fe881ea on 2026-12-20 |
+| `make sizing` | 41 min for 24 trials on six workers, 8 cores | `make sizing` on 2026-12-20 (Sizing guide) |
 
 `make sweep` draws 24 unit MOS cells of random width, length, finger count and type (fixed seed) and checks that all are DRC and LVS clean. It is not part of CI.
 
@@ -65,7 +65,7 @@ Measured on 2 cores (`taskset -c 0,1`) in a clean clone of commit 2c01fc7, with 
 | `kurtile/sizing/` | the sizing loop: the space of sizes, the pre-layout decision and kickback decks, the batch ngspice runner, the Optuna study and the second readings of kickback and offset |
 | `kurtile/symmetry.py` | the OP/ON and DP/DN capacitance check on extracted netlists |
 | `rules/guard_ring.py` | the guard-ring rule, in KLayout Python |
-| `benches/` | the decision, trim and history benches (`bench.py`, run by `signoff` as commands, on the cycle runner `cycles.py`), the interpolation deck with its writer `decks.py` and post-processing `post.py`, and the second readings `crosscheck.py` |
+| `benches/` | the decision, trim and history benches (`bench.py`, run by `signoff` as commands, on the cycle runner `cycles.py`), the interpolation deck with its writer `decks.py` and post-processing `post.py`, the second readings `crosscheck.py`, and the trim sweep check `monotonic.py` that the planted fault `trim_device_open` must fail |
 | `kurtile/circuit.py`, `kurtile/netlist.py` | circuit descriptions and the SPICE writer |
 | `kurtile/extracted.py` | the reader of Magic's extracted netlists |
 | `kurtile/build.py`, `kurtile/sweep.py` | the cell build and the random sweep |
