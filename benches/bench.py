@@ -187,6 +187,14 @@ def environment():
             f'.include "{netlist}"', float(os.environ["SIGNOFF_VDD"]))
 
 
+def emit(cell, figures, names):
+    """Print the named figures as name = value lines, refusing one that the runs did not give."""
+    for name in names:
+        if figures.get(name) is None:
+            raise CycleError(f"{cell}: the run gave no {name}")
+        print(f"{name} = {figures[name]:.6g}")
+
+
 def decision(folder, header, text, include, vdd, cells=COMPARATORS):
     """Print the decision bench's figures for every cell."""
     simulated, guesses = 0.0, None
@@ -201,11 +209,8 @@ def decision(folder, header, text, include, vdd, cells=COMPARATORS):
             print(f"clock_to_output_ps = {value:.6g}")
         for value in figures["clock_to_output_trimmed_ps"]:
             print(f"clock_to_output_trimmed_ps = {value:.6g}")
-        for name in ("errors", "offset_mv", "energy_pj", "threshold_plus_mv", "threshold_minus_mv", "history_mv",
-                     "phic_fall_ps", "phic_rise_ps"):
-            if figures[name] is None:
-                raise CycleError(f"{cell}: the run gave no {name}")
-            print(f"{name} = {figures[name]:.6g}")
+        emit(cell, figures, ("errors", "offset_mv", "energy_pj", "threshold_plus_mv", "threshold_minus_mv",
+                             "history_mv", "phic_fall_ps", "phic_rise_ps"))
     return simulated
 
 
@@ -215,15 +220,14 @@ def trim(folder, header, text, include, vdd):
     bench = Bench(folder, header, text, SWEPT_CELL, vdd, include)
     figures = trim_q4(bench)
     simulated = bench.simulated_ns
-    for name in ("range_positive_mv", "range_negative_mv", "step_max_mv", "reversals", "mean_step_mv"):
-        print(f"{name} = {figures[name]:.6g}")
+    emit(SWEPT_CELL, figures, ("range_positive_mv", "range_negative_mv", "step_max_mv", "reversals", "mean_step_mv"))
     for cell in END_CELLS:
         print(f"bench.py: trim bench of {cell}", file=sys.stderr, flush=True)
         bench = Bench(folder, header, text, cell, vdd, include)
         positive, negative = trim_end(bench, [figures["thresholds"][code] for code in (-FULL, 0, FULL)])
         simulated += bench.simulated_ns
-        print(f"range_positive_mv = {positive:.6g}")
-        print(f"range_negative_mv = {negative:.6g}")
+        emit(cell, {"range_positive_mv": positive, "range_negative_mv": negative},
+             ("range_positive_mv", "range_negative_mv"))
     return simulated
 
 
@@ -231,9 +235,7 @@ def history(folder, header, text, include, vdd):
     """Print the history bench's figures: memory and the PHIC-held-low case of the swept cell."""
     print(f"bench.py: history bench of {SWEPT_CELL}", file=sys.stderr, flush=True)
     bench = Bench(folder, header, text, SWEPT_CELL, vdd, include)
-    figures = history_q4(bench)
-    for name in ("memory_mv", "phic_low_mv", "code_zero_mv"):
-        print(f"{name} = {figures[name]:.6g}")
+    emit(SWEPT_CELL, history_q4(bench), ("memory_mv", "phic_low_mv", "code_zero_mv"))
     return bench.simulated_ns
 
 

@@ -87,21 +87,12 @@ def supply(header_text):
 
 def devices(netlist_text, cell):
     """Instance, drain, gate, source and model of every MOS device of one subcircuit, nets in lower case."""
-    inside, found = False, []
-    for line in netlist_text.replace("\n+", " ").splitlines():
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell.lower()
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x"):
-            if len(words) < 6 or "=" in "".join(words[1:6]):
-                raise CrossError(f"{cell}: device line {line.strip()!r} lacks its four nets and model")
-            drain, gate, source = (word.lower() for word in words[1:4])
-            found.append((head, drain, gate, source, words[5].lower()))
+    found = []
+    for words in cycles.instance_lines(netlist_text, cell):
+        if len(words) < 6 or "=" in "".join(words[1:6]):
+            raise CrossError(f"{cell}: device line {' '.join(words)!r} lacks its four nets and model")
+        drain, gate, source = (word.lower() for word in words[1:4])
+        found.append((words[0].lower(), drain, gate, source, words[5].lower()))
     if not found:
         raise CrossError(f"the netlist has no devices of {cell}")
     return found
@@ -410,7 +401,7 @@ def above_lead(centre):
 
 
 def below_lead(centre):
-    """The cycles before the search's decision below its guess: the lead, then the decision above."""
+    """The cycles before the search's decision below its guess: the leading cycles, then the decision above."""
     return above_lead(centre) + [Cycle(centre + SEARCH_NARROW_MV, THRESHOLD_CODE)]
 
 

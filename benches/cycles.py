@@ -11,6 +11,7 @@ BENCHES = Path(__file__).resolve().parent
 import decks  # noqa: E402
 
 from kurtile import circuit  # noqa: E402
+from kurtile.sizing import decks as sizing_decks  # noqa: E402
 from kurtile.sizing import runner  # noqa: E402
 
 # the generator's PHIC also drives six more comparators, each two foot gates and this much wiring
@@ -106,18 +107,27 @@ def pwl(levels, lead_ns, edge_ps=50, scale=""):
 
 def ports_of(netlist_text, cell_name):
     """Ports of cell_name's .subckt line, continuation lines included."""
-    lines = netlist_text.splitlines()
-    for index, line in enumerate(lines):
+    try:
+        return sizing_decks.subckt_ports(netlist_text, cell_name)
+    except sizing_decks.DeckError as error:
+        raise CycleError(str(error)) from None
+
+
+def instance_lines(netlist_text, cell_name):
+    """The words of every subcircuit instance line inside cell_name's .subckt, continuation lines joined."""
+    inside, found = False, []
+    for line in netlist_text.replace("\n+", " ").splitlines():
         words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell_name.lower():
+        if not words:
             continue
-        ports = words[2:]
-        for follow in lines[index + 1:]:
-            if not follow.startswith("+"):
-                break
-            ports += follow[1:].split()
-        return [port for port in ports if "=" not in port]
-    raise CycleError(f"the netlist defines no .subckt {cell_name}")
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell_name.lower()
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            found.append(words)
+    return found
 
 
 def comparator_nets(ports):
@@ -144,23 +154,14 @@ def pulse_nets(ports):
 
 def phic_gates(netlist, cell):
     """Model, width, length and multiplier of every device of the cell whose gate is on PHIC."""
-    inside, found = False, []
-    for line in netlist.replace("\n+", " ").splitlines():
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell.lower()
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x") and len(words) > 5:
-            gate = words[2].upper()
-            if gate == "PHIC" or gate.startswith("PHIC__"):
-                params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-                if "w" not in params or "l" not in params:
-                    raise CycleError(f"{cell}: the PHIC device {words[0]} has no size")
-                found.append((words[5], params["w"], params["l"], params.get("m", "1")))
+    found = []
+    for words in instance_lines(netlist, cell):
+        gate = words[2].upper() if len(words) > 5 else ""
+        if gate == "PHIC" or gate.startswith("PHIC__"):
+            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            if "w" not in params or "l" not in params:
+                raise CycleError(f"{cell}: the PHIC device {words[0]} has no size")
+            found.append((words[5], params["w"], params["l"], params.get("m", "1")))
     if not found:
         raise CycleError(f"{cell} has no device with its gate on PHIC")
     return found

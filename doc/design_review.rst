@@ -737,7 +737,8 @@ pending fix ``planned:fix:trim_bias``.
 Review of the mirror-foot trim scheme
 -------------------------------------
 
-The mirror-foot trim scheme was reviewed before it is drawn. It has an
+Before the mirror-foot trim scheme was drawn, a reader who had no part in it
+simulated the cases below, and no others. It has an
 injection device over an enable in each branch, one PHIC foot switch a side, a
 hold pfet on each middle node, an in-cell mirror bias with a MOS reservoir on
 VB, and a PHIC that rises at the falling CLK edge and falls 200 ps after the
@@ -752,8 +753,11 @@ the preceding decision was at +200 mV unless a row says otherwise. Energy was
 counted as the positive part of each source's current over eight decisions at
 +50 and -50 mV. The rules cited are those of the architecture, section
 Comparator Qi. The decks ran in a scratch folder outside the repository and
-are not committed, so every figure below is this review's reading and not a
-project run. None of these faults is fixed yet.
+were not kept, so no make target reruns them: every figure below is this
+review's reading and not a project run, and ``signoff/pending`` holds the
+row ``planned:study:trim_reviews`` until the cases are decks of the project.
+The figures that the benches now measure are in the section The reset-tap
+trim as drawn. None of these faults is fixed yet.
 
 .. list-table::
    :header-rows: 1
@@ -958,7 +962,8 @@ within 80 ns of a 10 ns supply ramp at ss -40 C.
 Review of the reset-tap trim scheme
 -----------------------------------
 
-The reset-tap trim scheme was reviewed before it is drawn. Each output has a
+Before the reset-tap trim scheme was drawn, a reader who had no part in it
+simulated the cases below, and no others. Each output has a
 pfet tap gated by CLK, an nfet switch gated by PHIC, and 31 branches that
 mirror an in-cell diode fed by a long pfet source, so the enabled branches
 draw current from the output through its precharge switch while CLK is low.
@@ -978,8 +983,11 @@ timing, supply resistance, floating input plates and input common mode.
 Thresholds were found by the search of the project's bench code, run from
 copies of it. The rules cited are those of the architecture, section
 Comparator Qi. The decks ran in a scratch folder outside the repository and
-are not committed, so every figure below is this review's reading and not a
-project run. Energy was counted as the positive part of each source's charge
+were not kept, so no make target reruns them: every figure below is this
+review's reading and not a project run, and ``signoff/pending`` holds the
+row ``planned:study:trim_reviews`` until the cases are decks of the project.
+The figures that the benches now measure are in the section The reset-tap
+trim as drawn. Energy was counted as the positive part of each source's charge
 over four decisions at +200 and -200 mV after six settling cycles, and the
 ideal PHIC costs nothing in it. Extracted netlists, the generator's extracted
 netlist, mismatch sweeps at corners other than tt 27 C, and a widened tap and

@@ -236,3 +236,10 @@ def test_each_command_prints_its_figures(name, monkeypatch, capsys):
                 "trim": {"range_positive_mv", "range_negative_mv", "step_max_mv", "reversals"},
                 "history": {"memory_mv", "phic_low_mv"}}[name]
     assert expected <= names and simulated > 0
+
+
+@pytest.mark.parametrize("figures", [{"errors": None}, {}])
+def test_emit_refuses_a_missing_figure(figures, capsys):
+    print(f"figures {figures}", flush=True)
+    with pytest.raises(cycles.CycleError, match="gave no errors"):
+        bench.emit("kt_comparator_q4", figures, ("errors",))

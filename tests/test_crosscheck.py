@@ -328,8 +328,8 @@ def test_netlist_without_the_pulse_generator_fails(tmp_path):
                             "--out", str(tmp_path / "runs")]) == 1
 
 
-# verdicts on the figures of the ss_cold run, two of them listed misses: `python3 benches/crosscheck.py all --header
-# /tmp/crosscheck/header.spice --netlist /tmp/crosscheck/cells.spice --out /tmp/crosscheck/runs`
+# verdicts on the figures of the ss_cold run of `make crosscheck` (Benches guide, section Second readings), two
+# of them listed misses
 
 @pytest.mark.xfail(strict=False, reason="ss_cold: the search's pair mixes a decision after OUTN and one after OUTP, "
                    "whose thresholds lie 1.59 mV apart at code +16, so its 30.11 mV is 0.83 mV above the 29.28 mV "

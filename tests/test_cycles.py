@@ -568,3 +568,13 @@ def test_timed_pair_keeps_its_step():
     program_inputs = [r.difference for r in (run.readings[above], run.readings[below])]
     print(f"last pair's differentials {program_inputs}", flush=True)
     assert program_inputs[1] - program_inputs[0] == pytest.approx(0.02, abs=1e-6)
+
+
+def test_instance_lines_of_one_subcircuit():
+    # a continued instance line is joined, and devices of another subcircuit are left out
+    print("two subcircuits, one instance line continued", flush=True)
+    text = (".subckt kt_a A B\nX1 A B 0 0 sky130_fd_pr__nfet_01v8\n+ w=1 l=0.15\n.ends\n"
+            ".subckt kt_b A\nX2 A A 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    assert cycles.instance_lines(text, "kt_a") == [["X1", "A", "B", "0", "0", "sky130_fd_pr__nfet_01v8", "w=1",
+                                                    "l=0.15"]]
+    assert cycles.instance_lines(text, "kt_none") == []
