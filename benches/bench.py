@@ -244,12 +244,16 @@ BENCHES = {"decision": decision, "trim": trim, "history": history}
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: bench.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+    cells = argv[1:]
+    if not argv or argv[0] not in BENCHES or (cells and argv[0] != "decision") \
+            or any(cell not in COMPARATORS for cell in cells):
+        print(f"usage: bench.py {{{'|'.join(BENCHES)}}}, or bench.py decision [COMPARATOR ...]", file=sys.stderr)
         return 2
     start = time.monotonic()
     try:
-        simulated = BENCHES[argv[0]](*environment())
+        # run the decision bench on the named comparators only, where some are named
+        extra = {"cells": cells} if cells else {}
+        simulated = BENCHES[argv[0]](*environment(), **extra)
     except (CycleError, runner.RunError) as error:
         print(f"bench.py: {error}", file=sys.stderr)
         return 1

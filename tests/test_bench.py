@@ -199,6 +199,33 @@ def test_command_refuses_an_unknown_bench():
     assert done.returncode == 2
 
 
+@pytest.mark.parametrize("words", [["trim", "kt_comparator_q4"], ["decision", "kt_comparator_q8"],
+                                   ["decision", "nokit_comparator"]])
+def test_command_refuses_a_cell_it_has_no_use_for(words):
+    print(f"bench.py {' '.join(words)}", flush=True)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "bench.py"), *words], capture_output=True,
+                          text=True)
+    assert done.returncode == 2 and "usage" in done.stderr
+
+
+def test_decision_on_named_cells_only(monkeypatch, capsys):
+    # the stand-ins record which cells the decision bench asked for
+    asked = []
+
+    def stand(folder, header, text, cell, vdd, include=None):
+        asked.append(cell)
+        made = Stand(lambda code: 0.2 + 1.5 * code)
+        made.simulated_ns = 10.0
+        return made
+
+    monkeypatch.setattr(bench, "Bench", stand)
+    monkeypatch.setattr(bench, "environment", lambda: ("folder", [], "", "", VDD))
+    assert bench.main(["decision", "kt_comparator_q4"]) == 0
+    print(capsys.readouterr().out, flush=True)
+    print(f"cells run: {asked}", flush=True)
+    assert asked == ["kt_comparator_q4"]
+
+
 def test_command_with_a_missing_netlist_fails(tmp_path):
     print("bench.py decision with a header but no netlist file", flush=True)
     header = tmp_path / "header.spice"
