@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from kurtile import circuit, netlist, tech as techmod
-from kurtile.cells import comparator, pulse
+from kurtile.cells import blocks, comparator, pulse
 from kurtile.primitives import interp_pair, unit_mos
 
 FOLDERS = ("gds", "netlists", "prelayout", "reports")
@@ -26,6 +26,8 @@ def cells():
     table += [(circuit.interp_pair(i), interp_pair.draw) for i in range(1, 8)]
     table += [(circuit.comparator(i), comparator.draw) for i in range(1, 8)]
     table.append((circuit.pulse(), pulse.draw))
+    table += [(circuit.diff_pair(), blocks.draw_diff_pair), (circuit.latch(), blocks.draw_latch),
+              (circuit.trim_bank(), blocks.draw_trim_bank), (circuit.inverter(), pulse.draw)]
     return table
 
 

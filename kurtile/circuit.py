@@ -223,3 +223,45 @@ def pulse(sizes=None, name="kt_pulse"):
         add(f"MC{stage}N", "nfet", y, a, "VSS", n)
         add(f"MC{stage}P", "pfet", y, a, "VDD", p)
     return Circuit(name=name, ports=["VDD", "VSS", "CLK", "PHIC"], devices=devices)
+
+
+def latch(sizes=None, name="kt_latch", tap=True):
+    """The comparator's latch block: cross-coupled pairs, precharge switches, output inverters and reset taps."""
+    sizes = sizes or ComparatorSizes()
+    whole = comparator(4, sizes, bias=False)
+    kept = {"MN1", "MN2", "MP1", "MP2", "MR1", "MR2", "MR3", "MR4", "MOPN", "MOPP", "MONN", "MONP"}
+    if tap:
+        kept |= {"MSP", "MSN"}
+    devices = [d for d in whole.devices if d.name in kept]
+    ports = ["VDD", "VSS", "CLK", "OP", "ON", "DP", "DN", "OUTP", "OUTN"] + (["YP", "YN"] if tap else [])
+    return Circuit(name=name, ports=ports, devices=devices)
+
+
+def diff_pair(sizes=None, name="kt_diff_pair"):
+    """The latch's NMOS cross-coupled pair on its own, in common centroid."""
+    sizes = sizes or ComparatorSizes()
+    size = sizes.latch_n
+    devices = [Device("MN1", "nfet", "OP", "ON", "DP", "VSS", size.w, size.l, size.fingers),
+               Device("MN2", "nfet", "ON", "OP", "DN", "VSS", size.w, size.l, size.fingers)]
+    return Circuit(name=name, ports=["OP", "ON", "DP", "DN", "VSS"], devices=devices)
+
+
+def trim_bank(sizes=None, name="kt_trim_bank"):
+    """One side's reset-tap trim bank: 31 branches from ZP through an injection device and an enable to VSS."""
+    sizes = sizes or ComparatorSizes()
+    devices = []
+    for j, enable in enumerate(trim_ports("P"), start=1):
+        devices.append(Device(f"MIP{j}", "nfet", "ZP", "VB", f"XP{j}", "VSS", sizes.inject.w, sizes.inject.l,
+                              sizes.inject.fingers))
+        devices.append(Device(f"MEP{j}", "nfet", f"XP{j}", enable, "VSS", "VSS", sizes.enable.w, sizes.enable.l,
+                              sizes.enable.fingers))
+    return Circuit(name=name, ports=["ZP", "VB", "VSS"] + trim_ports("P"), devices=devices)
+
+
+def inverter(n=None, p=None, name="kt_inverter"):
+    """One inverter, sized as the comparator's output buffers unless given."""
+    sizes = ComparatorSizes()
+    n, p = n or sizes.inverter_n, p or sizes.inverter_p
+    devices = [Device("MC1N", "nfet", "Y", "A", "VSS", "VSS", n.w, n.l, n.fingers),
+               Device("MC1P", "pfet", "Y", "A", "VDD", "VDD", p.w, p.l, p.fingers)]
+    return Circuit(name=name, ports=["VDD", "VSS", "A", "Y"], devices=devices)

@@ -370,18 +370,13 @@ def draw(circ, tech=None, sizes=None):
 
     # run lines between blocks
     lines = latch.LINES
-    mirror = {"TAIL": "TAIL", "DN": "DP", "DP": "DN", "OP": "ON", "ON": "OP", "OUTP": "OUTN"}
     ends = {"nmos": nmos_dx + nmos.x_lo, "pmos": pmos_dx + pmos.x_lo}
     runs = [("TAIL", 0, tail_dx + tail.x_hi, pair_dx + pair.tail_x[0] + 200),
             ("DN", lines["DN"], pair_dx + pair.ends["DN"] - 300, ends["nmos"]),
             ("DP", -lines["DN"], pair_dx + pair.ends["DP"] - 300, ends["nmos"]),
             ("DP", lines["DP"], pair_dx + pair.ends["DP"] - 300, ends["pmos"]),
             ("DN", -lines["DP"], pair_dx + pair.ends["DN"] - 300, ends["pmos"])]
-    for net in ("OP", "ON", "OUTP"):
-        runs.append((net, lines[net], nmos_dx + nmos.x_hi, ends["pmos"]))
-        runs.append((mirror[net], -lines[net], nmos_dx + nmos.x_hi, ends["pmos"]))
-    for y in (shield, -shield):
-        runs.append(("VSS", y, nmos_dx + nmos.x_hi, pmos_ring.left - 300))
+    latch_geometry = join_latch(cv, nmos, nmos_dx, pmos, pmos_dx, pmos_ring, taps)
     for y in (tracks["VB"], -tracks["VB"]):
         runs.append(("VB", y, bias_p_dx + bias_p.x_hi, bias_n_dx + bias_n.x_lo))
     if trim.pulled:
@@ -392,13 +387,10 @@ def draw(circ, tech=None, sizes=None):
     for net, y, x1, x2 in runs:
         cv.box("met2", x1, y - 130, x2, y + 130, net)
 
-    # draw the clock line
+    # run the clock line from the tail to the latch
     clock_left = tail_dx + tail.column_x["CLK"]
-    clocks = [pmos_dx + x for net, x in pmos.columns if net == "CLK"]
-    clock_right = max(clocks + [pmos_dx + x for _, x in pmos.columns])
-    for x in [clock_left] + clocks:
-        via_stack(cv, x, 0, "met3", "met4", "CLK")
-    cv.box("met4", clock_left - 165, -165, clock_right + 165, 165, "CLK")
+    via_stack(cv, clock_left, 0, "met3", "met4", "CLK")
+    cv.box("met4", clock_left - 165, -165, latch_geometry["clock_x"][0] + 165, 165, "CLK")
 
     # join the PHIC stacks
     phic = [bias_n_dx + bias_n.column_x["PHIC"]] + ([pull_dx + pull.column_x["PHIC"]] if trim.pulled else [])
@@ -493,8 +485,7 @@ def draw(circ, tech=None, sizes=None):
         if line + 130 + cv.tech.nm("m2.2") > ring.bottom:
             raise DrawError("the Y lines find no room between the axis blocks and the branch rows")
         x_switch = bias_n_dx + bias_n.column_x["YP"]
-        x_tap = pmos_dx + pmos.column_x["YP"]
-        via_stack(cv, x_tap, -latch.TAP_LINE, "met2", "met3", "YN")
+        x_tap = latch_geometry["tap_x"]
         for net, sign in (("YP", 1), ("YN", -1)):
             for x, y in ((x_switch, tracks["YP"]), (x_tap, latch.TAP_LINE)):
                 cv.box("met3", x - 165, min(sign * y, sign * line) - 180, x + 165, max(sign * y, sign * line) + 180,
@@ -556,7 +547,40 @@ def draw(circ, tech=None, sizes=None):
     # label the ports
     cv.label("met4", phic[0] - 165, -165, phic[0] + 165, 165, "PHIC")
     cv.label("met4", clock_left - 165, -165, clock_left + 165, 165, "CLK")
+    return cv, finish_report(cv, circ.name, tallies)
+
+
+def join_latch(cv, nmos, nmos_dx, pmos, pmos_dx, pmos_ring, tap):
+    """Join the latch's NMOS and PMOS blocks: outputs and shields between them, the clock columns, OUTP and OUTN.
+
+    Returns the x of the clock columns and of the tap's Y column.
+    """
+    lines = latch.LINES
+    mirror = {"OP": "ON", "ON": "OP", "OUTP": "OUTN"}
+    start, end = nmos_dx + nmos.x_hi, pmos_dx + pmos.x_lo
+
+    # run the outputs and the shields between them
+    for net in ("OP", "ON", "OUTP"):
+        for name, y in ((net, lines[net]), (mirror[net], -lines[net])):
+            cv.box("met2", start, y - 130, end, y + 130, name)
+    for y in (lines["SHIELD"], -lines["SHIELD"]):
+        cv.box("met2", start, y - 130, pmos_ring.left - 300, y + 130, "VSS")
+
+    # join the clock columns on met4
+    clocks = [pmos_dx + x for net, x in pmos.columns if net == "CLK"]
+    clock_right = max(clocks + [pmos_dx + x for _, x in pmos.columns])
+    for x in clocks:
+        via_stack(cv, x, 0, "met3", "met4", "CLK")
+    cv.box("met4", min(clocks) - 165, -165, clock_right + 165, 165, "CLK")
+
+    # take YN up to met3 beside YP's column
+    tap_x = None
+    if tap:
+        tap_x = pmos_dx + pmos.column_x["YP"]
+        via_stack(cv, tap_x, -latch.TAP_LINE, "met2", "met3", "YN")
+
+    # name the buffered outputs
     out_x = pmos_dx + pmos.x_hi - 400
     for net, y in (("OUTP", lines["OUTP"]), ("OUTN", -lines["OUTP"])):
         cv.label("met2", out_x - 260, y - 130, out_x, y + 130, net)
-    return cv, finish_report(cv, circ.name, tallies)
+    return {"clock_x": sorted(clocks), "tap_x": tap_x}

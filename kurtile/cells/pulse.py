@@ -17,7 +17,7 @@ class Column:
     pmos: list
     levels: dict
     output: str
-    clock: int = None                   # x of the CLK line, for a gate with a CLK input
+    clock: int = None                   # x of the input line, for a gate on the first input
     line: int = None                    # x of the output's line
     edges: dict = field(default_factory=dict)
 
@@ -142,13 +142,18 @@ class _Block:
             for net, level in column.levels.items():
                 heads = [row.x_first + k * row.rules.pitch for row in self.islands(column)
                          for k, (_, gate) in enumerate(row.fingers) if gate == net]
-                source = column.clock if net == "CLK" else self.source(net)
+                source = column.clock if column.clock is not None and net == self.clock else self.source(net)
                 y = self.bus_y(edge, level)
                 bus_h = self.islands(column)[0].rules.bus_h
                 left = min(source - self.m1_reach, heads[0] - self.head_reach)
                 right = max(source + self.m1_reach, heads[-1] + self.head_reach)
                 cv.box("met1", left, y - bus_h // 2, right, y + bus_h // 2, net)
                 cv.centred("via", source, y, self.via, self.via)
+
+    @property
+    def clock(self):
+        """The first gate's input, which no gate drives."""
+        return self.columns[0].nmos[0].fingers[0][1]
 
     def source(self, net):
         return next(column.line for column in self.columns if column.output == net)
@@ -200,12 +205,13 @@ def draw(circ, tech=None):
     # place the gates
     _place(columns, t, l)
 
-    # set the CLK lines
-    # The first gate's CLK line stands one pitch left of it, the NAND2's over its first strip.
+    # set the input lines: CLK of the generator, or A of a lone inverter
+    # The first gate's input line stands one pitch left of it, a NAND2's CLK line over its first strip.
     first = columns[0].nmos[0]
+    clock = first.fingers[0][1]
     columns[0].clock = strip_x(first.rules, first, 0) - first.rules.pitch
     for column in columns[1:]:
-        if "CLK" in column.levels:
+        if clock in column.levels:
             column.clock = strip_x(column.nmos[0].rules, column.nmos[0], 0)
 
     # draw the NMOS row
@@ -249,22 +255,22 @@ def draw(circ, tech=None):
         cv.box("met2", x - half, column.edges["nfet"] - nmos.m2_reach, x + half,
                column.edges["pfet"] + nmos.m2_reach, column.output)
 
-    # join CLK on met3 where more than one gate takes it
+    # join the input on met3 where more than one gate takes it
     middle = snap((n_ring.top + p_ring.bottom) // 2)
     clocked = [column for column in columns if column.clock is not None]
     for column in clocked:
         x = column.clock
-        low, high = nmos.bus_y(0, column.levels["CLK"]), pmos.bus_y(p_edge, column.levels["CLK"])
-        cv.box("met2", x - half, low - nmos.m2_reach, x + half, high + nmos.m2_reach, "CLK")
+        low, high = nmos.bus_y(0, column.levels[clock]), pmos.bus_y(p_edge, column.levels[clock])
+        cv.box("met2", x - half, low - nmos.m2_reach, x + half, high + nmos.m2_reach, clock)
     xs = sorted(column.clock for column in clocked)
     if len(xs) > 1:
         width = t.nm("m3.1")
         for x in xs:
-            via_stack(cv, x, middle, "met2", "met3", "CLK")
-        cv.box("met3", xs[0] - width // 2, middle - width // 2, xs[-1] + width // 2, middle + width // 2, "CLK")
-        cv.label("met3", xs[0] - width // 2, middle - width // 2, xs[0] + width // 2, middle + width // 2, "CLK")
+            via_stack(cv, x, middle, "met2", "met3", clock)
+        cv.box("met3", xs[0] - width // 2, middle - width // 2, xs[-1] + width // 2, middle + width // 2, clock)
+        cv.label("met3", xs[0] - width // 2, middle - width // 2, xs[0] + width // 2, middle + width // 2, clock)
     else:
-        cv.label("met2", xs[0] - half, middle - half, xs[0] + half, middle + half, "CLK")
+        cv.label("met2", xs[0] - half, middle - half, xs[0] + half, middle + half, clock)
 
     # label the ports
     x = columns[-1].line
