@@ -10,7 +10,7 @@ COMPARATORS := $(foreach i,1 2 3 4 5 6 7,kt_comparator_q$(i))
 SOURCES := $(shell find kurtile -name '*.py')
 BUILT := build/.built
 
-.PHONY: all build signoff test pytest sweep rules symmetry sizing sizing-smoke crosscheck clean
+.PHONY: all build signoff test pytest sweep rules symmetry nodecap sizing sizing-smoke crosscheck clean
 
 all: build
 
@@ -29,7 +29,7 @@ signoff: $(BUILT)
 test: $(BUILT)
 	$(PYTHON) -m pytest
 	$(RUN)
-	$(MAKE) rules symmetry
+	$(MAKE) rules symmetry nodecap
 	@echo "open work (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
@@ -41,6 +41,13 @@ rules: $(BUILT)
 symmetry: $(BUILT)
 	$(SIGNOFF) extract $(CONFIG) $(COMPARATORS)
 	$(PYTHON) -m kurtile.symmetry $(foreach c,$(COMPARATORS),build/extracted/$(c).spice)
+
+# extracted wiring of OP, ON, DP, DN, TAIL, CLK and PHIC of every comparator against its budget, with the
+# device capacitance and a hand estimate of the energy by part; nodes over budget are listed misses
+nodecap: $(BUILT)
+	$(SIGNOFF) extract $(CONFIG) $(COMPARATORS)
+	$(PYTHON) -m kurtile.nodecap --list-misses signoff/nodecap.misses \
+		$(foreach c,$(COMPARATORS),build/extracted/$(c).spice)
 
 # random unit MOS draws, each DRC and LVS clean
 sweep:

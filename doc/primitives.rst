@@ -16,9 +16,11 @@ that names what is missing.
 Cells
 -----
 
-``make build`` draws 16 cells, and each is signed off on its own. Areas are
+``make build`` draws 21 cells, and each is signed off on its own. Areas are
 the bounding boxes of the cells as the build draws them with the library's
-input unit of two 0.8/0.18 um fingers.
+input unit of two 0.8/0.18 um fingers, from the ``signoff run`` of the
+layout commit that added the last four (DRC, LVS and R and C extraction of
+all 21 cells).
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +37,31 @@ input unit of two 0.8/0.18 um fingers.
    * - ``kt_interp_pair_1`` to ``kt_interp_pair_7``
      - the 32 input fingers of comparator Qi with end dummies in a p-tap guard
        ring, 139.5 um\ :sup:`2` each
+   * - ``kt_diff_pair``
+     - the latch's NMOS cross-coupled pair (MN1 and MN2, 16 fingers of
+       0.5/0.15 um each) in ABBA and BAAB rows about the axis, a met3 column
+       joining each of OP, ON, DP and DN, in a p-tap guard ring,
+       122.8 um\ :sup:`2`
+   * - ``kt_latch``
+     - the comparator's latch block: the NMOS block (cross-coupled pair and the
+       output inverters' NMOS) and the PMOS block (cross-coupled PMOS,
+       precharge switches, the inverters' PMOS and the two reset taps), each
+       in its own ring, joined as the comparator joins them, with DP and DN
+       brought to two columns on the left, 421.5 um\ :sup:`2`
+   * - ``kt_trim_bank``
+     - one side's 31 trim branches (injection device over enable switch, one
+       finger each, 0.42/0.15 um) in a p-tap guard ring, with the node track
+       ZP, the bias line VB and the enable lines TP1 to TP31,
+       137.0 um\ :sup:`2`
+   * - ``kt_inverter``
+     - an inverter sized as the comparator's output buffers (four fingers of
+       0.5/0.15 um a side), drawn by the pulse generator's column drawing,
+       24.4 um\ :sup:`2`
    * - ``kt_comparator_q1`` to ``kt_comparator_q7``
-     - comparator Qi with its trim branches and bias, 2271.1 um\ :sup:`2` each
-       (Comparator guide)
+     - comparator Qi with its trim branches and bias, 1629.2 um\ :sup:`2`
+       each (Comparator guide)
+   * - ``kt_pulse``
+     - the PHIC generator, 43.0 um\ :sup:`2` (PHIC pulse guide)
 
 The report
 ----------
@@ -164,21 +188,30 @@ An index outside 1 to 7, an odd finger count, unequal sides or a finger under
 Blocks of the comparator
 ------------------------
 
-The comparator cell is drawn from further primitives that have no cell of
-their own yet. ``diff_pair.py`` gives the ABBA/BAAB islands of a
-common-centroid pair, ``latch.py`` the NMOS and PMOS blocks of the StrongARM
-latch with the precharge switches and the output inverters, ``trim_array.py``
-the row of 31 trim branches of one output and ``gates.py`` the inverter
-halves that keep a mirrored row symmetric. All of them are built on the
-shared-diffusion rows of ``rows.py``. Their own cells are on the pending list
-(``planned:cell:kt_diff_pair``, ``planned:cell:kt_latch``,
-``planned:cell:kt_trim_array`` and ``planned:cell:kt_inverter``).
+The comparator is placed from cells of its own. Its GDS holds the input
+pair (``kt_interp_pair_i_core``), the latch (``kt_latch_core``) and the P
+side's trim bank (``kt_trim_bank_core``) as instances, and the N side's bank
+is the same cell placed mirrored about the axis. A core cell holds the same
+shapes as the block of the signed-off primitive cell without its labels,
+because a comparator's ports must be labelled in its own top cell. The
+drawing refuses a mirrored instance unless its shapes equal, layer by layer,
+the N bank that the circuit description asks for. The bias, the clocked tail
+and the bias reservoir are drawn in the comparator's own cell.
+
+``diff_pair.py`` gives the ABBA/BAAB islands of a common-centroid pair,
+``latch.py`` the NMOS and PMOS blocks of the StrongARM latch with the
+precharge switches and the output inverters, ``trim_array.py`` the row of 31
+trim branches of one output and ``gates.py`` the inverter halves that keep a
+mirrored row symmetric. All of them are built on the shared-diffusion rows
+of ``rows.py``. In the comparator the output inverters stay at the ends of
+the latch rows, where they keep each row symmetric, so ``kt_inverter`` is
+signed off on its own and is not placed in the comparator.
 
 Sign-off
 --------
 
 ``signoff run signoff/kurtile.toml`` checks DRC (the PDK's KLayout deck and
-Magic's full rules), LVS with sizes and pins, and extraction of all 16 cells.
+Magic's full rules), LVS with sizes and pins, and R and C extraction of all 21 cells.
 It also runs the decision and interpolation benches on the seven extracted
 comparators (Benches guide) and the planted faults. Every item of the
 specification whose cell or bench is not built yet, and every row that is

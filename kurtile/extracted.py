@@ -135,21 +135,37 @@ def read(path, cell=None):
     return {"name": name, "ports": ports, "devices": devices, "caps": caps, "resistors": resistors}
 
 
+def net_of(node):
+    """The net of a node: R and C extraction names the pieces of net OP op__a_7471_824t24 and the like."""
+    net = node.split("__", 1)[0]
+    if not net:
+        raise ExtractedError(f"node {node!r} names no net")
+    return net
+
+
 def net_capacitance_ff(netlist):
-    """Total capacitance on each net, every capacitor counted at both ends, in fF."""
+    """Total capacitance on each net, every capacitor counted at both ends, in fF.
+
+    The pieces of a net count as the net, and a capacitor between two pieces
+    of one net loads no net.
+    """
     totals = {}
     for first, second, farads in netlist["caps"]:
-        for net in {first, second}:
+        nets = {net_of(first), net_of(second)}
+        if len(nets) == 1 and first != second:
+            continue
+        for net in nets:
             totals[net] = totals.get(net, 0.0) + farads * 1e15
     return totals
 
 
 def net_diffusion_um2(netlist):
-    """Source and drain area on each net, summed over devices, in um2."""
+    """Source and drain area on each net, summed over devices and over the pieces of a net, in um2."""
     totals = {}
     for device in netlist["devices"]:
         for terminal, key in (("d", "ad"), ("s", "as")):
             if key not in device:
                 raise ExtractedError(f"{device['name']} has no {key}")
-            totals[device[terminal]] = totals.get(device[terminal], 0.0) + device[key]
+            net = net_of(device[terminal])
+            totals[net] = totals.get(net, 0.0) + device[key]
     return totals

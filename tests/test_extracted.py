@@ -126,3 +126,27 @@ def test_device_without_ad(cases):
     netlist = extracted.read(cases / "extracted_missing_ad.spice", cell="kt_small")
     with pytest.raises(ExtractedError, match="has no ad"):
         extracted.net_diffusion_um2(netlist)
+
+
+def test_pieces_of_a_net_count_as_the_net(folder):
+    netlist = extracted.read(folder / "pieces.spice", cell="kt_pieces")
+    caps = extracted.net_capacitance_ff(netlist)
+    areas = extracted.net_diffusion_um2(netlist)
+    print(f"capacitance {caps}, diffusion {areas}", flush=True)
+
+    # the 9 fF between two pieces of A loads no net
+    assert caps == pytest.approx({"A": 2.25, "B": 0.25, "VSS": 2.0})
+    assert areas == pytest.approx({"A": 0.4, "VSS": 0.25})
+
+
+@pytest.mark.parametrize("node, net", [("op__a_7471_824t24", "op"), ("CLK__label71xt22", "CLK"), ("VSS", "VSS"),
+                                       ("a__b__c", "a")])
+def test_net_of_a_node(node, net):
+    print(f"{node} -> {extracted.net_of(node)}", flush=True)
+    assert extracted.net_of(node) == net
+
+
+def test_node_without_a_net_refused():
+    print("a node named __x", flush=True)
+    with pytest.raises(ExtractedError, match="names no net"):
+        extracted.net_of("__x")

@@ -354,14 +354,17 @@ def draw(circ, tech=None, sizes=None):
                                                     ties=[("VSS", (tracks["VSS"], -tracks["VSS"]))])
     tail, tail_dx, tail_ring = assembly.place(lambda c, t: _tail(c, sizes, t), "nfet", "VSS",
                                               ties=[("VSS", (TRACK_PITCH, -TRACK_PITCH))], label=True)
-    pair, pair_dx, pair_ring = assembly.place(
-        lambda c, t: interp_pair.draw_into(c, pair_circuit, t, labels=("VUP", "VUN", "VLP", "VLN")),
-        "nfet", "VSS", own_ring=True)
+    with cv.child(f"{pair_circuit.name}_core"):
+        pair, pair_dx, pair_ring = assembly.place(
+            lambda c, t: interp_pair.draw_into(c, pair_circuit, t, labels=("VUP", "VUN", "VLP", "VLN")),
+            "nfet", "VSS", own_ring=True)
     shield = latch.LINES["SHIELD"]
-    nmos, nmos_dx, nmos_ring = assembly.place(lambda c, t: latch.draw_nmos(c, sizes, t), "nfet", "VSS",
-                                              ties=[("VSS", (0, shield, -shield))])
-    pmos, pmos_dx, pmos_ring = assembly.place(lambda c, t: latch.draw_pmos(c, sizes, t, tap=trim.tap), "pfet",
-                                              "VDD", ties=[("VDD", (0, shield, -shield))], label=True)
+    with cv.child("kt_latch_core"):
+        nmos, nmos_dx, nmos_ring = assembly.place(lambda c, t: latch.draw_nmos(c, sizes, t), "nfet", "VSS",
+                                                  ties=[("VSS", (0, shield, -shield))])
+        pmos, pmos_dx, pmos_ring = assembly.place(lambda c, t: latch.draw_pmos(c, sizes, t, tap=trim.tap),
+                                                  "pfet", "VDD", ties=[("VDD", (0, shield, -shield))], label=True)
+        latch_geometry = join_latch(cv, nmos, nmos_dx, pmos, pmos_dx, pmos_ring, taps)
     axis = list(assembly.rings)
     for left, right in ((bias_n_ring, tail_ring), (tail_ring, pair_ring), (pair_ring, nmos_ring)):
         _bridge(cv, left, right, "VSS")
@@ -376,7 +379,6 @@ def draw(circ, tech=None, sizes=None):
             ("DP", -lines["DN"], pair_dx + pair.ends["DP"] - 300, ends["nmos"]),
             ("DP", lines["DP"], pair_dx + pair.ends["DP"] - 300, ends["pmos"]),
             ("DN", -lines["DP"], pair_dx + pair.ends["DN"] - 300, ends["pmos"])]
-    latch_geometry = join_latch(cv, nmos, nmos_dx, pmos, pmos_dx, pmos_ring, taps)
     for y in (tracks["VB"], -tracks["VB"]):
         runs.append(("VB", y, bias_p_dx + bias_p.x_hi, bias_n_dx + bias_n.x_lo))
     if trim.pulled:
@@ -414,12 +416,15 @@ def draw(circ, tech=None, sizes=None):
         x_first = snap(min(columns_x) - 1000 - width + trim_rules.end + trim_rules.l // 2)
     land_x = x_first - LAND
     # Draw the N stack as the P stack's mirror image, unshifted, because that balances OP and ON best.
-    stacks = {}
+    # Place the N bank as a mirrored instance of the P bank's cell, which holds its exact mirror image.
+    stacks, bank = {}, None
     for side, output, sign in (("P", "OP", 1), ("N", "ON", -1)):
         node, foot = (f"Z{side}", "VSS") if taps else (output, f"F{side}")
-        with cv.placed(dy=sign * row_y, mirror_y=sign < 0):
+        drawing = cv.child("kt_trim_bank_core") if bank is None else cv.mirrored_child(bank)
+        with drawing as made, cv.placed(dy=sign * row_y, mirror_y=sign < 0):
             stacks[side] = trim_array.draw(cv, sizes, tallies, side, circuits.TRIM_BRANCHES, node, foot, x_first,
                                            reach_to, land_x, RING_GAP, hold=not taps)
+        bank = bank or made
     stack = stacks["P"]
     ring = kdb.Box(stack.ring.left, row_y + stack.ring.bottom, stack.ring.right, row_y + stack.ring.top)
     rings = {"P": ring, "N": _mirror(ring)}

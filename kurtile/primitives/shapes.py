@@ -65,6 +65,8 @@ class Canvas:
         self.frame = (0, 1, 0, 1)
         self.diffusion = kdb.Region()
         self.drawn = []
+        # cell that shapes go into while a block is drawn as a cell of its own
+        self.target = None
 
     def _x(self, x):
         dx, sx, _, _ = self.frame
@@ -84,6 +86,51 @@ class Canvas:
             yield self
         finally:
             self.frame = saved
+
+    @contextmanager
+    def child(self, name):
+        """Draw a block into a cell of its own, placed here as an instance at the block's left edge.
+
+        Everything drawn meanwhile is kept in this canvas's nets, gates and
+        boxes as if drawn here; labels stay in this cell, where the ports are.
+        """
+        if self.target is not None:
+            raise DrawError(f"{name}: a block's cell can't hold another block's cell")
+        cell = self.layout.create_cell(name)
+        self.target = cell
+        try:
+            yield cell
+        finally:
+            self.target = None
+        left = cell.bbox().left
+        cell.transform(kdb.Trans(-left, 0))
+        self.cell.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(left, 0)))
+
+    @contextmanager
+    def mirrored_child(self, cell):
+        """Draw a block for the books only, and place the mirror of a drawn cell about the axis in its stead.
+
+        The block drawn inside must be the exact mirror image of the cell, as
+        the other side of a symmetric pair is; its nets and gates are kept.
+        """
+        scratch = self.layout.create_cell(f"{cell.name}_mirror_scratch")
+        self.target = scratch
+        try:
+            yield
+        finally:
+            self.target = None
+        # place the mirror where the block was drawn, and refuse it unless both are the same shapes
+        drawn = scratch.bbox()
+        mirror = kdb.Trans(kdb.Trans.M0, 0, 0)
+        placed = cell.bbox().transformed(mirror)
+        trans = kdb.Trans(kdb.Trans.M0, drawn.left - placed.left, drawn.bottom - placed.bottom)
+        for index in self.layout.layer_indexes():
+            ours = kdb.Region(cell.begin_shapes_rec(index)).transformed(trans)
+            if not (ours ^ kdb.Region(scratch.begin_shapes_rec(index))).is_empty():
+                raise DrawError(f"the mirror of {cell.name} differs from the block drawn in its stead "
+                                f"on layer {self.layout.get_info(index)}")
+        self.layout.delete_cell(scratch.cell_index())
+        self.cell.insert(kdb.CellInstArray(cell.cell_index(), trans))
 
     def mark(self):
         """Remember how many shapes are drawn, for the box of what follows."""
@@ -116,7 +163,7 @@ class Canvas:
         if x2 <= x1 or y2 <= y1:
             raise DrawError(f"{layer} box ({x1},{y1},{x2},{y2}) is empty")
         shape = kdb.Box(x1, y1, x2, y2)
-        self.cell.shapes(self._index(self.tech.layers[layer])).insert(shape)
+        (self.target or self.cell).shapes(self._index(self.tech.layers[layer])).insert(shape)
         self.drawn.append(shape)
         if layer == "diff":
             self.diffusion.insert(shape)

@@ -2,13 +2,17 @@
 
 kurtile draws matched SKY130 layout primitives with klayout.db and builds from them the interpolating comparator array of the interpolated subranging ADC of "A 6-bit, 1-GS/s, 9.9-mW, Interpolated Subranging ADC in 65-nm CMOS". Every cell is drawn from a circuit description, and its schematic is written from the same description by a separate netlist writer, so LVS checks that the drawing implements the circuit. The process is sky130A with `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1` at 1.8 V.
 
-The cells built so far are the unit MOS cells, the seven interpolating input pairs, the seven comparators and the PHIC pulse generator, and the decision, trim, history and interpolation benches run on them at six corners. The sizing loop chose the comparator's current sizes and its trim scheme. The CDAC, the array and the other benches are not built yet, and each of them has a row in `signoff/pending`, as does every row of the specification that is missed.
+The cells built so far are the unit MOS cells, the seven interpolating input pairs, the latch, its NMOS pair, a trim bank and an inverter as cells of their own, the seven comparators placed from them and the PHIC pulse generator, and the decision, trim, history and interpolation benches run on them at six corners. The sizing loop chose the comparator's current sizes and its trim scheme. The CDAC, the array and the other benches are not built yet, and each of them has a row in `signoff/pending`, as does every row of the specification that is missed.
 
 | Cell | Contents | Ports |
 |---|---|---|
 | `kt_nmos_unit`, `kt_pmos_unit` | one `nfet_01v8` or `pfet_01v8` of two 0.8/0.18 um fingers, the library's input unit, in its guard ring | D, G, S, B |
 | `kt_interp_pair_1` to `kt_interp_pair_7` | the four input devices of comparator Qi (M1 and M3 of i units, M2 and M4 of 8 - i units, two fingers a unit) with end dummies, in a p-tap ring | DP, DN, TAIL, VUP, VUN, VLP, VLN, VSS |
-| `kt_comparator_q1` to `kt_comparator_q7` | comparator Qi: pair, clocked tail, StrongARM latch, output inverters, and the reset-tap trim (a tap and a PHIC switch on each output, 31 mirrored branches a side and their bias), in guard rings | VDD, VSS, CLK, PHIC, VUP, VUN, VLP, VLN, OUTP, OUTN, TP1 to TP31, TN1 to TN31 |
+| `kt_diff_pair` | the latch's NMOS cross-coupled pair MN1 and MN2 in common centroid, in a p-tap ring | OP, ON, DP, DN, VSS |
+| `kt_latch` | the comparator's latch: cross-coupled NMOS and PMOS, precharge switches, output inverters and the two reset taps, in guard rings | VDD, VSS, CLK, OP, ON, DP, DN, OUTP, OUTN, YP, YN |
+| `kt_trim_bank` | one side's 31 trim branches, injection device over enable switch, in a p-tap ring | ZP, VB, VSS, TP1 to TP31 |
+| `kt_inverter` | an inverter sized as the comparator's output buffers | VDD, VSS, A, Y |
+| `kt_comparator_q1` to `kt_comparator_q7` | comparator Qi: pair, clocked tail, StrongARM latch, output inverters, and the reset-tap trim (a tap and a PHIC switch on each output, 31 mirrored branches a side and their bias), in guard rings; the pair, the latch and both trim banks are placed as instances, the N bank mirrored | VDD, VSS, CLK, PHIC, VUP, VUN, VLP, VLN, OUTP, OUTN, TP1 to TP31, TN1 to TN31 |
 | `kt_pulse` | the PHIC generator: CLK inverted through three inverters, one for all seven comparators | VDD, VSS, CLK, PHIC |
 
 ## Set-up
@@ -60,7 +64,7 @@ Measured on 2 cores (`taskset -c 0,1`) in a clean clone, with an empty HOME and 
 |---|---|
 | `kurtile/tech.py` | layers from the PDK's layer properties, rules from its DRC deck, wiring capacitance from Magic's tech file |
 | `kurtile/primitives/` | `unit_mos.py`, `guard_ring.py`, `interp_pair.py`, `diff_pair.py`, `latch.py`, `trim_array.py`, `gates.py`, the rows and blocks of `rows.py` and the drawing canvas `shapes.py` |
-| `kurtile/cells/comparator.py`, `kurtile/cells/pulse.py` | the comparator cell and the PHIC generator |
+| `kurtile/cells/comparator.py`, `kurtile/cells/pulse.py`, `kurtile/cells/blocks.py` | the comparator cell, the PHIC generator and the primitive cells (latch, NMOS pair, trim bank); `kt_inverter` is drawn by the generator's drawing |
 | `kurtile/equations.py` | the paper's hand equations and the sizing screens |
 | `kurtile/sizing/` | the sizing loop: the space of sizes, the pre-layout decision and kickback decks, the batch ngspice runner, the Optuna study and the second readings of kickback and offset |
 | `kurtile/symmetry.py` | the OP/ON and DP/DN capacitance check on extracted netlists |
