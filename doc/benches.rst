@@ -311,6 +311,80 @@ the pair's current. The step asymmetry (1.83 mV up against 1.10 mV down)
 follows from code 0 read after code -1 (see the history bench).
 ``tests/test_crosscheck.py`` holds both step misses as expected failures.
 
+Node capacitance
+----------------
+
+``make nodecap`` extracts the seven comparators (``signoff extract``, the
+same netlists that ``signoff run`` simulates) and runs ``python3 -m
+kurtile.nodecap`` on them. For OP, ON, DP, DN, the common source node TAIL,
+CLK and PHIC it prints the extracted wiring against the node's budget in the
+architecture (section Comparator Qi), the device capacitance on the node and
+their total. The pieces of a net in an R and C netlist count as the net, and
+a capacitor between two pieces of one net loads nothing. Device capacitance
+is a hand estimate from the extracted device lines: gate area times Cox plus
+the overlap on both sides for every gate on the node, and zero-bias junction
+capacitance (area, sidewall and gate edge, as BSIM4 does with
+``permod = 1``) for every drain and source on it, with the kit's tt
+coefficients of ``nfet_01v8`` and ``pfet_01v8``. A node over its budget
+fails the check unless ``signoff/nodecap.misses`` lists it, and a missing
+node or an unreadable netlist always fails.
+
+On the drawing of attempt 4 (Q4, C-only extraction; Q1 to Q7 agree within
+0.05 fF):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Node
+     - Wiring (fF)
+     - Budget (fF)
+     - Devices (fF)
+     - Total (fF)
+   * - OP, ON
+     - 50.9
+     - 5
+     - 29.4
+     - 80.3
+   * - DP, DN
+     - 31.3
+     - 3
+     - 10.6
+     - 41.9
+   * - TAIL
+     - 14.0
+     - 3
+     - 15.7
+     - 29.7
+   * - CLK
+     - 24.0
+     - 6
+     - 28.6
+     - 52.7
+   * - PHIC
+     - 1.3
+     - 3
+     - 5.8
+     - 7.2
+
+Six of the seven nodes are over budget on every comparator, all 42 of them
+listed misses. The primitives' own wiring estimate, which the sizing loop
+uses before layout, lies within 6 % of the extraction on OP, ON, DP and DN
+and reads 13 % low on TAIL, 18 % low on CLK and 12 % low on PHIC.
+
+The report also gives a hand estimate of the energy a decision, C x VDD x
+swing summed over the parts, with the swings of the design: VDD on DP and
+DN, VDD on the output that falls and 0.6 V on the other, 1.0 V on TAIL,
+VDD on CLK and PHIC, and VDD on the buffer output that switches with its
+10 fF load. For Q4 at 1.8 V it gives DP and DN 271 fJ, TAIL 54 fJ, OP and
+ON 347 fJ, CLK 171 fJ, PHIC 23 fJ and the buffers 72 fJ, 938 fJ in all. It
+leaves out the reset taps' Y and Z nodes, the trim current and bias and
+the crowbar current, and the decision bench measures 1.183 pJ at tt -40 C
+(attempt 4), so the parts it counts make up four fifths of the measured
+energy and a factor of 2 in either would show. The bench does not yet
+report the energy by part from its own runs (pending row
+``planned:bench:energy_by_part``).
+
 Run time
 --------
 
