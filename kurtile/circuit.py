@@ -110,12 +110,14 @@ class ComparatorSizes:
     unit_w: float = UNIT_W
     unit_l: float = UNIT_L
     tail: Size = field(default_factory=lambda: Size(1.0, 0.15, 6))
-    latch_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 16))
-    latch_p: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
-    reset_out: Size = field(default_factory=lambda: Size(0.5, 0.15, 10))
-    reset_drain: Size = field(default_factory=lambda: Size(0.5, 0.15, 2))
-    inverter_n: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
-    inverter_p: Size = field(default_factory=lambda: Size(0.5, 0.15, 4))
+    # Draw the latch rows in 1 um fingers, half as many, because their shorter tracks and buses took
+    # 9 fF off OP and ON and the latch PMOS doubled (attempt 5, Benches guide).
+    latch_n: Size = field(default_factory=lambda: Size(1.0, 0.15, 8))
+    latch_p: Size = field(default_factory=lambda: Size(1.0, 0.15, 4))
+    reset_out: Size = field(default_factory=lambda: Size(1.0, 0.15, 6))
+    reset_drain: Size = field(default_factory=lambda: Size(1.0, 0.15, 2))
+    inverter_n: Size = field(default_factory=lambda: Size(1.0, 0.15, 2))
+    inverter_p: Size = field(default_factory=lambda: Size(1.0, 0.15, 2))
     trim_scheme: str = "reset_tap"
     inject: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))
     enable: Size = field(default_factory=lambda: Size(0.42, 0.15, 1))

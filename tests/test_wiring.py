@@ -15,13 +15,18 @@ from kurtile.primitives.shapes import Canvas, snap
 RELATIVE = 0.01
 ABSOLUTE_FF = 0.01
 
-# the comparator's cases: Q4 with the default sizes and each trim scheme, whatever scheme the defaults name
-SCHEMES = {scheme: dataclasses.replace(circuit.ComparatorSizes(), trim_scheme=scheme)
+# the latch rows of 0.5 um fingers that the comparator's cases were written with, before attempt 5
+LATCH_OF_CASES = {"latch_n": circuit.Size(0.5, 0.15, 16), "latch_p": circuit.Size(0.5, 0.15, 4),
+                  "reset_out": circuit.Size(0.5, 0.15, 10), "reset_drain": circuit.Size(0.5, 0.15, 2),
+                  "inverter_n": circuit.Size(0.5, 0.15, 4), "inverter_p": circuit.Size(0.5, 0.15, 4)}
+
+# the comparator's cases: Q4 with those latch rows, the other default sizes and each trim scheme
+SCHEMES = {scheme: dataclasses.replace(circuit.ComparatorSizes(), trim_scheme=scheme, **LATCH_OF_CASES)
            for scheme in ("mirror_foot", "reset_tap")}
 
 
 def drawn_comparator(scheme):
-    """Draw comparator Q4 with the default sizes and one trim scheme."""
+    """Draw comparator Q4 with the sizes of its case and one trim scheme."""
     sizes = SCHEMES[scheme]
     return lambda kit: comparator.draw(circuit.comparator(4, sizes=sizes), kit, sizes=sizes)
 

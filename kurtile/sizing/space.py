@@ -23,11 +23,12 @@ CHOICES = {
     "foot_fingers": (2, 4),
 }
 
-# the library's current sizes, as a point of the space: the core of trial 19 of the first study with seed 11,
-# its CDAC unit raised from 40 to 150 fF so that the one-plate kickback bench stays under the limit with the
-# plate at the PDK's low MIM corner (Sizing guide, section Kickback), and the trim of the trim-scheme study
-DEFAULT = {"unit_w": 0.8, "unit_l": 0.18, "tail_fingers": 6, "latch_n_fingers": 16, "latch_p_fingers": 4,
-           "reset_out_fingers": 10, "inverter_fingers": 4, "cdac_unit_ff": 150, "trim_scheme": "reset_tap",
+# the library's current sizes, as a point of the space: the input units and tail of trial 19 of the first study
+# with seed 11, its CDAC unit raised from 40 to 150 fF so that the one-plate kickback bench stays under the limit
+# with the plate at the PDK's low MIM corner (Sizing guide, section Kickback), the latch rows of attempt 5 in
+# 1 um fingers (Benches guide, section Attempts on the decision rows), and the trim of the trim-scheme study
+DEFAULT = {"unit_w": 0.8, "unit_l": 0.18, "tail_fingers": 6, "latch_n_fingers": 8, "latch_p_fingers": 4,
+           "reset_out_fingers": 6, "inverter_fingers": 2, "cdac_unit_ff": 150, "trim_scheme": "reset_tap",
            "inject_l": 0.15, "bias_source_l": 4.0, "bias_diode_fingers": 2, "bias_cap_fingers": 24,
            "foot_fingers": 4}
 

@@ -18,22 +18,28 @@ from kurtile.primitives import interp_pair  # noqa: E402
 DRAWING = ("kurtile/circuit.py", "kurtile/tech.py", "kurtile/primitives", "kurtile/cells")
 COMMAND = "python3 tests/cases/wiring/write_case.py"
 
-# the comparator cases keep their trim scheme, whatever scheme the library's default sizes name
-SCHEMES = {scheme: replace(circuit.ComparatorSizes(), trim_scheme=scheme) for scheme in ("mirror_foot", "reset_tap")}
+# the latch rows of 0.5 um fingers that the comparator cases hold, the library's default before attempt 5
+LATCH_OF_CASES = {"latch_n": circuit.Size(0.5, 0.15, 16), "latch_p": circuit.Size(0.5, 0.15, 4),
+                  "reset_out": circuit.Size(0.5, 0.15, 10), "reset_drain": circuit.Size(0.5, 0.15, 2),
+                  "inverter_n": circuit.Size(0.5, 0.15, 4), "inverter_p": circuit.Size(0.5, 0.15, 4)}
+
+# the comparator cases keep their trim scheme and latch rows, whatever the library's default sizes name
+SCHEMES = {scheme: replace(circuit.ComparatorSizes(), trim_scheme=scheme, **LATCH_OF_CASES)
+           for scheme in ("mirror_foot", "reset_tap")}
 
 
 def drawn_comparator(scheme):
-    """Draw comparator Q4 with the default sizes and one trim scheme."""
+    """Draw comparator Q4 with the sizes of its case and one trim scheme."""
     sizes = SCHEMES[scheme]
     return lambda kit: comparator.draw(circuit.comparator(4, sizes=sizes), kit, sizes=sizes)
 
 
 # each case's file name, its drawing and what it holds
 CELLS = {"kt_comparator_q4": (drawn_comparator("mirror_foot"),
-                              "comparator Q4 with the default sizes and the mirror_foot trim (hold rows, feet, "
+                              "comparator Q4 with the latch rows of attempt 4 and the mirror_foot trim (hold rows, feet, "
                               "static bias and reservoir)"),
          "kt_comparator_q4_reset_tap": (drawn_comparator("reset_tap"),
-                                        "comparator Q4 with the default sizes and the reset_tap trim (taps in the "
+                                        "comparator Q4 with the latch rows of attempt 4 and the reset_tap trim (taps in the "
                                         "PMOS latch block, PHIC switches, branch rows without hold rows, static "
                                         "bias and reservoir)"),
          "kt_interp_pair_4": (lambda kit: interp_pair.draw(circuit.interp_pair(4), kit), "interpolating pair 4")}
