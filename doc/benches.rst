@@ -329,59 +329,67 @@ coefficients of ``nfet_01v8`` and ``pfet_01v8``. A node over its budget
 fails the check unless ``signoff/nodecap.misses`` lists it, and a missing
 node or an unreadable netlist always fails.
 
-On the drawing of attempt 4 (Q4, C-only extraction; Q1 to Q7 agree within
-0.05 fF):
+On the drawing of attempt 5 (Q4, C-only extraction, ``make nodecap`` of
+2026-12-20; Q1 to Q7 agree within 0.05 fF), with the wiring of attempt 4 in
+the last column:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 16 17 17 17 17 16
 
    * - Node
      - Wiring (fF)
      - Budget (fF)
      - Devices (fF)
      - Total (fF)
+     - Attempt 4 wiring (fF)
    * - OP, ON
-     - 50.9
+     - 41.6
      - 5
-     - 29.4
-     - 80.3
+     - 32.9
+     - 74.5
+     - 50.9
    * - DP, DN
-     - 31.3
+     - 27.7
      - 3
-     - 10.6
-     - 41.9
+     - 11.8
+     - 39.5
+     - 31.3
    * - TAIL
      - 14.0
      - 3
      - 15.7
      - 29.7
+     - 14.0
    * - CLK
-     - 24.0
+     - 21.4
      - 6
-     - 28.6
-     - 52.7
+     - 33.9
+     - 55.4
+     - 24.0
    * - PHIC
      - 1.3
      - 3
      - 5.8
      - 7.2
+     - 1.3
 
 Six of the seven nodes are over budget on every comparator, all 42 of them
 listed misses. The primitives' own wiring estimate, which the sizing loop
 uses before layout, lies within 6 % of the extraction on OP, ON, DP and DN
-and reads 13 % low on TAIL, 18 % low on CLK and 12 % low on PHIC.
+and reads 13 % low on TAIL, 22 % low on CLK and 12 % low on PHIC, so on
+TAIL and CLK it misses the 15 % that the sizing loop asks of it.
 
 The report also gives a hand estimate of the energy a decision, C x VDD x
 swing summed over the parts, with the swings of the design: VDD on DP and
 DN, VDD on the output that falls and 0.6 V on the other, 1.0 V on TAIL,
 VDD on CLK and PHIC, and VDD on the buffer output that switches with its
-10 fF load. For Q4 at 1.8 V it gives DP and DN 271 fJ, TAIL 54 fJ, OP and
-ON 347 fJ, CLK 171 fJ, PHIC 23 fJ and the buffers 72 fJ, 938 fJ in all. It
-leaves out the reset taps' Y and Z nodes, the trim current and bias and
-the crowbar current, and the decision bench measures 1.183 pJ at tt -40 C
-(attempt 4), so the parts it counts make up four fifths of the measured
-energy and a factor of 2 in either would show. The bench does not yet
+10 fF load. For Q4 of attempt 5 at 1.8 V it gives DP and DN 256 fJ, TAIL
+54 fJ, OP and ON 322 fJ, CLK 179 fJ, PHIC 23 fJ and the buffers 65 fJ, 899 fJ
+in all. It leaves out the reset taps' Y and Z nodes, the trim current and
+bias and the crowbar current, and the decision bench measures 1.204 pJ at
+tt -40 C (Results), so the parts it counts make up three quarters of the
+measured energy and a factor of 2 in either would show. The bench does not yet
 report the energy by part from its own runs (pending row
 ``planned:bench:energy_by_part``).
 
@@ -450,9 +458,12 @@ given in the README.
 Results
 -------
 
-The figures below come from the same run. Each cell gives the worst
-value at the corner over every comparator (and for the ranges over Q1, Q4
-and Q7).
+The figures below come from ``signoff run signoff/kurtile.toml --only spec
+-j 4`` on the drawing of attempt 5 (latch rows in 1 um fingers), run on
+2026-12-20 in a copy of the tree beside other jobs. Each cell gives the
+worst value at the corner over every comparator (and for the ranges over
+Q1, Q4 and Q7). The figures of attempt 4 are kept in the tables of the
+attempts below.
 
 .. list-table::
    :header-rows: 1
@@ -466,26 +477,26 @@ and Q7).
      - ff -40 C
      - ff 125 C
    * - clock-to-output, code 0 (ps)
-     - 600.9
-     - 480.5
-     - 870.8
-     - 619.5
-     - 421.3
-     - 380.2
+     - 448.2
+     - 419.0
+     - 610.8
+     - 511.5
+     - 347.0
+     - 350.3
    * - clock-to-output, codes ±31 (ps)
-     - 640.7
-     - 510.2
-     - 1039.8
-     - 657.7
-     - 494.7
-     - 395.6
+     - 462.8
+     - 476.1
+     - 704.0
+     - 520.1
+     - 366.6
+     - 356.9
    * - energy (pJ)
-     - 1.183
-     - 1.289
-     - 1.124
-     - 1.206
-     - 1.226
-     - 1.354
+     - 1.204
+     - 1.311
+     - 1.160
+     - 1.207
+     - 1.244
+     - 1.376
    * - wrong decisions
      - 0
      - 0
@@ -494,26 +505,26 @@ and Q7).
      - 0
      - 0
    * - range, code 0 to +31 (mV)
-     - 56.79
-     - 65.92
-     - 57.34
-     - 62.93
-     - 56.08
-     - 69.15
+     - 38.20
+     - 47.68
+     - 34.24
+     - 41.93
+     - 42.03
+     - 54.57
    * - range, code -31 to 0 (mV)
-     - 55.94
-     - 64.48
-     - 55.20
-     - 60.83
-     - 55.56
-     - 68.15
+     - 37.45
+     - 46.49
+     - 33.52
+     - 40.52
+     - 41.41
+     - 53.25
    * - largest step (mV)
-     - 3.50
-     - 3.67
-     - 3.89
-     - 3.74
-     - 3.26
-     - 3.65
+     - 2.29
+     - 3.23
+     - 2.23
+     - 3.24
+     - 2.39
+     - 3.42
    * - reversals
      - 0
      - 0
@@ -522,26 +533,26 @@ and Q7).
      - 0
      - 0
    * - memory (mV)
-     - 0.391
-     - 0.182
-     - 2.799
-     - 0.333
-     - 0.694
-     - 0.390
+     - 0.323
+     - 0.327
+     - 0.253
+     - 0.162
+     - 0.154
+     - 0.238
    * - PHIC held low (mV)
-     - 0.128
-     - 0.172
-     - 0.160
-     - 0.192
-     - 0.084
-     - 0.182
+     - 0.109
+     - 0.186
+     - 0.103
+     - 0.191
+     - 0.095
+     - 0.097
    * - threshold after -200 mV against +200 mV at ±31, decision bench (mV)
-     - 0.53
-     - 0.67
-     - 2.76
-     - 0.37
-     - 0.57
-     - 0.61
+     - 0.34
+     - 0.50
+     - 0.75
+     - 0.11
+     - 0.35
+     - 0.39
    * - PHIC fall and rise delay, Q1 (ps)
      - 196, 215
      - 217, 205
@@ -550,23 +561,23 @@ and Q7).
      - 167, 188
      - 183, 180
    * - interpolation error (mV)
-     - 4.87
-     - 2.00
-     - 2.26
-     - 1.78
-     - 6.92
-     - 2.20
+     - 6.52
+     - 3.33
+     - 5.13
+     - 4.04
+     - 7.17
+     - 3.24
 
-The code-0 offset of every cell stayed within 0.026 mV. The largest steps
-lie next to code 0: at ss -40 C the sweep's steps run at 1.7 to 1.9 mV
-except 3.84 mV from code 0 to +1 and 0.75 mV from +1 to +2, because code 0
-is read right after code -1 and ZN starts its first trimmed reset from the
-level that the evaluation left it at (Design review, N5). The sweep's code 0
-lies 1.5 mV below code 0 held steady at ff 125 C for the same reason, which
-is why the PHIC-held-low case compares against code 0 held.
+The code-0 offset of every cell stayed within 0.037 mV. On the drawing of
+attempt 4 the largest steps lay next to code 0: at ss -40 C the sweep's
+steps ran at 1.7 to 1.9 mV except 3.84 mV from code 0 to +1 and 0.75 mV from
++1 to +2, because code 0 is read right after code -1 and ZN starts its first
+trimmed reset from the level that the evaluation left it at (Design review,
+N5). The PHIC-held-low case compares against code 0 held steady for the
+same reason.
 
 The planted fault ``trim_device_open`` leaves MIN31 of Q4 on a dead net.
-In the same run its trim bench gave one reversal at tt -40 C and at tt
+In the signoff run of attempt 4 its trim bench gave one reversal at tt -40 C and at tt
 125 C: the step from code +30 to +31 fell to 0.24 mV against a mean of
 1.82 mV at tt -40 C, while the range still read 57.0 mV. At ss -40 C the
 same step was 0.70 mV against a mean of 1.84 mV, and no reversal was
@@ -606,20 +617,33 @@ review, T1) and was never drawn again.
        met. Memory 2.80 mV at ss -40 C and 0.18 to 0.69 mV elsewhere, and
        trimmed delays up to 1039.8 ps, so ``trim_memory`` and
        ``clock_to_output_trimmed`` are missed. From the
-       ``signoff run signoff/kurtile.toml -j 6`` of 2026-12-20 (the tables
-       above).
+       ``signoff run signoff/kurtile.toml -j 6`` of 2026-12-20 on the
+       drawing of attempt 4 of the decision rows.
    * - 3
      - the sizing study of 24 trials over both schemes (Sizing guide)
      - no trial met every constraint; the front (trials 3, 4 and 5), drawn
        and extracted, gave ranges of 18.3, 24.6 and 33.5 mV at the study's
        corners, under the 45 mV design range, and memories of 0.18 to
        1.21 mV, so the library keeps the sizes of attempt 2
+   * - 4
+     - the same trim on the latch rows of attempt 5 of the decision rows
+       (1 um fingers, latch PMOS doubled), cell area 1539.3 um\ :sup:`2`
+     - range 33.5 mV (ss -40 C) to 54.6 mV, largest step 2.23 to 3.42 mV,
+       no reversal and PHIC held low within 0.19 mV, so those rows stay
+       met, with the smallest range 3.5 mV over its limit and under the
+       45 mV design range of the architecture's first trim rule. Memory
+       0.154 to 0.327 mV, met at three corners (ss 125 C, ff -40 C and ff
+       125 C) and missed at tt -40 C, tt 125 C and ss -40 C (0.253 mV).
+       Trimmed delays 356.9 to 704.0 ps, met at tt and ff. From the run of
+       the Results table above.
 
-The memory at ss -40 C is the largest miss. The review found that TAIL
-floats through the reset and keeps the previous input's level, and that the
-droop of the trimmed output has not settled when CLK rises; a diagnostic
-that held TAIL at one level in the reset cut the memory to 0.05 mV
-pre-layout (Design review, N4). The next attempt resets TAIL every cycle.
+On attempt 2 the memory at ss -40 C was the largest miss. The review found
+that TAIL floats through the reset and keeps the previous input's level,
+and that the droop of the trimmed output has not settled when CLK rises; a
+diagnostic that held TAIL at one level in the reset cut the memory to
+0.05 mV pre-layout (Design review, N4). The stronger latch of attempt 4
+brought the memory at ss -40 C from 2.80 to 0.253 mV without a TAIL reset,
+and the rest of the miss waits for the reset of TAIL every cycle.
 
 Attempts on the decision rows
 -----------------------------
@@ -674,13 +698,60 @@ decision deck, with the default truncation tolerance (see Accuracy).
        energy 1.183, 1.289, 1.124, 1.206, 1.226 and 1.354 pJ at the same
        corners. From the ``signoff run signoff/kurtile.toml -j 6`` of
        2026-12-20, with ``trtol = 1`` (Accuracy).
+   * - 5
+     - the latch rows in 1 um fingers, half as many: NMOS latch 1.0/0.15 x 8,
+       latch PMOS 1.0/0.15 x 4 (twice the width), precharge of OP and ON
+       1.0/0.15 x 6, of DP and DN x 2, inverters 1.0/0.15 x 2; the pair,
+       the latch and the trim banks placed as instances; cell area
+       1539.3 um\ :sup:`2`
+     - clock-to-output worst 448.2, 419.0, 610.8, 511.5, 347.0 and 350.3 ps
+       at tt -40, tt 125, ss -40, ss 125, ff -40 and ff 125 C, met at both
+       tt and both ff corners; errors 0; energy 1.204, 1.311, 1.160, 1.207,
+       1.244 and 1.376 pJ. OP and ON carry 41.6 fF of wiring (50.9 fF on
+       attempt 4) and DP and DN 27.7 fF (31.3 fF). From ``signoff run
+       signoff/kurtile.toml --only spec -j 4`` of 2026-12-20 (Results).
 
 The second attempt's extracted Q4 carried 50 fF of wiring on OP and on ON
 and 26 fF on DP and on DN. A run of the same cell with 20 fF added to each
 output in the schematic already took 650 ps at ss and -40 C with the stronger
-latch, so the wiring, not the latch alone, sets the speed. The next attempt
-changes the floorplan: the PMOS latch stacked over the NMOS latch so that OP
-and ON stay inside one block, each trim side folded into rows beside that
-block instead of one long row, no OP and ON lines along the axis, and the
-PHIC and clock wiring shortened. The latch and the input units will then be
-sized by the sizing loop.
+latch, so the wiring, not the latch alone, sets the speed.
+
+Before attempt 5, the decision bench ran Q4 alone (``-D
+decision_cells=kt_comparator_q4``) at ss -40 C and ff 125 C on five size
+changes of attempt 4, each drawn, DRC and LVS clean and extracted, on
+2026-12-20. They chose attempt 5 and show where sizing alone ends:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change to attempt 4
+     - ss -40 C (ps, pJ, range +31 mV)
+     - ff 125 C (ps, pJ)
+   * - none (attempt 4, Q4 alone)
+     - 870.8, 1.124, 57.9
+     - 379.5, 1.342
+   * - NMOS latch 8, tail 4, precharge 6, inverters 2, all 0.5 um
+     - 1071.8, 0.902, 102.3, 3 wrong decisions
+     - 481.1, 1.090
+   * - latch rows in 1 um fingers (attempt 5)
+     - 610.6, 1.159, 35.0
+     - 350.3, 1.365
+   * - attempt 5 with the NMOS latch at 12 fingers
+     - 613.5, 1.206, 33.5
+     - 349.9, 1.421
+   * - attempt 5 with the tail at 8 fingers
+     - 624.4, 1.161, 39.8
+     - 333.3, 1.383
+   * - attempt 5 with the PMOS row in 1.5 um fingers
+     - 558.1, 1.266, 21.8
+     - not run
+
+A stronger latch PMOS is what made the cell faster, and every gain in speed
+cost trim range, because the injected current works against the latch: the
+1.5 um PMOS row took the range under the 30 mV limit. None of the changes
+moved the energy by more than a fifth, since the parts that set it (OP and
+ON, DP and DN, CLK and the reset taps, Node capacitance above) shrink only
+with the floorplan. The next attempt is the compact floorplan of placed
+cells with the core chosen by the sizing loop (pending rows
+``planned:floorplan:compact_comparator`` and ``planned:sizing:core_topology``).

@@ -308,8 +308,10 @@ left OP up to 24 aF heavier on random points of the sizing space, three of
 Sizes
 -----
 
-The core sizes below come from trial 19 of the sizing study (Sizing guide),
-on top of the first choice whose reasons are kept in the last column. The
+The input units and the tail come from trial 19 of the sizing study (Sizing
+guide), the latch rows from attempt 5 of the decision rows (Benches guide),
+on top of the first choice whose reasons are kept in the last column. Every
+device of a latch row has the row's finger width. The
 trim and bias sizes are the defaults of the circuit description; the sizing
 space varies the trim scheme, the injection length, the bias source's
 length and the finger counts of the diode, the reservoir and the PHIC
@@ -334,25 +336,29 @@ finger.
      - chosen by the sizing study; the first choice of 4 gave clock-to-output
        near 240 ps at tt in a pre-layout run of the bare latch
    * - MN1, MN2
-     - 0.5/0.15 x 16 each
-     - four fingers in each quarter of the common-centroid pattern, chosen
-       by the sizing study; four took 1105 ps to 1 mV at tt and 27 C on the
-       extracted cell, twelve 718 ps
+     - 1.0/0.15 x 8 each
+     - two fingers in each quarter of the common-centroid pattern (attempt 5
+       of the decision rows, Benches guide); sixteen fingers of 0.5 um
+       before it, chosen by the sizing study, where four had taken 1105 ps
+       to 1 mV at tt and 27 C on the extracted cell and twelve 718 ps
    * - MP1, MP2
-     - 0.5/0.15 x 4 each
+     - 1.0/0.15 x 4 each
      - one finger in each quarter; the shared island of the PMOS row needs an
-       odd count a quarter
+       odd count a quarter. Twice the width of attempt 4, which took the
+       cell from 870.8 to 610.8 ps at ss -40 C and the trim range from 55.2
+       to 33.5 mV there
    * - precharge of OP and ON
-     - 0.5/0.15 x 10 each
-     - chosen by the sizing study; two fingers left OP and ON 20 to 30 mV
-       apart at the end of reset on the extracted layout, worth 177 mV of
-       hysteresis at the input, and six brought them within 1 mV
+     - 1.0/0.15 x 6 each
+     - three fingers in each half of the mirrored row; with 0.5 um fingers
+       the sizing study had found that two left OP and ON 20 to 30 mV apart
+       at the end of reset, worth 177 mV of hysteresis at the input, and six
+       brought them within 1 mV
    * - precharge of DP and DN
-     - 0.5/0.15 x 2 each
+     - 1.0/0.15 x 2 each
      - one finger in each half of the mirrored row
    * - inverters
-     - 0.5/0.15 x 4 (n and p)
-     - drive the 10 fF bench load; four chosen by the sizing study
+     - 1.0/0.15 x 2 (n and p)
+     - drive the 10 fF bench load; one finger at each end of the latch rows
    * - MSP, MSN (reset tap)
      - 0.42/0.15 x 2 each
      - one island a row of the PMOS block, YP OP YP
@@ -387,18 +393,20 @@ finger.
      - Width by height
      - Drawing time on one core, Q1 to Q7
    * - reset tap
-     - 1629.2 um\ :sup:`2`
-     - 71.77 by 22.70 um
-     - 1.1 to 1.7 s, about 1.1 s of it the wiring estimate
-   * - mirror foot
+     - 1539.3 um\ :sup:`2`
+     - 64.95 by 23.70 um
+     - 1.40 to 1.47 s
+   * - mirror foot, latch rows of attempt 4
      - 2226.4 um\ :sup:`2`
      - 68.95 by 32.29 um
      - 2.8 to 3.5 s, about 2.2 s of it the wiring estimate
 
 The areas are the ``area_um2`` figures of ``signoff run`` with ``--only
-drc,lvs,pex`` (reset tap) and ``--only drc,lvs`` (mirror foot) on the cells
-drawn with the default sizes; the times are of ``comparator.draw`` run in
-turn on Q1 to Q7 on one core.
+drc,lvs,pex`` (reset tap, default sizes of attempt 5, 2026-12-20) and
+``--only drc,lvs`` (mirror foot, with the 0.5 um latch rows of attempt 4);
+the times are of ``comparator.draw`` run in turn on Q1 to Q7 on one core.
+The mirror-foot drawing was not measured again with the latch rows of
+attempt 5.
 
 Measured so far
 ---------------

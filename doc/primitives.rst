@@ -18,9 +18,7 @@ Cells
 
 ``make build`` draws 21 cells, and each is signed off on its own. Areas are
 the bounding boxes of the cells as the build draws them with the library's
-input unit of two 0.8/0.18 um fingers, from the ``signoff run`` of the
-layout commit that added the last four (DRC, LVS and R and C extraction of
-all 21 cells).
+default sizes (the latch rows of attempt 5 in the Benches guide).
 
 .. list-table::
    :header-rows: 1
@@ -38,27 +36,27 @@ all 21 cells).
      - the 32 input fingers of comparator Qi with end dummies in a p-tap guard
        ring, 139.5 um\ :sup:`2` each
    * - ``kt_diff_pair``
-     - the latch's NMOS cross-coupled pair (MN1 and MN2, 16 fingers of
-       0.5/0.15 um each) in ABBA and BAAB rows about the axis, a met3 column
+     - the latch's NMOS cross-coupled pair (MN1 and MN2, 8 fingers of
+       1.0/0.15 um each) in ABBA and BAAB rows about the axis, a met3 column
        joining each of OP, ON, DP and DN, in a p-tap guard ring,
-       122.8 um\ :sup:`2`
+       99.9 um\ :sup:`2`
    * - ``kt_latch``
      - the comparator's latch block: the NMOS block (cross-coupled pair and the
        output inverters' NMOS) and the PMOS block (cross-coupled PMOS,
        precharge switches, the inverters' PMOS and the two reset taps), each
        in its own ring, joined as the comparator joins them, with DP and DN
-       brought to two columns on the left, 421.5 um\ :sup:`2`
+       brought to two columns on the left, 373.7 um\ :sup:`2`
    * - ``kt_trim_bank``
      - one side's 31 trim branches (injection device over enable switch, one
        finger each, 0.42/0.15 um) in a p-tap guard ring, with the node track
        ZP, the bias line VB and the enable lines TP1 to TP31,
        137.0 um\ :sup:`2`
    * - ``kt_inverter``
-     - an inverter sized as the comparator's output buffers (four fingers of
-       0.5/0.15 um a side), drawn by the pulse generator's column drawing,
-       24.4 um\ :sup:`2`
+     - an inverter sized as the comparator's output buffers (two fingers of
+       1.0/0.15 um a side), drawn by the pulse generator's column drawing,
+       22.4 um\ :sup:`2`
    * - ``kt_comparator_q1`` to ``kt_comparator_q7``
-     - comparator Qi with its trim branches and bias, 1629.2 um\ :sup:`2`
+     - comparator Qi with its trim branches and bias, 1539.3 um\ :sup:`2`
        each (Comparator guide)
    * - ``kt_pulse``
      - the PHIC generator, 43.0 um\ :sup:`2` (PHIC pulse guide)
