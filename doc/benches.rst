@@ -398,9 +398,9 @@ Run time
 
 The table gives the simulated nanoseconds and run time of each command
 bench and the run time of the interpolation deck at each corner, from the
-``signoff run signoff/kurtile.toml -j 6`` of this drawing on 2026-12-20
-(attempt 4 below). That run shared the 8-core machine with the sizing study,
-so the times read long. Each ngspice run is one thread.
+``signoff run signoff/kurtile.toml --only spec -j 4`` of attempt 5
+(Results). That run shared the 8-core machine with other simulations, so
+the times read long. Each ngspice run is one thread.
 
 .. list-table::
    :header-rows: 1
@@ -412,48 +412,83 @@ so the times read long. Each ngspice run is one thread.
      - History (ns, s)
      - Interpolation (s)
    * - tt -40 C
-     - 920.0, 401
-     - 841.0, 306
-     - 262.4, 113
-     - 44
+     - 915.0, 467
+     - 739.8, 303
+     - 282.4, 135
+     - 57
    * - tt 125 C
-     - 863.8, 362
-     - 840.4, 323
-     - 287.4, 121
-     - 39
+     - 1002.4, 480
+     - 836.0, 332
+     - 241.8, 107
+     - 58
    * - ss -40 C
-     - 796.4, 328
-     - 816.0, 281
-     - 287.4, 133
-     - 46
+     - 1065.6, 533
+     - 769.8, 359
+     - 303.0, 151
+     - 54
    * - ss 125 C
-     - 709.6, 296
-     - 850.4, 284
-     - 262.4, 111
-     - 38
+     - 750.2, 358
+     - 871.6, 393
+     - 282.4, 123
+     - 49
    * - ff -40 C
-     - 1027.4, 429
-     - 608.0, 211
-     - 241.8, 106
-     - 39
+     - 853.2, 375
+     - 608.6, 286
+     - 282.4, 144
+     - 54
    * - ff 125 C
-     - 946.2, 391
-     - 749.8, 265
-     - 262.4, 116
-     - 44
+     - 853.8, 324
+     - 603.0, 307
+     - 241.8, 115
+     - 54
 
-The four benches take about 80 core-minutes at six corners. In the first
-``.ci/run`` of this drawing on 2 cores (4156 s in all, over the 60 minutes
-that CI allows), the planted fault ``trim_device_open``, then declared with
-``fails = "spec:trim_monotonic"``, reran the whole trim bench at all six
-corners one after another and took 1751 s. The fault now runs
-``benches/monotonic.py`` as its command instead: the trim bench's own sweep
-of every code of the extracted Q4 and its dead-code rule, at tt -40 C,
-where the planted fault gave a reversal (at ss -40 C the dead code still
-stepped by 0.70 mV, over a quarter of the mean step, so it was not caught
-there). ``signoff run`` runs it on a clean copy, where it must pass, and on
-the planted one, where it must fail. The whole of ``.ci/run`` on 2 cores is
-given in the README.
+The four benches take about 100 core-minutes at six corners on the C-only
+netlists, about 0.45 s of one core a simulated nanosecond with all seven
+comparators' decision runs. In the first ``.ci/run`` of attempt 4 on 2
+cores (4156 s in all, over the 60 minutes that CI allows), the planted
+fault ``trim_device_open``, then declared with ``fails =
+"spec:trim_monotonic"``, reran the whole trim bench at all six corners one
+after another and took 1751 s. The fault now runs ``benches/monotonic.py``
+as its command instead: the trim bench's own sweep of every code of the
+extracted Q4 and its dead-code rule, at tt -40 C, where the planted fault
+gave a reversal (at ss -40 C the dead code still stepped by 0.70 mV, over a
+quarter of the mean step, so it was not caught there). ``signoff run`` runs
+it on a clean copy, where it must pass, and on the planted one, where it
+must fail. The whole of ``.ci/run`` on 2 cores is given in the README.
+
+R and C extraction
+~~~~~~~~~~~~~~~~~~
+
+The signed-off netlists are extracted with C only (``parasitics = "c"``,
+the variable ``parasitics`` of ``signoff/kurtile.toml``). Every cell passes
+DRC, LVS and R and C extraction (``signoff run signoff/kurtile.toml --only
+drc,lvs,pex -D parasitics=rc`` on attempt 5, 2026-12-20), but the R and C netlist of a comparator
+holds about 23,000 resistors, 10,000 of them on VSS, and ngspice runs it
+far slower. The decision bench of Q4 alone on the drawing of attempt 4, one
+core each, 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - C only
+     - R and C
+   * - ss -40 C
+     - 238 ns in 75 s (0.32 s/ns); 870.8 ps, 1.124 pJ
+     - first run 20.6 ns in 325 s, second 40.6 ns in 707 s (16 to 17 s/ns);
+       stopped by signoff after 40 minutes in the third run, no figures
+   * - ff 125 C
+     - 192 ns in 50 s (0.26 s/ns); 379.5 ps, 1.342 pJ
+     - first run 20.6 ns in 301 s (15 s/ns); the second did not end within
+       the 40 minutes, no figures
+
+R and C extraction is about 50 times slower on the runs that ended, so the
+benches at six corners would take about 80 core-hours, against the 2 core-
+hours that CI has in all. The side-by-side figures of clock-to-output and
+energy with R and C were therefore not measured, and the item stays open
+(pending row ``planned:extraction:rc``) until the compact floorplan gives a
+netlist with far fewer pieces.
 
 Results
 -------
