@@ -10,7 +10,7 @@ COMPARATORS := $(foreach i,1 2 3 4 5 6 7,kt_comparator_q$(i))
 SOURCES := $(shell find kurtile -name '*.py')
 BUILT := build/.built
 
-.PHONY: all build signoff test pytest sweep rules symmetry nodecap sizing sizing-smoke crosscheck clean
+.PHONY: all build signoff test pytest sweep rules symmetry nodecap sizing sizing-smoke crosscheck mc clean
 
 all: build
 
@@ -68,6 +68,10 @@ sizing-smoke:
 crosscheck:
 	$(PYTHON) benches/crosscheck.py all --header build/signoff/kurtile.sim.trim/spec/trim/ss_cold/header.spice \
 		--netlist build/signoff/kurtile.sim.trim/spec/trim/ss_cold/cells.spice --out build/crosscheck
+
+# the mismatch bench on 300 samples at the typical corner, outside CI
+mc: $(BUILT)
+	$(SIGNOFF) sim $(CONFIG) mismatch --samples 300 -j $(JOBS) -D python=$(PYTHON)
 
 clean:
 	rm -rf build

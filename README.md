@@ -42,7 +42,7 @@ To install kurtile with its test extra and pass the tests, run:
 
 `make build` draws each cell once, in `JOBS` parallel processes (2 by default, for example `make build JOBS=4`). It remakes `build/.built`, and with it the cells, only when a file of the library under `kurtile/` changes.
 
-`make test` brings the build up to date, runs pytest, runs `signoff run signoff/kurtile.toml` whole, runs the project's own guard-ring rule (`make rules`) and capacitance symmetry check (`make symmetry`) on the seven comparators, and prints `signoff/pending`. Pytest runs the sizing study's batch loop twice on three workers with a stand-in for the ngspice runs and compares the trials (`tests/test_sizing_study.py::test_study_repeats_with_three_workers`). It does not run the study's ngspice runs, which take about ten minutes a trial, so `make sizing-smoke` is run by hand after a change to the benches. `.ci/run` installs kurtile into the Python that runs the tests and then runs `make test` from a clean clone.
+`make test` brings the build up to date, runs pytest, runs `signoff run signoff/kurtile.toml` whole, runs the project's own guard-ring rule (`make rules`), capacitance symmetry check (`make symmetry`) and node-capacitance report (`make nodecap`, each node's extracted wiring against its budget, with the nodes over budget listed in `signoff/nodecap.misses`) on the seven comparators, and prints `signoff/pending`. `make mc` runs the mismatch bench on 300 seeds outside CI. Pytest runs the sizing study's batch loop twice on three workers with a stand-in for the ngspice runs and compares the trials (`tests/test_sizing_study.py::test_study_repeats_with_three_workers`). It does not run the study's ngspice runs, which take about ten minutes a trial, so `make sizing-smoke` is run by hand after a change to the benches. `.ci/run` installs kurtile into the Python that runs the tests and then runs `make test` from a clean clone.
 
 The Makefile passes its `PYTHON` to `signoff run` as `-D python=...`, so the benches' post-processing and the planted faults run in the same Python as the build.
 
