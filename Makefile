@@ -69,9 +69,9 @@ crosscheck:
 	$(PYTHON) benches/crosscheck.py all --header build/signoff/kurtile.sim.trim/spec/trim/ss_cold/header.spice \
 		--netlist build/signoff/kurtile.sim.trim/spec/trim/ss_cold/cells.spice --out build/crosscheck
 
-# the mismatch bench on 300 samples at the typical corner, outside CI
+# the mismatch bench on 300 samples at the typical corner with every code swept on seeds 1 to 3, outside CI
 mc: $(BUILT)
-	$(SIGNOFF) sim $(CONFIG) mismatch --samples 300 -j $(JOBS) -D python=$(PYTHON)
+	$(SIGNOFF) sim $(CONFIG) mismatch --samples 300 -j $(JOBS) -D python=$(PYTHON) -D mismatch_sweep=--sweep
 
 clean:
 	rm -rf build

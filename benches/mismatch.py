@@ -106,13 +106,14 @@ def emit(found, names):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print("usage: mismatch.py (no arguments; signoff sets SIGNOFF_SEED and the rest)", file=sys.stderr)
+    if argv not in ([], ["--sweep"]):
+        print("usage: mismatch.py [--sweep] (signoff sets SIGNOFF_SEED and the rest)", file=sys.stderr)
         return 2
     start = time.monotonic()
     try:
+        # sweep every code on the first seeds only where asked, because the sweeps would take CI over its hour
         number = seed(os.environ.get("SIGNOFF_SEED"))
-        sweep = number in SWEPT_SEEDS
+        sweep = argv == ["--sweep"] and number in SWEPT_SEEDS
         print(f"mismatch.py: sample {number} of {CELL}{', with the sweep' if sweep else ''}", file=sys.stderr,
               flush=True)
         folder, header, text, include, vdd = bench.environment()

@@ -199,6 +199,98 @@ threshold is interpolated from OP - ON sampled when the outputs' common mode
 has fallen by 0.6 V, and ``threshold_error_mv`` is its distance from i/8·VDD
 in mV at VIP. The deck runs with ``trtol = 1`` and a 20 ps step.
 
+Mismatch bench
+--------------
+
+``benches/mismatch.py`` runs Q4 once for each of 30 samples at tt -40 C,
+the first typical corner. signoff gives each sample its own seed and the
+kit's mismatch models (``MC_MM_SWITCH=1``), and the bench refuses a model
+header without them. The pulse generator, warm-up and threshold search are
+those of the other command benches. Each sample finds the thresholds of
+codes 0, +31 and -31 and prints the offset (the code-0 threshold), both
+ranges and ``offset_margin_mv``, how far 0 mV lies inside the span from the
+threshold of code -31 to that of code +31 on the nearer side (negative
+outside it). The wide pass starts from the nominal thresholds with pairs
+20 mV each side, and the narrow pass uses the trim bench's pairs and
+tolerance. With ``--sweep`` (``make mc``), seeds 1, 2 and 3 also sweep
+every code and print ``step_max_mv`` and ``reversals``, which no row of the
+specification judges under mismatch. ``make mc`` runs the bench on 300
+samples outside CI.
+
+A first run of the bench on the drawing of attempt 4 (``signoff sim
+signoff/kurtile.toml mismatch -j 2``, 2026-12-20) gave an offset sigma of
+15.5 mV (worst -34.7 mV), ranges from 11.3 to 80.2 mV with a sigma of 18 to
+19 mV, and a margin of at least 5.3 mV. Seed 2's trim was nearly flat, 0.38
+mV a code, and the three swept seeds had 5 to 8 reversals and steps up to
+6.5 mV. The injection devices are of the least size and conduct in weak
+inversion, where their current follows the threshold mismatch
+exponentially, so the range spreads as widely as the offset (Design review,
+N3, ``planned:fix:trim_injection_length``). The results of attempt 5 are in
+section Mismatch results below.
+
+The Pelgrom screen of the sizing loop counts the input units only and gives
+7.4 mV for the library's unit. The same law, with the kit's nfet
+coefficient (``equations.kit_vt_coefficient``) taken for both pairs, gives
+15.6 mV for the NMOS latch pair of attempt 4 and 31 mV for its PMOS pair,
+read at the input one for one, and together with the input units 35.5 mV; the bench's 15.5 mV lies
+between the input units alone and that upper bound, so the latch devices
+count and are attenuated by the input stage's gain. On attempt 5 the same
+reading gives 10.2 mV for the NMOS pair, 14.4 mV for the PMOS pair and
+19.2 mV in all, against the bench's 11.7 mV. The screen does not yet
+count them (pending row ``planned:sizing:offset_screen_latch``).
+
+Mismatch results
+~~~~~~~~~~~~~~~~
+
+On the drawing of attempt 5, in the ``signoff run signoff/kurtile.toml -j 6``
+of 2026-12-20, the 30 samples at tt -40 C gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Worst
+     - Samples missed
+   * - offset (mV)
+     - +0.44
+     - 11.74
+     - +26.10 (sample 30)
+     - (not a row)
+   * - range, code 0 to +31 (mV)
+     - 33.65
+     - 12.70
+     - 12.71 (sample 26)
+     - 15 of 30 under 30 mV
+   * - range, code -31 to 0 (mV)
+     - 34.63
+     - 12.84
+     - 16.02 (sample 30)
+     - 15 of 30 under 30 mV
+   * - margin of 0 mV inside the span (mV)
+     - 24.92
+     - 15.86
+     - -10.07 (sample 30)
+     - 1 of 30 under 0 mV
+
+The stronger latch of attempt 5 took the offset sigma from 15.5 to 11.7 mV
+and the nominal range at tt -40 C from 56 to 38 mV, so the spread of the
+trim current now takes half the samples under the 30 mV limit, and sample
+30, whose offset of +26.1 mV exceeds its 16.0 mV range towards code -31,
+misses ``offset_within_trim``. The sweeps of seeds 1, 2 and 3 in the same
+run gave largest steps of 3.55, 6.22 and 4.76 mV with 10, 9 and 12 codes
+reversed or under a quarter of the mean step, so the branch currents under
+mismatch are not monotonic either. Both call for injection devices in
+strong inversion or far longer (``planned:fix:trim_injection_length``).
+
+The bench took 3055 core-seconds in that run, 1056 of them for the three
+sweeps, beside the other benches on six cores. CI on 2 cores can't hold the
+sweeps as well, so ``signoff run`` leaves them out and ``make mc`` runs them
+(``-D mismatch_sweep=--sweep``, pending row
+``planned:bench:mismatch_sweep_in_ci``).
+
 Accuracy
 --------
 

@@ -636,8 +636,11 @@ yet, and the trim rows of the specification stay on the pending list.
      - More area in the latch and input devices, checked against kickback
        and energy. The offset screen of the sizing loop counts the input
        units only, so it misses this.
-     - Not built yet. Mismatch bench on 30 seeds (``planned:bench:mismatch``,
-       ``kurtile:spec:offset_within_trim``). ``python3 -m
+     - The mismatch bench on 30 seeds is built (Benches guide, section
+       Mismatch bench): on attempt 4 it gave 15.5 mV of offset sigma at tt
+       -40 C against the screen's 7.4 mV, and 35.5 mV with the latch pairs
+       counted one for one. The screen still counts the input units only
+       (``planned:sizing:offset_screen_latch``). ``python3 -m
        kurtile.sizing.offsetcheck`` covers the input pair only (Sizing
        guide, section Offset screen).
    * - T6

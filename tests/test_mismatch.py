@@ -92,7 +92,7 @@ def test_margin_just_either_side_of_zero_from_the_search(side, near):
     assert (found["offset_margin_mv"] > 0) == (near > 0)
 
 
-def run_main(monkeypatch, capsys, seed, law=trimmed(1.0, 57.0, 56.0), stand=Stand):
+def run_main(monkeypatch, capsys, seed, law=trimmed(1.0, 57.0, 56.0), stand=Stand, arguments=("--sweep",)):
     """mismatch.main on a stand-in under a made-up signoff environment; its exit, printed names and log."""
     made = []
 
@@ -110,7 +110,7 @@ def run_main(monkeypatch, capsys, seed, law=trimmed(1.0, 57.0, 56.0), stand=Stan
         monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     else:
         monkeypatch.setenv("SIGNOFF_SEED", seed)
-    code = mismatch.main([])
+    code = mismatch.main(list(arguments))
     printed = capsys.readouterr()
     print(printed.out, printed.err, f"exit {code}, cells {made}", flush=True)
     assert made in ([], ["kt_comparator_q4"])
@@ -128,6 +128,14 @@ def test_sweep_on_the_first_three_seeds(seed, monkeypatch, capsys):
 @pytest.mark.parametrize("seed", ["4", "30", "10001", "300"])
 def test_no_sweep_on_other_seeds(seed, monkeypatch, capsys):
     code, names, _ = run_main(monkeypatch, capsys, seed)
+    assert code == 0
+    assert names == [*mismatch.FIGURES, "simulated_ns", "run_seconds"]
+
+
+@pytest.mark.parametrize("seed", ["1", "2", "3", "4"])
+def test_no_sweep_without_the_option(seed, monkeypatch, capsys):
+    print(f"seed {seed} without --sweep", flush=True)
+    code, names, _ = run_main(monkeypatch, capsys, seed, arguments=())
     assert code == 0
     assert names == [*mismatch.FIGURES, "simulated_ns", "run_seconds"]
 
@@ -308,6 +316,7 @@ def test_command_with_a_plain_header_fails(tmp_path):
     assert done.returncode == 1 and "MC_MM_SWITCH" in done.stderr
 
 
-def test_command_refuses_arguments():
-    print("mismatch.py with an argument", flush=True)
-    assert command({"SIGNOFF_SEED": "4"}, "kt_comparator_q4").returncode == 2
+@pytest.mark.parametrize("words", [("kt_comparator_q4",), ("--sweep", "--sweep"), ("--sweeps",)])
+def test_command_refuses_arguments(words):
+    print(f"mismatch.py with {words}", flush=True)
+    assert command({"SIGNOFF_SEED": "4"}, *words).returncode == 2
