@@ -542,11 +542,18 @@ fault ``trim_device_open``, then declared with ``fails =
 "spec:trim_monotonic"``, reran the whole trim bench at all six corners one
 after another and took 1751 s. The fault now runs ``benches/monotonic.py``
 as its command instead: the trim bench's own sweep of every code of the
-extracted Q4 and its dead-code rule, at tt -40 C, where the planted fault
-gave a reversal (at ss -40 C the dead code still stepped by 0.70 mV, over a
-quarter of the mean step, so it was not caught there). ``signoff run`` runs
-it on a clean copy, where it must pass, and on the planted one, where it
-must fail. The whole of ``.ci/run`` on 2 cores is given in the README.
+extracted Q4 and its dead-code rule at one corner. ``signoff run`` runs it
+on a clean copy, where it must pass, and on the planted one, where it must
+fail. On attempt 4 the corner was tt -40 C, where the dead code stepped by
+0.24 mV against a mean step of 1.82 mV. On attempt 5 the dead code stepped
+by 0.353 mV there against a mean of 1.222 mV, just over a quarter of it, so
+the fault was not caught in the ``signoff run`` of attempt 5. Swept with
+``benches/monotonic.py`` at the other five corners on 2026-12-20, the
+planted copy gave one dead code at each: 0.315 mV against a mean of 1.526
+mV at tt 125 C, 0.134 against 1.093 at ss -40 C, 0.290 against 1.336 at ss
+125 C, 0.152 against 1.341 at ff -40 C and 0.243 against 1.735 at ff 125 C.
+The fault now runs at ff -40 C, where the dead step is the smallest part of
+the mean step (11 %). The whole of ``.ci/run`` on 2 cores is given in the README.
 
 R and C extraction
 ~~~~~~~~~~~~~~~~~~

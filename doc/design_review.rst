@@ -1241,4 +1241,6 @@ codes +31 and -31 took up to 1039.8 ps at ss -40 C, 169 ps more than at code
 (``decision.clock_to_output_trimmed_ps``, row ``clock_to_output_trimmed``).
 The planted fault ``trim_device_open`` (MIN31 of Q4 on a dead net) gave one
 reversal at tt -40 C and at tt 125 C, and none at ss -40 C, where the dead
-code still stepped by 0.70 mV.
+code still stepped by 0.70 mV. These figures are of the drawing of attempt
+4; on attempt 5 the fault runs at ff -40 C (Benches guide, section Run
+time).
