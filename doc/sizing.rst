@@ -111,7 +111,7 @@ ss -40 C and ff 125 C:
 
 None of the three keeps the 30 mV range of the specification after
 extraction, and trial 5 left a decision without an edge. The library
-therefore keeps the default point, trial 0 (1119 ps, 1.282 pJ, step
+therefore kept the default point of the study, trial 0 (1119 ps, 1.282 pJ, step
 1.61 mV, range 63.1 mV, memory 1.051 mV pre-layout), whose extracted cells
 meet the four trim rows at six corners (Benches guide). The memory row is
 missed by every point that the study tried with enough range, so the next
@@ -123,14 +123,19 @@ Chosen sizes
 
 The library's default (``circuit.ComparatorSizes``, ``circuit.UNIT_W``,
 ``circuit.UNIT_L`` and ``space.DEFAULT``) is input units of two 0.8/0.18 um
-fingers, tail 6 fingers, NMOS latch 16, PMOS latch 4, output precharge 10,
-inverters 4, a CDAC unit of 150 fF, and the reset-tap trim with injection
+fingers, tail 6 fingers, and since attempt 5 of the decision rows (Benches
+guide) latch rows of 1 um fingers: NMOS latch 8, PMOS latch 4, output
+precharge 6, inverters 2. Before it the latch rows had 0.5 um fingers
+(NMOS latch 16, PMOS latch 4, output precharge 10, inverters 4), and the
+study above was run with those; the sizing space keeps each row's finger
+width from the library's default and varies the finger counts only. The
+default also holds a CDAC unit of 150 fF, and the reset-tap trim with injection
 and enable devices of 0.42/0.15 um, a bias source of 0.42/4.0 um, a 2-finger
 diode, a 24-finger reservoir and a 4-finger PHIC switch. The CDAC is not
 drawn yet, so the unit is a rule for ``kt_cdac`` (see Kickback below).
 
-Pre-layout against extracted for the default point at ss -40 C and ff
-125 C: clock-to-output 1119 ps before and the decision bench's 1039.8 ps
+Pre-layout against extracted for the study's default point (0.5 um latch
+rows) at ss -40 C and ff 125 C: clock-to-output 1119 ps before and the decision bench's 1039.8 ps
 worst after extraction (trimmed decisions, ss -40 C), energy 1.282 pJ
 before and 1.354 pJ after (+5.6 %). The delays of the two are not like for
 like: the loop's figure is the worst of code 0 and the trimmed decisions of
