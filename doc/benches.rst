@@ -470,7 +470,7 @@ Six of the seven nodes are over budget on every comparator, all 42 of them
 listed misses. The primitives' own wiring estimate, which the sizing loop
 uses before layout, lies within 6 % of the extraction on OP, ON, DP and DN
 and reads 13 % low on TAIL, 22 % low on CLK and 12 % low on PHIC, so on
-TAIL and CLK it misses the 15 % that the sizing loop asks of it.
+CLK it misses the 15 % that the sizing loop asks of it.
 
 The report also gives a hand estimate of the energy a decision, C x VDD x
 swing summed over the parts, with the swings of the design: VDD on DP and
