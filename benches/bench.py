@@ -1,5 +1,6 @@
 """Decision and trim benches."""
 
+import math
 import os
 import sys
 import time
@@ -188,10 +189,16 @@ def environment():
 
 
 def emit(cell, figures, names):
-    """Print the named figures as name = value lines, refusing one that the runs did not give."""
+    """Print the named figures as name = value lines, refusing one that the runs did not give or that is not finite.
+
+    Every figure is checked before the first is printed, so a refused run prints none.
+    """
     for name in names:
         if figures.get(name) is None:
             raise CycleError(f"{cell}: the run gave no {name}")
+        if not math.isfinite(figures[name]):
+            raise CycleError(f"{cell}: the run gave {name} = {figures[name]}")
+    for name in names:
         print(f"{name} = {figures[name]:.6g}")
 
 

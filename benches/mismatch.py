@@ -1,6 +1,5 @@
 """Trim range and offset under mismatch."""
 
-import math
 import os
 import re
 import sys
@@ -95,15 +94,6 @@ def figures(simulate_cycles, sweep=False):
     return found
 
 
-def emit(found, names):
-    """Print the named figures, refusing one that is missing or not finite."""
-    for name in names:
-        value = found.get(name)
-        if value is not None and not math.isfinite(value):
-            raise CycleError(f"{CELL}: the run gave {name} = {value}")
-    bench.emit(CELL, found, names)
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv not in ([], ["--sweep"]):
@@ -120,7 +110,7 @@ def main(argv=None):
         check_header(os.environ["SIGNOFF_HEADER"])
         run = Logged(folder, header, text, CELL, vdd, include)
         found = figures(run, sweep)
-        emit(found, FIGURES + (SWEEP_FIGURES if sweep else ()))
+        bench.emit(CELL, found, FIGURES + (SWEEP_FIGURES if sweep else ()))
     except (CycleError, runner.RunError, OSError, ValueError) as error:
         print(f"mismatch.py: {error}", file=sys.stderr)
         return 1

@@ -270,3 +270,11 @@ def test_emit_refuses_a_missing_figure(figures, capsys):
     print(f"figures {figures}", flush=True)
     with pytest.raises(cycles.CycleError, match="gave no errors"):
         bench.emit("kt_comparator_q4", figures, ("errors",))
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_emit_refuses_a_figure_that_is_not_finite(value, capsys):
+    print(f"energy_pj = {value} after a good errors figure", flush=True)
+    with pytest.raises(cycles.CycleError, match="energy_pj"):
+        bench.emit("kt_comparator_q4", {"errors": 0, "energy_pj": value}, ("errors", "energy_pj"))
+    assert not [line for line in capsys.readouterr().out.splitlines() if line.startswith("errors = ")]

@@ -7,7 +7,7 @@ import pytest
 
 from kurtile import circuit
 from kurtile.cells import blocks, pulse
-from kurtile.primitives.shapes import DrawError
+from kurtile.primitives.shapes import Canvas, DrawError
 
 CELLS = [(circuit.diff_pair, blocks.draw_diff_pair), (circuit.latch, blocks.draw_latch),
          (circuit.trim_bank, blocks.draw_trim_bank), (circuit.inverter, pulse.draw)]
@@ -99,3 +99,56 @@ def test_latch_labels_sit_on_their_metal(kit):
                 missing.append(name)
     print(f"labels off their metal: {missing}", flush=True)
     assert not missing
+
+
+def drawn_block(cv, sign, width=1000):
+    """A met1 box and a poly box above the axis, or their mirror image below it for sign -1."""
+    with cv.placed(mirror_y=sign < 0):
+        cv.box("met1", 0, 500, width, 900, "A")
+        cv.box("poly", 200, 1200, 400, 1600, "B")
+
+
+def merged(cv, layer):
+    return kdb.Region(cv.cell.begin_shapes_rec(cv.layout.layer(*cv.tech.layers[layer]))).merged()
+
+
+def test_mirrored_block_is_the_mirror_of_its_cell(kit):
+    cv = Canvas("kt_hand", kit)
+    with cv.child("kt_block") as cell:
+        drawn_block(cv, 1)
+    with cv.mirrored_child(cell):
+        drawn_block(cv, -1)
+    names = sorted(c.name for c in cv.layout.each_cell())
+    instances = [(inst.cell.name, str(inst.trans)) for inst in cv.cell.each_inst()]
+    print(f"cells {names}, instances {instances}", flush=True)
+
+    # one block cell, placed twice, the second mirrored, with the shapes of both drawings
+    assert names == ["kt_block", "kt_hand"]
+    assert len(instances) == 2 and all(name == "kt_block" for name, _ in instances)
+    expected = kdb.Region([kdb.Box(0, 500, 1000, 900), kdb.Box(0, -900, 1000, -500)])
+    assert (merged(cv, "met1") ^ expected).is_empty()
+    assert set(cv.nets) == {"A", "B"}
+
+
+@pytest.mark.parametrize("width", [995, 1005])
+def test_block_that_is_no_mirror_refused(kit, width):
+    cv = Canvas("kt_hand", kit)
+    with cv.child("kt_block") as cell:
+        drawn_block(cv, 1)
+    print(f"mirror drawn {width} nm wide against 1000 nm", flush=True)
+    with pytest.raises(DrawError, match="differs"):
+        with cv.mirrored_child(cell):
+            drawn_block(cv, -1, width)
+
+
+def test_block_cell_inside_another_refused(kit):
+    cv = Canvas("kt_hand", kit)
+    print("a block's cell drawn inside another's, then a mirror inside one", flush=True)
+    with cv.child("kt_block") as cell:
+        drawn_block(cv, 1)
+        with pytest.raises(DrawError, match="another block"):
+            with cv.child("kt_inner"):
+                pass
+        with pytest.raises(DrawError, match="inside another block"):
+            with cv.mirrored_child(cell):
+                pass

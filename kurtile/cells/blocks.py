@@ -1,6 +1,7 @@
 """Primitive cells."""
 
 from kurtile import circuit as circuits
+from kurtile.cells import comparator
 from kurtile.primitives import diff_pair, guard_ring, latch, trim_array
 from kurtile.primitives.rows import (cut_pads, device_tallies, draw_mirrored, finish_report, min_area_side,
                                      via_stack)
@@ -8,11 +9,6 @@ from kurtile.primitives.shapes import Canvas, DrawError, snap
 
 # Land a trim bank's bias line this far left of its first finger, as in the comparator.
 LAND = 1400
-
-
-def _rules(cv, size):
-    from kurtile.cells.comparator import _rules_of
-    return _rules_of(cv, size)
 
 
 def _pin(cv, layer, x, y, net, cut="via2"):
@@ -26,7 +22,7 @@ def draw_diff_pair(circ, tech=None, sizes=None):
     sizes = sizes or circuits.ComparatorSizes()
     cv = Canvas(circ.name, tech)
     tallies = device_tallies(circ)
-    rules = _rules(cv, sizes.latch_n)
+    rules = comparator._rules_of(cv, sizes.latch_n)
     if {d.name for d in circ.devices} != {"MN1", "MN2"}:
         raise DrawError(f"{circ.name}: a pair cell holds MN1 and MN2 only")
 
@@ -70,7 +66,6 @@ def draw_trim_bank(circ, tech=None, sizes=None):
 
 def draw_latch(circ, tech=None, sizes=None):
     """Draw the latch block alone: the NMOS and PMOS blocks as the comparator places them, DP and DN joined left."""
-    from kurtile.cells import comparator
     sizes = sizes or circuits.ComparatorSizes()
     names = {d.name for d in circ.devices}
     tap = sizes.tap if {"MSP", "MSN"} <= names else None
@@ -85,24 +80,22 @@ def draw_latch(circ, tech=None, sizes=None):
                                               "VDD", ties=[("VDD", (0, shield, -shield))], label=True)
     geometry = comparator.join_latch(cv, nmos, nmos_dx, pmos, pmos_dx, pmos_ring, tap is not None)
 
-    # join DP and DN left of the NMOS ring, each on a met3 column over its two tracks
+    # join DP and DN left of the NMOS ring, each on a met3 column over its track above and its track below
     lines = latch.LINES
-    ends = {"nmos": nmos_dx + nmos.x_lo, "pmos": pmos_dx + pmos.x_lo}
-    columns = {"DP": nmos_ring.left - 1500, "DN": nmos_ring.left - 800}
-    for net, x, upper, lower in (("DP", columns["DP"], lines["DP"], -lines["DN"]),
-                                 ("DN", columns["DN"], lines["DN"], -lines["DP"])):
-        far = ends["pmos"] if upper == lines["DP"] else ends["nmos"]
-        near = ends["nmos"] if far == ends["pmos"] else ends["pmos"]
-        cv.box("met2", x - 185, upper - 130, far, upper + 130, net)
-        cv.box("met2", x - 185, lower - 130, near, lower + 130, net)
+    nmos_end, pmos_end = nmos_dx + nmos.x_lo, pmos_dx + pmos.x_lo
+    for net, x, upper, upper_end, lower, lower_end in (
+            ("DP", nmos_ring.left - 1500, lines["DP"], pmos_end, -lines["DN"], nmos_end),
+            ("DN", nmos_ring.left - 800, lines["DN"], nmos_end, -lines["DP"], pmos_end)):
+        cv.box("met2", x - 185, upper - 130, upper_end, upper + 130, net)
+        cv.box("met2", x - 185, lower - 130, lower_end, lower + 130, net)
         cv.box("met3", x - 165, lower - 180, x + 165, upper + 180, net)
         for y in (upper, lower):
             via_stack(cv, x, y, "met2", "met3", net)
         _pin(cv, "met3", x, upper, net)
 
     # label the ports
+    x = snap((nmos_ring.right + pmos_ring.left) // 2)
     for net, y in (("OP", lines["OP"]), ("ON", lines["ON"])):
-        x = snap((nmos_ring.right + pmos_ring.left) // 2)
         cv.label("met2", x - 130, y - 130, x + 130, y + 130, net)
     side = min_area_side(cv.tech, "met4")
     x = geometry["clock_x"][0]

@@ -113,6 +113,8 @@ class Canvas:
         The block drawn inside must be the exact mirror image of the cell, as
         the other side of a symmetric pair is; its nets and gates are kept.
         """
+        if self.target is not None:
+            raise DrawError(f"the mirror of {cell.name} can't stand inside another block's cell")
         scratch = self.layout.create_cell(f"{cell.name}_mirror_scratch")
         self.target = scratch
         try:
