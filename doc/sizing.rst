@@ -35,9 +35,10 @@ What a trial does
    injection and enable devices, the length of the bias source, the finger
    counts of the bias diode and reservoir, and the finger count of the PHIC
    switch or foot.
-2. Screens by the hand equations: ``equations.offset_sigma`` gives the offset
-   sigma of eight units a side, which must be at most 10 mV (three sigma
-   inside the 30 mV trim range).
+2. Screens by the hand equations: ``equations.offset_terms`` gives the offset
+   sigma of eight input units a side and of both latch pairs (section Offset
+   screen), which must be at most 10 mV (three sigma inside the 30 mV trim
+   range).
 3. Draws Q4 with those sizes and writes its pre-layout netlist with the
    drawn AD, AS, PD and PS of every device and the wiring estimate of every
    net. The pulse generator is drawn once for the study.
@@ -228,15 +229,37 @@ switched on, one ngspice run for each of the fixed seeds 1 to 30, at tt and
 the differential transconductance, read from a second operating point 1 mV
 apart. On 2026-12-19 it gave a sigma of 7.98 mV (mean -0.24 mV) against the
 screen's 7.43 mV, 7 % apart, inside the spread that 30 seeds leave on a
-sigma. The run covers the input pair only; the latch's share is the
-mismatch bench's (not built).
+sigma. The run covers the input pair only.
+
+The screen also counts the latch pairs (``equations.offset_terms``). The
+threshold difference of each latch pair comes from the kit's nfet or pfet
+mismatch term. It is divided by the gain that the input stage has built on
+the pair's nodes when the pair turns on, and the three terms add in power.
+The screen takes a gain of 2.45 for both pairs. That is the DP - DN that a
+1 mV input left when the latch NMOS turned on, in the second reading of the
+step on the extracted Q4 at ss -40 C (Benches guide, section Second
+readings). It was chosen with the mismatch bench's result already known, so
+the comparison below is not an independent check. The PMOS pair turns on
+later, after more gain, so its term is overstated.
+
+For the sizes of attempt 5 the screen gives 7.43 mV for the input units,
+4.17 mV for the latch NMOS and 4.36 mV for the latch PMOS, 9.57 mV in all,
+which passes the 10 mV limit. The mismatch bench of the
+``signoff run signoff/kurtile.toml -j 6`` at commit e13d03f gave 11.74 mV
+on the same drawing over 30 samples at tt -40 C (Benches guide, section
+Mismatch results). The screen therefore reads 0.82 times the bench and
+passes a drawing that the bench puts past the limit. This is a listed miss
+in ``tests/test_offset_screen.py``. The gain is the same for every point of
+the space, although it changes with the input unit and the tail. When you
+have read the gain at the corner you need, pass it as
+``space.screen(point, latch_gain=...)``. The trials table below was made
+with the screen of the input units only.
 
 What the loop does not cover yet
 --------------------------------
 
-- The offset screen counts the input units only. The review of the trim
-  scheme (Design review, finding T5) found the latch devices dominate the
-  offset of the first sizes on 30 seeds; the mismatch bench is not built.
+- The latch gain of the offset screen is one reading, taken at ss -40 C on
+  one drawing, and is not derived for each point.
 - The runs of each trial cover two corners, ss -40 C and ff 125 C; the
   review of the reset-tap trim found the range shortest at ff -40 C
   (Design review, N1). The chosen sizes are judged at all six corners by

@@ -39,6 +39,11 @@ ENERGY_BUDGET = {"latch": 0.16e-12, "trim": 0.06e-12, "CLK": 0.04e-12, "PHIC": 0
 KIT_VT_MATCHING = 3.356e-3
 KIT_VT_GEOMETRY = ((0.008 * 8, 0.992), (0.035 * 7, 0.965), (0.001 * 56, 0.999))
 
+# The delvto of sky130_fd_pr__pfet_01v8 adds its own Gaussian term,
+# sw_mm_vth0_sky130_fd_pr__pfet_01v8 / sqrt(l·w·mult), after the geometry
+# factor, so the pfet coefficient does not grow for small devices.
+KIT_PFET_VT_MATCHING = 5.856e-3
+
 
 class TopPlates(NamedTuple):
     """The four top-plate voltages seen by every comparator."""
@@ -324,24 +329,106 @@ def fine_trim_code(coarse_code, vcm_code):
     return int(math.copysign(whole + (rest >= 4), eighths))
 
 
-def kit_vt_coefficient(width, length):
-    """Single-device VT matching coefficient of nfet_01v8 in V·um, from the kit.
+def kit_vt_coefficient(width, length, model="nfet"):
+    """Single-device VT matching coefficient of nfet_01v8 or pfet_01v8 in V·um, from the kit.
 
     sigma(VT) of one device of width × length um is this over
-    sqrt(width·length). It is the kit's constant times the kit's geometry
-    factor, so it grows for short and narrow devices: at 0.42/0.15 um it is
-    about 13.9 mV·um against 3.2 mV·um for a large device (hand
-    calculation from the kit's expression).
+    sqrt(width·length). For the nfet it is the kit's constant times the kit's
+    geometry factor, so it grows for short and narrow devices: at 0.42/0.15 um
+    it is about 13.9 mV·um against 3.2 mV·um for a large device (hand
+    calculation from the kit's expression). For the pfet it is the kit's
+    constant of 5.856 mV·um at every size.
     """
     width = _positive("width", width)
     length = _positive("length", length)
+    if model == "pfet":
+        return KIT_PFET_VT_MATCHING
+    if model != "nfet":
+        raise ValueError(f"model must be nfet or pfet, got {model!r}")
     (length_term, length_base), (width_term, width_base), (area_term, area_base) = KIT_VT_GEOMETRY
     factor = ((length_term / length + length_base) * (width_term / width + width_base)
               * (area_term / (width * length) + area_base))
     return KIT_VT_MATCHING * factor
 
 
-def offset_sigma(width, length, a_vt=None, units=UNITS_A_SIDE, fingers=2):
+class OffsetTerms(NamedTuple):
+    """Input-referred offset sigma of each part and of the whole comparator, in V."""
+
+    input: float
+    latch_n: float
+    latch_p: float
+    total: float
+
+
+def _device(name, size):
+    """Finger width, length and count of a device given as a Size or a (w, l, fingers) triple, or ValueError."""
+    if all(hasattr(size, field) for field in ("w", "l", "fingers")):
+        width, length, fingers = size.w, size.l, size.fingers
+    elif isinstance(size, (tuple, list)) and len(size) == 3:
+        width, length, fingers = size
+    else:
+        raise ValueError(f"{name} must give a finger width, length and count, got {size!r}")
+    return (_positive(f"{name} width", width), _positive(f"{name} length", length),
+            _count(f"{name} fingers", fingers))
+
+
+def pair_vt_sigma(width, length, fingers, model="nfet", a_vt=None):
+    """Sigma of the VT difference of two devices of `fingers` fingers of width × length um.
+
+    sqrt(2)·a_vt/sqrt(fingers·width·length), with a_vt from
+    kit_vt_coefficient for the model unless given.
+    """
+    width = _positive("width", width)
+    length = _positive("length", length)
+    fingers = _count("fingers", fingers)
+    coefficient = kit_vt_coefficient(width, length, model) if a_vt is None else _positive("A_VT", a_vt)
+    return math.sqrt(2) * coefficient / math.sqrt(fingers * width * length)
+
+
+def latch_offset_sigma(size, gain, model):
+    """Input-referred offset sigma of one cross-coupled latch pair, sigma(ΔVT)/A.
+
+    The pair's VT difference, pair_vt_sigma of the size, weighs against the
+    differential that the input stage has built on the pair's nodes by the
+    time the pair turns on: DP - DN for the NMOS pair, whose sources fall from
+    VDD until they are one threshold below OP and ON, and OP - ON for the
+    PMOS pair, which turns on once OP and ON have fallen one threshold below
+    VDD. gain is that differential over the input, A, so the pair's share at
+    the input is sigma(ΔVT)/A.
+
+    To first order, one side's input units with transconductance gm and
+    current I_D pull a node of capacitance C down by V in t = C·V/I_D and
+    leave the pair of nodes gm·t/C = (gm/I_D)·V times the input apart, so A_n
+    is about (gm/I_D)·V_TN of the latch NMOS. On the extracted Q4 at ss -40 C
+    the decision left DP - DN at about half of that estimate (Benches guide,
+    section Second readings), so a gain read from a simulation of the decision
+    is the better argument. A_p can be taken as at least A_n, because the NMOS
+    pair amplifies OP - ON further before the PMOS turn on, and A_p = A_n then
+    overstates the PMOS term.
+    """
+    width, length, fingers = _device("latch", size)
+    return pair_vt_sigma(width, length, fingers, model) / _positive("latch gain", gain)
+
+
+def offset_terms(width, length, latch_n, latch_p, gain_n, gain_p, a_vt=None, units=UNITS_A_SIDE, fingers=2):
+    """Input-referred offset sigma of the input units, both latch pairs and the comparator.
+
+    sigma = sqrt(sigma_in² + (sigma(ΔVT,n)/A_n)² + (sigma(ΔVT,p)/A_p)²), with
+    sigma_in the input term of offset_sigma and the latch terms of
+    latch_offset_sigma for the latch NMOS (nfet) and PMOS (pfet) sizes. The
+    devices mismatch independently, so the terms add in power. Current-factor
+    mismatch, which the kit does not model for these devices, and the tail,
+    precharge, output and trim devices are not included. a_vt sets the input
+    units' coefficient only; the latch pairs take the kit's.
+    """
+    inputs = offset_sigma(width, length, a_vt, units, fingers)
+    nmos = latch_offset_sigma(latch_n, gain_n, "nfet")
+    pmos = latch_offset_sigma(latch_p, gain_p, "pfet")
+    return OffsetTerms(inputs, nmos, pmos, math.sqrt(inputs ** 2 + nmos ** 2 + pmos ** 2))
+
+
+def offset_sigma(width, length, a_vt=None, units=UNITS_A_SIDE, fingers=2, latch_n=None, latch_p=None,
+                 gain_n=None, gain_p=None):
     """Sigma of the comparator's input-referred offset from VT mismatch (Pelgrom).
 
     Each side has `units` input units of `fingers` fingers of width × length um,
@@ -350,14 +437,18 @@ def offset_sigma(width, length, a_vt=None, units=UNITS_A_SIDE, fingers=2):
     the offset is sqrt(2)·a_vt/sqrt(units·fingers·width·length). a_vt is the
     single-device coefficient in V·um; None takes kit_vt_coefficient for the
     finger. The result is at the comparator; divide by k for the ADC input.
-    Current-factor mismatch and the latch's own offset are not included.
+    Without the latch arguments the latch is not counted. With the latch NMOS
+    and PMOS sizes and their gains A_n and A_p, all four, the result is the
+    total of offset_terms.
     """
-    width = _positive("width", width)
-    length = _positive("length", length)
+    latch = (latch_n, latch_p, gain_n, gain_p)
+    if any(value is not None for value in latch):
+        if any(value is None for value in latch):
+            raise ValueError("the latch needs latch_n, latch_p, gain_n and gain_p together")
+        return offset_terms(width, length, *latch, a_vt=a_vt, units=units, fingers=fingers).total
     units = _count("units", units)
     fingers = _count("fingers", fingers)
-    coefficient = kit_vt_coefficient(width, length) if a_vt is None else _positive("A_VT", a_vt)
-    return math.sqrt(2) * coefficient / math.sqrt(units * fingers * width * length)
+    return pair_vt_sigma(width, length, units * fingers, "nfet", a_vt)
 
 
 def kickback_dip(charge_per_unit, plate_capacitance, units=UNITS_ON_PLATE):

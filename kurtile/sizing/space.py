@@ -35,6 +35,11 @@ DEFAULT = {"unit_w": 0.8, "unit_l": 0.18, "tail_fingers": 6, "latch_n_fingers": 
 # the offset that 30 seeds must keep inside a 30 mV trim range, as three sigma
 OFFSET_SIGMA_LIMIT_MV = 10.0
 
+# The latch pairs' VT differences are divided by the input's gain when they turn on. The NMOS gain is the
+# DP - DN of 2.45 mV that a 1 mV input left in the decision of the extracted Q4 at ss -40 C (Benches guide,
+# section Second readings). The PMOS pair turns on later with more gain, so taking the same for it overstates it.
+LATCH_GAIN = 2.45
+
 
 class SpaceError(ValueError):
     """A point outside the sizing space."""
@@ -79,8 +84,11 @@ def plate_pf(point):
     return equations.plate_capacitance(point["cdac_unit_ff"] * 1e-15, equations.K) * 1e12
 
 
-def screen(point):
-    """Hand screens of a point: offset sigma of eight units a side, in mV, and whether it passes."""
-    check(point)
-    sigma_mv = equations.offset_sigma(point["unit_w"], point["unit_l"]) * 1000
-    return {"offset_sigma_mv": sigma_mv, "offset_ok": sigma_mv <= OFFSET_SIGMA_LIMIT_MV}
+def screen(point, latch_gain=LATCH_GAIN):
+    """Hand screens of a point: offset sigma of the input units and both latch pairs, in mV, and whether it passes."""
+    drawn = sizes(point)
+    terms = equations.offset_terms(drawn.unit_w, drawn.unit_l, drawn.latch_n, drawn.latch_p, latch_gain, latch_gain)
+    sigma_mv = terms.total * 1000
+    return {"offset_sigma_mv": sigma_mv, "offset_input_mv": terms.input * 1000,
+            "offset_latch_n_mv": terms.latch_n * 1000, "offset_latch_p_mv": terms.latch_p * 1000,
+            "offset_ok": sigma_mv <= OFFSET_SIGMA_LIMIT_MV}
