@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import cycles  # noqa: E402
 import decks  # noqa: E402
+import energy  # noqa: E402
 from cycles import Cycle, CycleError, Target  # noqa: E402
 
 from kurtile.sizing import runner  # noqa: E402
@@ -32,9 +33,13 @@ TIMED_TOLERANCE_MV = 0.2
 
 
 class Bench:
-    """One cell's runs at one corner, each in a folder of its own under the bench's folder."""
+    """One cell's runs at one corner, each in a folder of its own under the bench's folder.
 
-    def __init__(self, folder, header, netlist_text, cell, vdd, include=None):
+    sensed: run a copy of the cell with a zero-volt source on every device of
+    each part of the energy, so each run also gives the charge of each part.
+    """
+
+    def __init__(self, folder, header, netlist_text, cell, vdd, include=None, sensed=False):
         self.folder = Path(folder)
         self.header = header
         self.netlist_text = netlist_text
@@ -43,13 +48,18 @@ class Bench:
         self.vdd = vdd
         self.count = 0
         self.simulated_ns = 0.0
+        self.sense, self.copy = None, ""
+        if sensed:
+            self.copy, sources = energy.sensed(netlist_text, cell)
+            lines, vectors = energy.control_lines(sources)
+            self.sense = (cell + energy.SUFFIX, lines, vectors)
 
     def __call__(self, program, windows=()):
         self.count += 1
         full = cycles.warmed(program)
-        netlist = self.include or self.netlist_text
+        netlist = (self.include or self.netlist_text) + ("\n" + self.copy if self.copy else "")
         text = cycles.deck(f"kurtile run {self.count} of {self.cell}", self.header, netlist, self.cell, full, PULSE,
-                           ports_from=self.netlist_text)
+                           ports_from=self.netlist_text, sense=self.sense)
         run = cycles.simulate(text, self.folder / f"{self.cell}_{self.count:02d}", "run", full, self.vdd, windows)
         self.simulated_ns += run.simulated_ns
         return run
@@ -108,18 +118,28 @@ def decision_cell(bench, guesses=None):
 
     # time the decision above after -200 mV and the one below after +200 mV
     trimmed, total = [], 0.0
+    sources = {"supply": 0.0, "clock": 0.0, "code": 0.0, "phic": 0.0}
+    parts = {}
     for k, target in enumerate(targets):
         timed, above, below, window = where[k]
         place, sign = (above, 1) if target.before_above < 0 else (below, -1)
         trimmed += delays(timed, [(place, sign)])
         errors += wrong(timed.readings[place], sign, vdd) + wrong(timed.readings[place - 1], -sign, vdd)
         total += sum(values[window] for values in timed.charge.values()) + timed.pulse_charge[window] / SHARING
+        for name, source in (("supply", "ivdd"), ("clock", "iclk"), ("code", "icode")):
+            sources[name] += timed.charge[source][window]
+        sources["phic"] += timed.pulse_charge[window] / SHARING
+        for part, values in timed.parts.items():
+            parts[part] = parts.get(part, 0.0) + values[window]
 
     # energy of the timed pairs at full code: their own sources and a seventh of the generator
-    energy = total * vdd / (4 * len(targets)) * 1e12
+    decisions = 4 * len(targets)
+    total_pj = total * vdd / decisions * 1e12
+    by_part = energy.split(parts, sources, vdd, decisions) if getattr(bench, "sense", None) else {}
     history = max(abs(thresholds[0] - thresholds[1]), abs(thresholds[2] - thresholds[3]))
     return {"clock_to_output_ps": code_zero, "clock_to_output_trimmed_ps": trimmed, "errors": errors,
-            "offset_mv": offset, "energy_pj": energy, "threshold_plus_mv": (thresholds[0] + thresholds[1]) / 2,
+            "offset_mv": offset, "energy_pj": total_pj, "energy_parts_pj": by_part,
+            "threshold_plus_mv": (thresholds[0] + thresholds[1]) / 2,
             "threshold_minus_mv": (thresholds[2] + thresholds[3]) / 2, "history_mv": history,
             "phic_fall_ps": phic[0] if phic else None, "phic_rise_ps": phic[1] if phic else None,
             "thresholds": thresholds}
@@ -207,7 +227,7 @@ def decision(folder, header, text, include, vdd, cells=COMPARATORS):
     simulated, guesses = 0.0, None
     for cell in cells:
         print(f"bench.py: decision bench of {cell}", file=sys.stderr, flush=True)
-        bench = Bench(folder, header, text, cell, vdd, include)
+        bench = Bench(folder, header, text, cell, vdd, include, sensed=True)
         # start each cell's search from the thresholds of the cell before
         figures = decision_cell(bench, guesses)
         guesses = figures["thresholds"]
@@ -218,6 +238,8 @@ def decision(folder, header, text, include, vdd, cells=COMPARATORS):
             print(f"clock_to_output_trimmed_ps = {value:.6g}")
         emit(cell, figures, ("errors", "offset_mv", "energy_pj", "threshold_plus_mv", "threshold_minus_mv",
                              "history_mv", "phic_fall_ps", "phic_rise_ps"))
+        parts = {f"energy_{part}_pj": value for part, value in figures["energy_parts_pj"].items()}
+        emit(cell, parts, tuple(parts))
     return simulated
 
 
@@ -261,7 +283,7 @@ def main(argv=None):
         # run the decision bench on the named comparators only, where some are named
         extra = {"cells": cells} if cells else {}
         simulated = BENCHES[argv[0]](*environment(), **extra)
-    except (CycleError, runner.RunError) as error:
+    except (CycleError, energy.EnergyError, runner.RunError) as error:
         print(f"bench.py: {error}", file=sys.stderr)
         return 1
     print(f"simulated_ns = {simulated:.1f}")

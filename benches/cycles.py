@@ -69,6 +69,7 @@ class Run:
     readings: list
     charge: dict = field(default_factory=dict)
     pulse_charge: list = field(default_factory=list)
+    parts: dict = field(default_factory=dict)
     simulated_ns: float = 0.0
     phic_ps: tuple = None
 
@@ -145,7 +146,7 @@ def comparator_nets(ports):
 
 def pulse_nets(ports):
     """The bench net of every pulse generator port, in port order."""
-    fixed = {"VDD": "vddp", "VSS": "0", "CLK": "clk", "PHIC": "phic"}
+    fixed = {"VDD": "vddp", "VSS": "0", "CLK": "clkp", "PHIC": "phic"}
     upper = [port.upper() for port in ports]
     if sorted(upper) != sorted(fixed):
         raise CycleError(f"pulse generator ports {ports} are not {sorted(fixed)}")
@@ -183,22 +184,27 @@ def phic_load(netlist, cell):
     return lines
 
 
-def deck(title, header, netlist, cell, cycles, pulse, load_ff=decks.LOAD_FF, ports_from=None):
+def deck(title, header, netlist, cell, cycles, pulse, load_ff=decks.LOAD_FF, ports_from=None, sense=None):
     """One comparator and the pulse generator over the cycles, writing its waveforms for reading.
 
     header: lines that load the models (an include of signoff's header, or
     the sizing loop's models). netlist: the text holding both cells, or a line
     that includes them, with ports_from their text. cell and pulse: the
-    comparator's and the generator's subcircuit names.
+    comparator's and the generator's subcircuit names. sense: the name of a
+    copy of the comparator with sensing sources, already in netlist, the
+    control lines that sum them and the vectors those lines make.
     """
     ports_from = ports_from or netlist
     if not cycles:
         raise CycleError("a run needs at least one cycle")
     stop = rise(len(cycles)) + 0.1
+    clock = (f"pulse(0 {{vdd}} {decks.FIRST_RISE_NS}n {decks.EDGE_PS}p {decks.EDGE_PS}p {decks.HIGH_NS}n "
+             f"{decks.PERIOD_NS}n)")
     lines = [f"* {title}", *header, netlist.rstrip("\n"), f".param vcm={decks.COMMON_MODE:.6g}",
-             "Vdd vdd 0 {vdd}", "Vddp vddp 0 {vdd}",
-             f"Vclk clk 0 pulse(0 {{vdd}} {decks.FIRST_RISE_NS}n {decks.EDGE_PS}p {decks.EDGE_PS}p "
-             f"{decks.HIGH_NS}n {decks.PERIOD_NS}n)"]
+             "Vdd vdd 0 {vdd}", "Vddp vddp 0 {vdd}", f"Vclk clk 0 {clock}"]
+
+    # The generator's clock input has a source of its own, so that its charge is shared like its supply's.
+    lines.append(f"Vclkp clkp 0 {clock}")
 
     # generator and its other loads, or PHIC held low by the bench's own source
     held = {cycle.phic for cycle in cycles}
@@ -223,7 +229,7 @@ def deck(title, header, netlist, cell, cycles, pulse, load_ff=decks.LOAD_FF, por
     nets = comparator_nets(ports_of(ports_from, cell))
     lines.append("X1 " + " ".join(nets[:10]))
     lines += ["+ " + " ".join(nets[start:start + 16]) for start in range(10, len(nets), 16)]
-    lines[-1] += f" {cell}"
+    lines[-1] += f" {sense[0] if sense else cell}"
     lines += [f"Cp outp 0 {load_ff:g}f", f"Cn outn 0 {load_ff:g}f"]
 
     # waveforms, and the positive current of every code source summed
@@ -236,8 +242,13 @@ def deck(title, header, netlist, cell, cycles, pulse, load_ff=decks.LOAD_FF, por
             control.append(f"let o_{name} = -i({name}) * (-i({name}) gt 0)")
             codes.append(f"o_{name}")
     control.append("let icode = " + " + ".join(codes))
-    control += ["let ivdd = -i(vdd)", "let ivddp = -i(vddp)", "let iclk = -i(vclk)",
-                f"wrdata {WAVES} v(clk) v(x1.op) v(x1.on) v(outp) v(outn) v(phic) ivdd ivddp iclk icode",
+    control += ["let ivdd = -i(vdd)", "let ivddp = -i(vddp)", "let iclk = -i(vclk)", "let iclkp = -i(vclkp)"]
+    parts = []
+    if sense:
+        control += sense[1]
+        parts = list(sense[2])
+    control += [f"wrdata {WAVES} v(clk) v(x1.op) v(x1.on) v(outp) v(outn) v(phic) ivdd ivddp iclk iclkp icode"
+                + "".join(f" {vector}" for vector in parts),
                 f'echo "simulated_ns = {stop:.3f}"', ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -309,6 +320,8 @@ def readings(waves, cycles, vdd):
 
 def charge(waves, name, start_ns, end_ns):
     """Charge a source delivered while driving high between two times, by the trapezoid rule, in C."""
+    if name not in waves:
+        raise CycleError(f"the run wrote no {name}")
     time = waves["time"]
     current = np.clip(waves[name], 0, None)
     inside = (time >= start_ns * 1e-9) & (time <= end_ns * 1e-9)
@@ -345,7 +358,11 @@ def simulate(text, folder, name, cycles, vdd, windows=(), skip=WARMUP):
         run.phic_ps = phic_timing(waves, skip, vdd)
     for source in ("ivdd", "iclk", "icode"):
         run.charge[source] = [charge(waves, source, start, end) for start, end in spans]
-    run.pulse_charge = [charge(waves, "ivddp", start, end) for start, end in spans]
+    run.pulse_charge = [charge(waves, "ivddp", start, end) + charge(waves, "iclkp", start, end)
+                        for start, end in spans]
+    for name in waves:
+        if name.startswith("part_"):
+            run.parts[name[len("part_"):]] = [charge(waves, name, start, end) for start, end in spans]
     return run
 
 

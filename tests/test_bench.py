@@ -15,14 +15,19 @@ import cycles  # noqa: E402
 from cycles import Reading, Run  # noqa: E402
 
 VDD = 1.8
+# charge of each sensed part a window, within the stand-in's 1e-13 C of supply
+SENSED = {"reset_outputs": 3e-14, "taps": 1e-14, "reset_drains": 2e-14, "latch": 1e-14, "buffers": 1e-14,
+          "bias": 5e-15}
 
 
 class Stand:
     """A stand-in comparator: threshold by code, outputs that follow the decision, fixed charge a window."""
 
-    def __init__(self, law, delay_ps=300.0, wrong_cycles=(), charge=1e-13, pulse_charge=7e-13, late=()):
+    def __init__(self, law, delay_ps=300.0, wrong_cycles=(), charge=1e-13, pulse_charge=7e-13, late=(), parts=None):
         self.law, self.delay_ps, self.wrong_cycles = law, delay_ps, set(wrong_cycles)
         self.charge, self.pulse_charge, self.late = charge, pulse_charge, set(late)
+        self.parts = parts
+        self.sense = ("stand", [], []) if parts is not None else None
         self.vdd = VDD
         self.calls = 0
 
@@ -41,6 +46,7 @@ class Stand:
         run.charge = {"ivdd": [self.charge] * len(windows), "iclk": [0.0] * len(windows),
                       "icode": [0.0] * len(windows)}
         run.pulse_charge = [self.pulse_charge] * len(windows)
+        run.parts = {part: [value] * len(windows) for part, value in (self.parts or {}).items()}
         run.phic_ps = (200.0, 150.0)
         return run
 
@@ -63,6 +69,19 @@ def test_energy_by_hand():
     # (2 x 0.1 + 2 x 0.7 / 7) pC x 1.8 V / 8 decisions = 0.09 pJ
     print("energy of the timed run", flush=True)
     assert bench.decision_cell(Stand(lambda code: 2.0 * code))["energy_pj"] == pytest.approx(0.09)
+
+
+def test_energy_parts_by_hand():
+    # four windows of four decisions at 1.8 V, so a part's charge a window of q gives q x 4 x 1.8 / 16 = 0.45 q;
+    # the outputs lose the taps' 10 fC, and the supply's rest is 100 - 75 fC a window
+    print("energy by part of the timed run", flush=True)
+    figures = bench.decision_cell(Stand(lambda code: 2.0 * code, parts=SENSED))
+    parts = figures["energy_parts_pj"]
+    print(parts, flush=True)
+    expected = {"outputs": 0.009, "taps": 0.0045, "drains": 0.009, "latch": 0.0045, "buffers": 0.0045,
+                "bias": 0.00225, "supply_rest": 0.01125, "clock": 0.0, "phic": 0.045, "code": 0.0}
+    assert parts == pytest.approx(expected)
+    assert sum(parts.values()) == pytest.approx(figures["energy_pj"])
 
 
 def test_offset_sign_follows_the_threshold():
@@ -212,7 +231,7 @@ def test_decision_on_named_cells_only(monkeypatch, capsys):
     # the stand-ins record which cells the decision bench asked for
     asked = []
 
-    def stand(folder, header, text, cell, vdd, include=None):
+    def stand(folder, header, text, cell, vdd, include=None, sensed=False):
         asked.append(cell)
         made = Stand(lambda code: 0.2 + 1.5 * code)
         made.simulated_ns = 10.0
@@ -249,8 +268,8 @@ def test_each_command_prints_its_figures(name, monkeypatch, capsys):
     # every cell is a stand-in with 1.5 mV steps, so each command runs whole without ngspice
     print(f"bench.py {name} on stand-ins", flush=True)
 
-    def stand(folder, header, text, cell, vdd, include=None):
-        made = Stand(lambda code: 0.2 + 1.5 * code)
+    def stand(folder, header, text, cell, vdd, include=None, sensed=False):
+        made = Stand(lambda code: 0.2 + 1.5 * code, parts=SENSED if sensed else None)
         made.simulated_ns = 10.0
         return made
 
@@ -259,7 +278,8 @@ def test_each_command_prints_its_figures(name, monkeypatch, capsys):
     printed = capsys.readouterr().out
     print(printed, flush=True)
     names = {line.split(" = ")[0] for line in printed.splitlines() if " = " in line}
-    expected = {"decision": {"clock_to_output_ps", "clock_to_output_trimmed_ps", "errors", "energy_pj"},
+    expected = {"decision": {"clock_to_output_ps", "clock_to_output_trimmed_ps", "errors", "energy_pj",
+                             "energy_outputs_pj", "energy_taps_pj", "energy_latch_pj", "energy_supply_rest_pj"},
                 "trim": {"range_positive_mv", "range_negative_mv", "step_max_mv", "reversals"},
                 "history": {"memory_mv", "phic_low_mv"}}[name]
     assert expected <= names and simulated > 0

@@ -275,6 +275,13 @@ def test_charge_of_a_triangle_by_hand(tmp_path):
     assert cycles.charge(waves, "ivdd", 0.0, 1.0) == pytest.approx(0.5e-12, rel=1e-3)
 
 
+def test_charge_of_a_vector_not_written_fails(tmp_path):
+    print("charge of the generator's clock in a run that did not write it", flush=True)
+    waves = cycles.read_waves(one_cycle_waves(tmp_path))
+    with pytest.raises(CycleError, match="wrote no iclkp"):
+        cycles.charge(waves, "iclkp", 0.0, 3.0)
+
+
 @pytest.mark.parametrize("text, message", [
     ("time v(a)\n0 1\n1e-9 zz\n2e-9 3\n", "unreadable"),
     ("time v(a)\n0 1\n1e-9 2 3\n2e-9 3\n", "do not match"),
@@ -312,10 +319,23 @@ def test_deck_drives_codes_and_ports():
     tp = {line.split()[0]: line for line in lines if line.startswith("Vtp")}
     assert "{vdd}" in tn["Vtn3"].split("pwl(")[1].split()[1] and tn["Vtn4"].endswith("pwl(0 0)")
     assert tp["Vtp2"].startswith("Vtp2 tp2 0 pwl(0 0 ") and tp["Vtp3"].endswith("pwl(0 0)")
-    assert any(line.startswith("Xpulse vddp 0 clk phic kt_pulse") for line in lines)
+    assert any(line.startswith("Xpulse vddp 0 clkp phic kt_pulse") for line in lines)
+    clocks = [line.split(None, 3)[3] for line in lines if line.split()[0] in ("Vclk", "Vclkp")]
+    assert len(clocks) == 2 and clocks[0] == clocks[1] and "iclkp" in deck
     assert "set num_threads=1" in deck and "wrdata waves.txt" in deck
     assert sum(line.startswith("Xphicload") for line in lines) == 1
     assert "option trtol=1" in deck and "tran 50p" in deck
+
+
+def test_deck_of_a_sensed_copy():
+    print("deck of a sensed copy of the comparator", flush=True)
+    text, name = netlists()
+    sense = (name + "_sensed", ["let part_bias = i(v.x1.vsense1)"], ["part_bias"])
+    deck = cycles.deck("test", ["* models"], text, name, [Cycle(1.0)], "kt_pulse", sense=sense)
+    lines = deck.splitlines()
+    assert any(line.endswith(f" {name}_sensed") for line in lines)
+    assert "let part_bias = i(v.x1.vsense1)" in lines
+    assert next(line for line in lines if line.startswith("wrdata")).endswith(" part_bias")
 
 
 def test_deck_refuses_unknown_ports():
