@@ -108,9 +108,11 @@ The bench runs each of the seven cells in turn.
        and the -200 or +200 mV decisions before them
    * - ``energy_pj``
      - VDD times the positive charge of VDD, CLK and the 62 code sources,
-       plus a seventh of the generator's supply charge, over the windows of
-       the timed pairs (four cycles each) at full code, divided by their 16
-       decisions
+       plus a seventh of the charge of the generator's supply and of its own
+       CLK source, over the windows of the timed pairs (four cycles each) at
+       full code, divided by their 16 decisions
+   * - ``energy_<part>_pj``
+     - the same energy split by part (section Energy by part), every cell
    * - ``offset_mv``
      - the code-0 threshold, interpolated between the +1 mV and -1 mV
        cycles of step 1
@@ -481,9 +483,111 @@ VDD on CLK and PHIC, and VDD on the buffer output that switches with its
 in all. It leaves out the reset taps' Y and Z nodes, the trim current and
 bias and the crowbar current, and the decision bench measures 1.204 pJ at
 tt -40 C (Results), so the parts it counts make up three quarters of the
-measured energy and a factor of 2 in either would show. The bench does not yet
-report the energy by part from its own runs (pending row
-``planned:bench:energy_by_part``).
+measured energy and a factor of 2 in either would show. The decision bench's
+own split is in section Energy by part.
+
+Energy by part
+--------------
+
+The decision bench runs a copy of each comparator with a zero-volt source in
+series with every device that draws from VDD or from an output into a reset
+tap (``benches/energy.py``). Each device is given a part by the nets on its
+terminals, and a device that fits no part stops the bench. The charge of
+each part is taken over the same windows as ``energy_pj``, while its source
+drives current into the devices, and the parts add up to ``energy_pj``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - What it holds
+   * - ``outputs``
+     - the output precharge switches MR1 and MR2, less the taps: OP and ON,
+       and the part of DP, DN and TAIL that the latch NMOS pass back up in
+       reset
+   * - ``taps``
+     - the reset taps MSP and MSN: the Y and Z nodes and the trim current,
+       at full code
+   * - ``drains``
+     - the DP and DN precharge switches MR3 and MR4: DP and DN, and TAIL
+       through the input units
+   * - ``latch``
+     - the latch PMOS MP1 and MP2: regeneration and the latch's crowbar
+       current
+   * - ``buffers``
+     - the PMOS of the output inverters: OUTP and OUTN with their 10 fF
+       loads and the inverters' crowbar current
+   * - ``bias``
+     - the trim bias source MBS
+   * - ``supply_rest``
+     - the rest of the supply's charge: wiring to VDD lines and the PMOS
+       drain junctions to their n-well
+   * - ``clock``, ``phic``, ``code``
+     - the CLK source, a seventh of the generator's, and the 62 code lines
+       (their gates)
+
+On Q4 at ff 125 C (``signoff sim signoff/kurtile.toml decision --corner
+ff_hot -D decision_cells=kt_comparator_q4`` at commit 021e388, drawing of
+attempt 5, C-only extraction) the bench gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Energy (fJ)
+     - Share
+   * - outputs
+     - 233.1
+     - 17 %
+   * - taps (trim current, Y and Z)
+     - 231.0
+     - 17 %
+   * - drains
+     - 240.3
+     - 18 %
+   * - latch
+     - 162.4
+     - 12 %
+   * - buffers
+     - 104.1
+     - 8 %
+   * - bias
+     - 28.3
+     - 2 %
+   * - supply rest
+     - 58.0
+     - 4 %
+   * - clock
+     - 256.5
+     - 19 %
+   * - PHIC (a seventh of the generator)
+     - 37.6
+     - 3 %
+   * - code lines
+     - 6.8
+     - 1 %
+   * - **energy_pj**
+     - **1358.3**
+     - 
+
+The hand estimate of section Node capacitance gives 632 fJ for DP and DN,
+TAIL and OP and ON together, against 635.8 fJ for the outputs, drains and
+latch parts here, which together recharge those nodes. The hand figure for
+CLK, 179 fJ, reads 0.70 times the clock part. The clock also supplies the
+Miller charge of the precharge switches and the tail, whose drains move
+while CLK is high, and the hand figure counts only the gate capacitance
+once. The taps, which the hand estimate leaves out, take as much as the
+outputs at full code, so the trim's share is the largest single part after
+the clock.
+
+The generator's CLK input has a source of its own in the bench, shared by
+seven like its supply. Before commit 021e388 the bench counted that input
+whole against each comparator. On Q4 at ff 125 C that was 6.6 fJ more:
+``benches/bench.py decision kt_comparator_q4`` at the commit before, run by
+hand on the header and C-only netlist that a ``signoff sim`` of the decision
+bench at ff_hot left on the same drawing, gave 1.3649 pJ against 1.3583 pJ.
 
 Run time
 --------
