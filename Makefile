@@ -10,7 +10,7 @@ COMPARATORS := $(foreach i,1 2 3 4 5 6 7,kt_comparator_q$(i))
 SOURCES := $(shell find kurtile -name '*.py')
 BUILT := build/.built
 
-.PHONY: all build signoff test pytest sweep rules symmetry nodecap sizing sizing-smoke crosscheck mc clean
+.PHONY: all build signoff test pytest sweep rules symmetry nodecap sizing sizing-smoke crosscheck mc rc-study clean
 
 all: build
 
@@ -72,6 +72,19 @@ crosscheck:
 # the mismatch bench on 300 samples at the typical corner with every code swept on seeds 1 to 3, outside CI
 mc: $(BUILT)
 	$(SIGNOFF) sim $(CONFIG) mismatch --samples 300 -j $(JOBS) -D python=$(PYTHON) -D mismatch_sweep=--sweep
+
+# the code-0 run of Q4 with C only and with R and C at ss -40 C and ff 125 C, outside CI; each corner's folder is
+# kept under build/rc_study, and an R and C run takes about an hour of one core
+RC_CORNERS := ss_cold ff_hot
+rc-study: $(BUILT)
+	@mkdir -p build/rc_study
+	@for corner in $(RC_CORNERS); do for parasitics in c rc; do \
+		echo "rc-study: $$corner with $$parasitics"; \
+		$(SIGNOFF) sim signoff/rc_study.toml code_zero --corner $$corner -D python=$(PYTHON) \
+			-D parasitics=$$parasitics || exit 1; \
+		rm -rf build/rc_study/$$corner.$$parasitics; \
+		cp -r build/signoff/kurtile.sim.code_zero build/rc_study/$$corner.$$parasitics; \
+	done; done
 
 clean:
 	rm -rf build

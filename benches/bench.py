@@ -243,6 +243,32 @@ def decision(folder, header, text, include, vdd, cells=COMPARATORS):
     return simulated
 
 
+def code_zero(folder, header, text, include, vdd):
+    """Print the code-0 delays, wrong decisions and energy by part of the swept cell, from one run.
+
+    The single run of the R and C side-by-side study (Benches guide, section
+    R and C extraction), where the decision bench's searches would take hours.
+    """
+    print(f"bench.py: code-0 run of {SWEPT_CELL}", file=sys.stderr, flush=True)
+    bench = Bench(folder, header, text, SWEPT_CELL, vdd, include, sensed=True)
+    program = code_zero_cycles()
+    run = bench(program, windows=[(0, len(program))])
+    signs = [1 if cycle.input_mv > 0 else -1 for cycle in program]
+    errors = sum(wrong(reading, sign, vdd) for reading, sign in zip(run.readings, signs))
+    for value in delays(run, [(1, 1), (3, -1)]):
+        print(f"clock_to_output_ps = {value:.6g}")
+
+    # energy of the four cycles, the generator shared by seven as in the decision bench
+    sources = {"supply": run.charge["ivdd"][0], "clock": run.charge["iclk"][0], "code": run.charge["icode"][0],
+               "phic": run.pulse_charge[0] / SHARING}
+    total = sum(sources.values()) * vdd / len(program) * 1e12
+    parts = {f"energy_{part}_pj": value for part, value in
+             energy.split({part: values[0] for part, values in run.parts.items()}, sources, vdd,
+                          len(program)).items()}
+    emit(SWEPT_CELL, {"errors": errors, "energy_pj": total, **parts}, ("errors", "energy_pj", *parts))
+    return bench.simulated_ns
+
+
 def trim(folder, header, text, include, vdd):
     """Print the trim bench's figures: the swept cell, then the cells at the ends."""
     print(f"bench.py: trim bench of {SWEPT_CELL}", file=sys.stderr, flush=True)
@@ -268,7 +294,7 @@ def history(folder, header, text, include, vdd):
     return bench.simulated_ns
 
 
-BENCHES = {"decision": decision, "trim": trim, "history": history}
+BENCHES = {"decision": decision, "trim": trim, "history": history, "code_zero": code_zero}
 
 
 def main(argv=None):

@@ -30,6 +30,7 @@ class Stand:
         self.sense = ("stand", [], []) if parts is not None else None
         self.vdd = VDD
         self.calls = 0
+        self.simulated_ns = 0.0
 
     def __call__(self, program, windows=()):
         self.calls += 1
@@ -82,6 +83,18 @@ def test_energy_parts_by_hand():
                 "bias": 0.00225, "supply_rest": 0.01125, "clock": 0.0, "phic": 0.045, "code": 0.0}
     assert parts == pytest.approx(expected)
     assert sum(parts.values()) == pytest.approx(figures["energy_pj"])
+
+
+def test_code_zero_energy_by_hand(monkeypatch, capsys):
+    # one window of four decisions: (0.1 + 0.7 / 7) pC x 1.8 V / 4 = 0.09 pJ, and the taps' 10 fC give 4.5 fJ
+    print("code-0 run of the study", flush=True)
+    monkeypatch.setattr(bench, "Bench", lambda *args, **kwargs: Stand(lambda code: 2.0 * code, parts=SENSED))
+    bench.code_zero("folder", [], "", "", VDD)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    print(printed, flush=True)
+    assert float(printed["energy_pj"]) == pytest.approx(0.09)
+    assert float(printed["energy_taps_pj"]) == pytest.approx(0.0045)
+    assert printed["errors"] == "0"
 
 
 def test_offset_sign_follows_the_threshold():
@@ -281,7 +294,8 @@ def test_each_command_prints_its_figures(name, monkeypatch, capsys):
     expected = {"decision": {"clock_to_output_ps", "clock_to_output_trimmed_ps", "errors", "energy_pj",
                              "energy_outputs_pj", "energy_taps_pj", "energy_latch_pj", "energy_supply_rest_pj"},
                 "trim": {"range_positive_mv", "range_negative_mv", "step_max_mv", "reversals"},
-                "history": {"memory_mv", "phic_low_mv"}}[name]
+                "history": {"memory_mv", "phic_low_mv"},
+                "code_zero": {"clock_to_output_ps", "errors", "energy_pj", "energy_taps_pj"}}[name]
     assert expected <= names and simulated > 0
 
 
