@@ -43,11 +43,15 @@ symmetry: $(BUILT)
 	$(PYTHON) -m kurtile.symmetry $(foreach c,$(COMPARATORS),build/extracted/$(c).spice)
 
 # extracted wiring of OP, ON, DP, DN, TAIL, CLK and PHIC of every comparator against its budget, with the
-# device capacitance and a hand estimate of the energy by part; nodes over budget are listed misses
+# device capacitance and a hand estimate of the energy by part; nodes over budget are listed misses; then the
+# pre-layout wiring estimate of each comparator against its extraction, within 15 percent
 nodecap: $(BUILT)
 	$(SIGNOFF) extract $(CONFIG) $(COMPARATORS)
 	$(PYTHON) -m kurtile.nodecap --list-misses signoff/nodecap.misses \
 		$(foreach c,$(COMPARATORS),build/extracted/$(c).spice)
+	@for cell in $(COMPARATORS); do \
+		$(PYTHON) -m kurtile.nodecap --prelayout build/prelayout/$$cell.spice build/extracted/$$cell.spice || exit 1; \
+	done
 
 # random unit MOS draws, each DRC and LVS clean
 sweep:

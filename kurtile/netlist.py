@@ -38,9 +38,8 @@ def prelayout(circuit, report, twins=TWINS):
 
     Capacitance to substrate goes to the body net of the first device, and
     coupling between two nets stays between them. Twin nets take the mean of
-    their substrate estimates: the drawing is mirror-symmetric and Magic's
-    extraction balances them within a few aF, while the estimate shields each
-    wire by a coarse stack and can differ by 0.2 fF between twins.
+    their substrate estimates, as the drawing is mirror-symmetric and Magic's
+    extraction balances them within a few aF.
     """
     ground = circuit.devices[0].b
     estimates = dict(report.ground_ff)

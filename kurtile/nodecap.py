@@ -16,6 +16,10 @@ OUTPUTS = ("OUTP", "OUTN")
 BUFFER_LOAD_FF = 10.0
 VDD = 1.8
 
+# the sizing loop's tolerance on the wiring of each node, the pre-layout estimate against the extraction
+# (Benches guide, section Node capacitance)
+PRELAYOUT_TOLERANCE = 0.15
+
 # design swings of the energy estimate, in V
 OUTPUT_DROP_V = 0.6
 # The common source node is pulled up in reset through the input devices to about their gate voltage
@@ -222,6 +226,39 @@ def worst(rows):
     return name, shares[name]
 
 
+def outside_tolerance(error, tolerance=PRELAYOUT_TOLERANCE):
+    """True for a relative error beyond the tolerance either way."""
+    # Round to 1 ppb so that float division cannot tip an error of exactly the tolerance over it.
+    return round(abs(error), 9) > tolerance
+
+
+def estimate_table(prelayout, netlist, names=NODES + OUTPUTS):
+    """Estimated and extracted wiring of each node in fF with the relative error, and the nodes that lack either.
+
+    The error is the estimate less the extraction, over the extraction. A
+    node lacks a figure where the pre-layout or the extracted netlist has no
+    capacitor on it.
+    """
+    estimates, extractions = wiring_ff(prelayout), wiring_ff(netlist)
+    rows, missing = {}, []
+    for name in names:
+        lacking = [label for label, figures in (("pre-layout", estimates), ("extracted", extractions))
+                   if figures.get(name, 0.0) <= 0.0]
+        if lacking:
+            missing.append((name, " and ".join(lacking)))
+            continue
+        error = (estimates[name] - extractions[name]) / extractions[name]
+        rows[name] = {"estimate": estimates[name], "extracted": extractions[name], "error": error,
+                      "outside": outside_tolerance(error)}
+    return rows, missing
+
+
+def worst_error(rows):
+    """Node whose estimate lies farthest from its extraction, either way, and its relative error."""
+    name = max(rows, key=lambda key: abs(rows[key]["error"]))
+    return name, rows[name]["error"]
+
+
 def energy_fj(rows, vdd=VDD):
     """Energy of each part a decision, as (part, loads, fJ), each load a capacitance in fF and its swing in V.
 
@@ -310,13 +347,62 @@ def _print_cell(cell, rows, missing, listed, vdd):
     return blocking, excused
 
 
+def compare(prelayout_path, paths, cell=None):
+    """Print the pre-layout estimate against each extracted netlist, returning the exit status."""
+    try:
+        prelayout = extracted.read(prelayout_path, cell=cell)
+    except ExtractedError as error:
+        print(f"PRELAYOUT: can't read the pre-layout netlist: {error} FAIL", flush=True)
+        print(f"nodecap: 0 of {len(paths)} files pass", flush=True)
+        return 1
+    passed = 0
+    for path in paths:
+        name = Path(path).stem if cell is None else cell
+        print(f"comparing {prelayout_path} with {path} as {name}", flush=True)
+        try:
+            rows, missing = estimate_table(prelayout, extracted.read(path, cell=name))
+        except ExtractedError as error:
+            print(f"PRELAYOUT {name}: {error} FAIL", flush=True)
+            continue
+
+        # print each node
+        for node, where in missing:
+            print(f"PRELAYOUT {name} {node}: no capacitor on {node} in the {where} netlist FAIL", flush=True)
+        for node, row in rows.items():
+            verdict = "OUTSIDE" if row["outside"] else "pass"
+            print(f"PRELAYOUT {name} {node}: estimate {row['estimate']:.3f} fF, extracted {row['extracted']:.3f} fF,"
+                  f" error {100 * row['error']:+.2f} % {verdict}", flush=True)
+
+        # print the verdict of the file
+        outside = [node for node, row in rows.items() if row["outside"]]
+        summary = f"{len(outside)} of {len(rows) + len(missing)} nodes outside {100 * PRELAYOUT_TOLERANCE:g} %"
+        if rows:
+            node, error = worst_error(rows)
+            summary += f", worst {node} at {100 * error:+.2f} %"
+        if outside or missing:
+            print(f"PRELAYOUT {name}: {summary} FAIL", flush=True)
+        else:
+            passed += 1
+            print(f"PRELAYOUT {name}: {summary} pass", flush=True)
+    print(f"nodecap: {passed} of {len(paths)} files pass", flush=True)
+    return 0 if passed == len(paths) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Report the wiring and device capacitance of the comparator nodes.")
     parser.add_argument("--list-misses", help="file of listed misses, one '<cell> <node> reason' a line")
     parser.add_argument("--cell", help="subcircuit that every file holds, by default each file's stem")
-    parser.add_argument("--vdd", type=float, default=VDD, help="supply of the energy estimate in V")
+    parser.add_argument("--vdd", type=float, help=f"supply of the energy estimate in V, {VDD:g} by default")
+    parser.add_argument("--prelayout", help="pre-layout netlist whose wiring estimate is compared with each file,"
+                        " instead of the report")
     parser.add_argument("files", nargs="+")
     args = parser.parse_args(argv)
+    if args.prelayout is not None:
+        if args.list_misses is not None or args.vdd is not None:
+            parser.error("--prelayout compares wiring only and takes neither --list-misses nor --vdd")
+        return compare(args.prelayout, args.files, args.cell)
+    if args.vdd is None:
+        args.vdd = VDD
     if not 0 < args.vdd < math.inf:
         parser.error(f"--vdd must be a finite number above 0, not {args.vdd}")
 

@@ -58,6 +58,9 @@ RULES_NOT_IN_DECK = {
 CAP_CLASSES = {"poly": "*poly", "li1": "allli", "met1": "allm1", "met2": "allm2",
                "met3": "allm3", "met4": "allm4", "met5": "allm5"}
 
+# Magic's classes that the heights above the substrate are given for
+HEIGHT_CLASSES = {**CAP_CLASSES, "poly": "allpoly"}
+
 LAYER_NAMES = ("nwell", "diff", "tap", "poly", "licon1", "npc", "nsdm", "psdm",
                "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3",
                "met4", "via4", "met5", "prBoundary")
@@ -77,6 +80,9 @@ class Tech:
     fringe_cap: dict = field(default_factory=dict)
     sidewall_cap: dict = field(default_factory=dict)
     overlap_cap: dict = field(default_factory=dict)
+    side_overlap_cap: dict = field(default_factory=dict)
+    height: dict = field(default_factory=dict)
+    thickness: dict = field(default_factory=dict)
     wmin: float = 0.0
     lmin: float = 0.0
 
@@ -133,13 +139,15 @@ def read_wire_caps(tech_text):
     """Read the nominal capacitance coefficients of the first extract style in Magic's tech file.
 
     Returns area (aF/um2) and fringe (aF/um) to substrate by class, sidewall
-    (aF/um at 1 um, with its spacing offset) by class, and overlap (aF/um2)
-    by (upper class, lower class).
+    (aF/um at 1 um, with its spacing offset) by class, overlap (aF/um2) and
+    side overlap (aF/um, from the edge of the first class to the second class
+    beside it) by (first class, second class), and the height above the
+    substrate and thickness of each class in um.
     """
     start = tech_text.find("\nextract")
     if start < 0:
         raise KitError("Magic's tech file has no extract section")
-    area, fringe, sidewall, overlap = {}, {}, {}, {}
+    area, fringe, sidewall, overlap, side_overlap, height = {}, {}, {}, {}, {}, {}
     body = tech_text[start:]
     end = body.find("\nend")
     variant = "*"
@@ -153,15 +161,23 @@ def read_wire_caps(tech_text):
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
-        if len(words) == 4 and words[0] in ("defaultareacap", "defaultperimeter"):
-            table = area if words[0] == "defaultareacap" else fringe
-            table.setdefault(words[1], float(words[3]))
-        elif words[0] == "defaultsidewall" and len(words) in (4, 5):
-            offset = float(words[4]) if len(words) == 5 else 0.0
-            sidewall.setdefault(words[1], (float(words[3]), offset))
-        elif words[0] == "defaultoverlap" and len(words) == 6:
-            overlap.setdefault((words[1], words[3]), float(words[5]))
-    return area, fringe, sidewall, overlap
+        try:
+            if len(words) == 4 and words[0] in ("defaultareacap", "defaultperimeter"):
+                table = area if words[0] == "defaultareacap" else fringe
+                table.setdefault(words[1], float(words[3]))
+            elif words[0] == "defaultsidewall" and len(words) in (4, 5):
+                offset = float(words[4]) if len(words) == 5 else 0.0
+                sidewall.setdefault(words[1], (float(words[3]), offset))
+            elif words[0] == "defaultoverlap" and len(words) == 6:
+                overlap.setdefault((words[1], words[3]), float(words[5]))
+            elif words[0] == "defaultsideoverlap" and len(words) == 6:
+                side_overlap.setdefault((words[1], words[3]), float(words[5]))
+            elif words[0] == "height" and len(words) == 4:
+                for name in words[1].split(","):
+                    height.setdefault(name, (float(words[2]), float(words[3])))
+        except ValueError:
+            raise KitError(f"Magic's tech file has an unreadable value in: {line.strip()}") from None
+    return area, fringe, sidewall, overlap, side_overlap, height
 
 
 def read_size_limits(tcl_text, device):
@@ -209,7 +225,8 @@ def load(kit="sky130A", pdk_root=None):
         raise KitError(f"the kit's DRC deck does not state {', '.join(missing)}")
 
     # wiring capacitance to substrate
-    area, fringe, sidewall, overlap = read_wire_caps(_read(root / "libs.tech/magic" / f"{kit}.tech"))
+    area, fringe, sidewall, overlap, side_overlap, height = read_wire_caps(
+        _read(root / "libs.tech/magic" / f"{kit}.tech"))
     for layer, klass in CAP_CLASSES.items():
         if klass not in area or klass not in fringe:
             raise KitError(f"Magic's tech file has no capacitance for {klass}")
@@ -219,6 +236,11 @@ def load(kit="sky130A", pdk_root=None):
             raise KitError(f"Magic's tech file has no sidewall capacitance for {klass}")
         if klass in sidewall:
             tech.sidewall_cap[layer] = sidewall[klass]
+        if HEIGHT_CLASSES[layer] not in height:
+            raise KitError(f"Magic's tech file has no height for {HEIGHT_CLASSES[layer]}")
+        tech.height[layer], tech.thickness[layer] = height[HEIGHT_CLASSES[layer]]
+
+    # coupling between layers, the poly class taking in the gates
     order = list(CAP_CLASSES)
     for upper in order[1:]:
         for lower in order[:order.index(upper)]:
@@ -226,7 +248,10 @@ def load(kit="sky130A", pdk_root=None):
             key = (CAP_CLASSES[upper], lower_class)
             if key not in overlap:
                 raise KitError(f"Magic's tech file has no overlap capacitance for {upper} over {lower}")
+            if key not in side_overlap:
+                raise KitError(f"Magic's tech file has no side overlap capacitance for {upper} over {lower}")
             tech.overlap_cap[(upper, lower)] = overlap[key]
+            tech.side_overlap_cap[(upper, lower)] = side_overlap[key]
 
     # smallest legal transistor
     tcl = _read(root / "libs.tech/magic" / f"{kit}.tcl")

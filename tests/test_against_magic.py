@@ -6,33 +6,44 @@ import subprocess
 
 import pytest
 
-from kurtile import build, circuit, extracted
+from kurtile import build, circuit, extracted, nodecap
 
 CELL = "kt_interp_pair_4"
+COMPARATOR = "kt_comparator_q4"
 
 
-@pytest.fixture(scope="module")
-def measured(root, tmp_path_factory):
-    """Build the cell, extract it with Magic into a run folder of its own, and read both sides."""
-    print(f"building {CELL} into {root / 'build'}", flush=True)
-    build.build(str(root / "build"), [CELL])
+def built_and_extracted(root, run, cell):
+    """Build a cell and extract it with Magic into a run folder of its own, returning the extracted netlist."""
+    print(f"building {cell} into {root / 'build'}", flush=True)
+    build.build(str(root / "build"), [cell])
 
     # extract from the root
     signoff = shutil.which("signoff")
     if signoff is None:
         pytest.fail("signoff is not on PATH, so the cell can't be extracted")
-    run = tmp_path_factory.mktemp("extracted")
-    command = [signoff, "extract", "signoff/kurtile.toml", CELL, "--to", str(run)]
+    command = [signoff, "extract", "signoff/kurtile.toml", cell, "--to", str(run)]
     print(" ".join(command), flush=True)
     done = subprocess.run(command, cwd=root, capture_output=True, text=True)
     print(done.stdout + done.stderr, flush=True)
     if done.returncode != 0:
         pytest.fail(f"signoff extract exited with {done.returncode}")
+    return extracted.read(run / f"{cell}.spice", cell=cell)
 
-    # read report and netlist
+
+@pytest.fixture(scope="module")
+def measured(root, tmp_path_factory):
+    """Build the cell, extract it, and read both sides."""
+    netlist = built_and_extracted(root, tmp_path_factory.mktemp("extracted"), CELL)
     report = json.loads((root / "build" / "reports" / f"{CELL}.json").read_text())
-    netlist = extracted.read(run / f"{CELL}.spice", cell=CELL)
     return report, netlist
+
+
+@pytest.fixture(scope="module")
+def comparator_compared(root, tmp_path_factory):
+    """Build and extract Q4, and compare its pre-layout netlist with the extraction node by node."""
+    netlist = built_and_extracted(root, tmp_path_factory.mktemp("extracted"), COMPARATOR)
+    prelayout = extracted.read(root / "build" / "prelayout" / f"{COMPARATOR}.spice")
+    return nodecap.estimate_table(prelayout, netlist)
 
 
 @pytest.mark.parametrize("net", ["DP", "DN", "TAIL", "VUP", "VLN"])
@@ -70,3 +81,13 @@ def test_drains_balanced(measured):
     difference = (caps["DP"] - caps["DN"]) * 1000
     print(f"DP {caps['DP']:.5f} fF, DN {caps['DN']:.5f} fF, difference {difference:.2f} aF", flush=True)
     assert abs(difference) <= 20
+
+
+@pytest.mark.parametrize("node", nodecap.NODES + nodecap.OUTPUTS)
+def test_comparator_estimate_within_tolerance(comparator_compared, node):
+    rows, missing = comparator_compared
+    assert node not in [name for name, _ in missing], f"{node} has no wiring in one of the netlists"
+    row = rows[node]
+    print(f"{node}: estimate {row['estimate']:.3f} fF, Magic {row['extracted']:.3f} fF, "
+          f"error {100 * row['error']:+.2f} %", flush=True)
+    assert not row["outside"]

@@ -345,3 +345,130 @@ def test_truncated_netlist_fails(root, folder, tmp_path):
     assert done.returncode == 1
     assert "has no .ends" in done.stdout
     assert done.stdout.splitlines()[-1] == "nodecap: 0 of 1 files pass"
+
+
+# pre-layout estimate against extraction
+
+# wiring of each node in fF, the same in both netlists unless a case changes it
+WIRING = {"OP": 4.0, "ON": 4.0, "DP": 2.0, "DN": 2.0, "TAIL": 2.0, "CLK": 5.0, "PHIC": 1.0, "OUTP": 1.0, "OUTN": 1.0}
+
+
+def write_netlist(folder, wiring, pieces=False, value=None):
+    """Write kt_hand.spice in a folder, one capacitor to VSS on each node, node names as Magic's pieces if asked."""
+    folder.mkdir(exist_ok=True)
+    lines = [f".subckt kt_hand VSS {' '.join(wiring)}"]
+    for index, (node, farads) in enumerate(wiring.items()):
+        name = f"{node.lower()}__a_{index}_0" if pieces else node
+        lines.append(f"C{index} {name} VSS {value if value is not None else f'{farads:g}f'}")
+    lines += [".ends", ""]
+    path = folder / "kt_hand.spice"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def pair_of(tmp_path, estimate=None, extraction=None):
+    """A pre-layout and an extracted netlist of kt_hand, the extracted one named in pieces."""
+    prelayout = write_netlist(tmp_path / "prelayout", estimate or WIRING)
+    netlist = write_netlist(tmp_path / "extracted", extraction or WIRING, pieces=True)
+    return prelayout, netlist
+
+
+def compared(prelayout, netlist):
+    rows, missing = nodecap.estimate_table(extracted.read(prelayout), extracted.read(netlist))
+    print({name: round(row["error"], 6) for name, row in rows.items()}, "missing", missing, flush=True)
+    return rows, missing
+
+
+@pytest.mark.parametrize("factor, outside", [(1.149, False), (1.151, True), (0.851, False), (0.849, True)])
+def test_prelayout_just_past_tolerance(tmp_path, factor, outside):
+    rows, missing = compared(*pair_of(tmp_path, estimate={**WIRING, "CLK": 5.0 * factor}))
+    assert missing == []
+    assert rows["CLK"]["error"] == pytest.approx(factor - 1)
+    assert rows["CLK"]["outside"] == outside
+    assert not any(row["outside"] for name, row in rows.items() if name != "CLK")
+
+
+@pytest.mark.parametrize("estimate, extraction", [(3.45, 3.0), (2.55, 3.0)])
+def test_prelayout_exactly_at_tolerance_passes(tmp_path, estimate, extraction):
+    # 3.45 and 2.55 against 3.0 give errors a few parts in 1e16 over 0.15 in floating point
+    rows, _ = compared(*pair_of(tmp_path, estimate={**WIRING, "TAIL": estimate},
+                                extraction={**WIRING, "TAIL": extraction}))
+    assert abs(rows["TAIL"]["error"]) > 0.15
+    assert abs(rows["TAIL"]["error"]) == pytest.approx(0.15)
+    assert not rows["TAIL"]["outside"]
+
+
+@pytest.mark.parametrize("node", list(WIRING))
+def test_prelayout_each_node_checked(tmp_path, node):
+    rows, _ = compared(*pair_of(tmp_path, estimate={**WIRING, node: WIRING[node] * 1.151}))
+    assert [name for name, row in rows.items() if row["outside"]] == [node]
+
+
+@pytest.mark.parametrize("dp, clk, worst, error", [(0.90, 1.12, "CLK", 0.12), (0.88, 1.10, "DP", -0.12)])
+def test_prelayout_worst_either_way(tmp_path, dp, clk, worst, error):
+    rows, _ = compared(*pair_of(tmp_path, estimate={**WIRING, "DP": 2.0 * dp, "CLK": 5.0 * clk}))
+    assert nodecap.worst_error(rows) == (worst, pytest.approx(error))
+
+
+@pytest.mark.parametrize("side", ["pre-layout", "extracted"])
+def test_prelayout_missing_node_fails(root, tmp_path, side):
+    lacking = {name: value for name, value in WIRING.items() if name != "TAIL"}
+    prelayout, netlist = pair_of(tmp_path, **{"estimate" if side == "pre-layout" else "extraction": lacking})
+    rows, missing = compared(prelayout, netlist)
+    assert missing == [("TAIL", side)] and "TAIL" not in rows
+
+    # the command fails on it
+    done = run(root, "--prelayout", prelayout, netlist)
+    assert done.returncode == 1
+    assert f"PRELAYOUT kt_hand TAIL: no capacitor on TAIL in the {side} netlist FAIL" in done.stdout
+    assert "PRELAYOUT kt_hand: 0 of 9 nodes outside 15 %, worst OP at +0.00 % FAIL" in done.stdout
+
+
+def test_prelayout_command_passes(root, tmp_path):
+    prelayout, netlist = pair_of(tmp_path, estimate={**WIRING, "CLK": 5.0 * 0.851})
+    done = run(root, "--prelayout", prelayout, netlist)
+    assert done.returncode == 0
+    assert "PRELAYOUT kt_hand CLK: estimate 4.255 fF, extracted 5.000 fF, error -14.90 % pass" in done.stdout
+    assert "PRELAYOUT kt_hand: 0 of 9 nodes outside 15 %, worst CLK at -14.90 % pass" in done.stdout
+    assert done.stdout.splitlines()[-1] == "nodecap: 1 of 1 files pass"
+
+
+@pytest.mark.parametrize("factor, line", [(1.151, "error +15.10 % OUTSIDE"), (0.849, "error -15.10 % OUTSIDE")])
+def test_prelayout_command_fails_outside(root, tmp_path, factor, line):
+    prelayout, netlist = pair_of(tmp_path, estimate={**WIRING, "CLK": 5.0 * factor})
+    done = run(root, "--prelayout", prelayout, netlist)
+    assert done.returncode == 1
+    assert f"PRELAYOUT kt_hand CLK: estimate {5.0 * factor:.3f} fF, extracted 5.000 fF, {line}" in done.stdout
+    assert "PRELAYOUT kt_hand: 1 of 9 nodes outside 15 %" in done.stdout
+    assert done.stdout.splitlines()[-1] == "nodecap: 0 of 1 files pass"
+
+
+@pytest.mark.parametrize("broken", ["garbled", "absent", "other cell"])
+def test_prelayout_unreadable_fails(root, tmp_path, broken):
+    prelayout, netlist = pair_of(tmp_path)
+    if broken == "garbled":
+        write_netlist(tmp_path / "prelayout", WIRING, value="2.5q-15")
+    elif broken == "absent":
+        prelayout.unlink()
+    else:
+        prelayout.write_text(prelayout.read_text().replace("kt_hand", "kt_other"))
+    done = run(root, "--prelayout", prelayout, netlist)
+    assert done.returncode == 1
+    assert "PRELAYOUT: can't read the pre-layout netlist" in done.stdout and "FAIL" in done.stdout
+    assert done.stdout.splitlines()[-1] == "nodecap: 0 of 1 files pass"
+
+
+def test_prelayout_garbled_extraction_fails(root, tmp_path):
+    prelayout, _ = pair_of(tmp_path)
+    netlist = write_netlist(tmp_path / "extracted", WIRING, value="2.5q-15")
+    done = run(root, "--prelayout", prelayout, netlist)
+    assert done.returncode == 1
+    assert "PRELAYOUT kt_hand: unreadable value '2.5q-15'" in done.stdout
+
+
+@pytest.mark.parametrize("option", [["--list-misses", "misses.txt"], ["--vdd", "1.2"]])
+def test_prelayout_refuses_report_options(root, tmp_path, option):
+    prelayout, netlist = pair_of(tmp_path)
+    done = run(root, "--prelayout", prelayout, *option, netlist)
+    assert done.returncode == 2
+    assert "--prelayout compares wiring only" in done.stderr

@@ -126,3 +126,41 @@ def test_size_limits_without_lmin(cases):
     print("reading nfet defaults that lack lmin", flush=True)
     with pytest.raises(KitError, match="lack wmin or lmin"):
         tech.read_size_limits((cases / "no_lmin.tcl").read_text(), "sky130_fd_pr__nfet_01v8")
+
+
+def test_fringe_figures_from_magic_tech(kit):
+    print(f"heights {kit.height}, thicknesses {kit.thickness}", flush=True)
+
+    # compare with the lines of the kit's Magic tech file
+    assert (kit.height["met4"], kit.thickness["met4"]) == (4.0211, 0.845)
+    assert (kit.height["poly"], kit.thickness["poly"]) == (0.3262, 0.18)
+    assert kit.side_overlap_cap[("met4", "met2")] == 46.38
+    assert kit.side_overlap_cap[("li1", "poly")] == 51.85
+
+
+def _tech_lines_without(kit, tmp_path, line):
+    """Copy the kit with one line of Magic's tech file left out."""
+    fake_kit(tmp_path, kit)
+    path = tmp_path / "sky130A" / "libs.tech" / KIT_FILES[2]
+    text = path.read_text()
+    kept = [each for each in text.splitlines() if each.split() != line.split()]
+    assert len(kept) == len(text.splitlines()) - 1, f"{line} is not a line of the kit's Magic tech file"
+    path.write_text("\n".join(kept) + "\n")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("height allm1 1.3761 0.36", "no height for allm1"),
+    ("defaultsideoverlap allm2 metal2 allm1 metal1 67.05", "no side overlap capacitance for met2 over met1"),
+])
+def test_fringe_figure_missing_fails(kit, tmp_path, line, message):
+    print(f"loading a kit whose Magic tech file lacks {line!r}", flush=True)
+    _tech_lines_without(kit, tmp_path, line)
+    with pytest.raises(KitError, match=message):
+        tech.load(pdk_root=str(tmp_path))
+
+
+@pytest.mark.parametrize("line", ["height allm1 1.3761 thick", "defaultsideoverlap allm2 metal2 allm1 metal1 6x"])
+def test_fringe_figure_garbled_fails(line):
+    print(f"reading an extract section holding {line!r}", flush=True)
+    with pytest.raises(KitError, match="unreadable value"):
+        tech.read_wire_caps(f"tech\nend\n\nextract\n style ngspice\n {line}\nend\n")

@@ -2,14 +2,16 @@
 
 import dataclasses
 import json
+import math
 
+import klayout.db as kdb
 import pytest
 
 from kurtile import circuit
 from kurtile.cells import comparator
 from kurtile.primitives import interp_pair
 from kurtile.primitives.rows import cut_pads, min_area_side, via_stack
-from kurtile.primitives.shapes import Canvas, snap
+from kurtile.primitives.shapes import Canvas, DrawError, _line_of, snap
 
 # agreement with a kept case: 1 %, or 0.01 fF for values under 1 fF
 RELATIVE = 0.01
@@ -57,6 +59,16 @@ def sidewall_ff(kit, layer, length_um, spacing_um):
     """Sidewall coupling of two facing edges in fF."""
     cap, offset = kit.sidewall_cap[layer]
     return cap * length_um / (spacing_um + offset) * 1e-3
+
+
+def share(gap_um, distance_um):
+    """Share of an edge's fringe that lands within a distance of it on a conductor a gap below."""
+    return 2 / math.pi * math.atan(distance_um / gap_um)
+
+
+def gap(kit, upper, lower):
+    """Gap in um from the bottom of one layer down to the top of another."""
+    return kit.height[upper] - kit.height[lower] - kit.thickness[lower]
 
 
 # against the kept cases
@@ -111,16 +123,30 @@ def test_isolated_box(kit):
 
 
 @pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
-def test_parallel_wires(kit, first, second):
+@pytest.mark.parametrize("spacing", [300, 600])
+def test_parallel_wires(kit, first, second, spacing):
     ground, coupling = estimate(kit, [("met1", 0, 0, 10000, 300, first),
-                                      ("met1", 0, 600, 10000, 900, second)])
-    hand = sidewall_ff(kit, "met1", 10.0, 0.3)
-    print(f"met1 wires 10 um long, 0.3 um apart, {first} drawn first: {coupling} fF, "
+                                      ("met1", 0, 300 + spacing, 10000, 600 + spacing, second)])
+    hand = sidewall_ff(kit, "met1", 10.0, spacing / 1000)
+    print(f"met1 wires 10 um long, {spacing} nm apart, {first} drawn first: {coupling} fF, "
           f"by hand {hand:.4f} fF", flush=True)
     assert list(coupling) == ["A B"]
     assert coupling["A B"] == pytest.approx(hand, abs=1e-4)
+
+    # the facing edges keep the fringe that lands short of the other wire
+    facing = kit.fringe_cap["met1"] * 10.0 * share(kit.height["met1"], spacing / 1000) * 1e-3
     for net in "AB":
-        assert ground[net] == pytest.approx(substrate_ff(kit, "met1", 3.0, 20.6), abs=1e-4)
+        print(f"{net}: {ground[net]} fF, by hand {substrate_ff(kit, 'met1', 3.0, 10.6) + facing:.4f} fF", flush=True)
+        assert ground[net] == pytest.approx(substrate_ff(kit, "met1", 3.0, 10.6) + facing, abs=1e-4)
+
+
+def test_wires_of_one_net_face_each_other(kit):
+    ground, coupling = estimate(kit, [("met1", 0, 0, 10000, 300, "A"), ("met1", 0, 600, 10000, 900, "A")])
+    facing = kit.fringe_cap["met1"] * 2 * 10.0 * share(kit.height["met1"], 0.3) * 1e-3
+    hand = 2 * substrate_ff(kit, "met1", 3.0, 10.6) + facing
+    print(f"two met1 wires of A 300 nm apart: {ground} fF, by hand {hand:.4f} fF", flush=True)
+    assert coupling == {}
+    assert ground["A"] == pytest.approx(hand, abs=1e-4)
 
 
 @pytest.mark.parametrize("spacing, coupled", [(995, True), (1000, False)])
@@ -133,49 +159,79 @@ def test_wires_at_halo(kit, spacing, coupled):
         assert coupling["A B"] == pytest.approx(sidewall_ff(kit, "met1", 10.0, spacing / 1000), abs=1e-4)
 
 
+@pytest.mark.parametrize("order", [("A", "S", "B"), ("B", "S", "A")])
+def test_wire_between_shields(kit, order):
+    # A and B lie 900 nm apart, inside the halo, with S between them
+    heights = {"A": 0, "S": 600, "B": 1200}
+    _, coupling = estimate(kit, [("met1", 0, heights[net], 10000, heights[net] + 300, net) for net in order])
+    print(f"met1 wires drawn {' '.join(order)}: {coupling} fF", flush=True)
+    assert sorted(coupling) == ["A S", "B S"]
+    for pair in ("A S", "B S"):
+        assert coupling[pair] == pytest.approx(sidewall_ff(kit, "met1", 10.0, 0.3), abs=1e-4)
+
+
 def test_box_over_box(kit):
-    ground, coupling = estimate(kit, [("met1", 0, 0, 2000, 2000, "A"),
-                                      ("met2", 500, 500, 1500, 1500, "B")])
-    hand = 1.0 * kit.overlap_cap[("met2", "met1")] * 1e-3
-    print(f"met2 1 x 1 um inside met1 2 x 2 um: {coupling} fF, by hand {hand:.4f} fF", flush=True)
-    assert coupling == {"A B": pytest.approx(hand, abs=1e-4)}
-    assert ground["A"] == pytest.approx(substrate_ff(kit, "met1", 4.0, 8.0), abs=1e-4)
-    assert ground["B"] == 0.0
+    ground, coupling = estimate(kit, [("met1", 0, 0, 1800, 1800, "A"),
+                                      ("met2", 400, 400, 1400, 1400, "B")])
+
+    # the met1 reaches 400 nm past every edge of the met2, which sends its fringe there onto the met1
+    onto = share(gap(kit, "met2", "met1"), 0.4)
+    hand = 1.0 * kit.overlap_cap[("met2", "met1")] + 4.0 * kit.side_overlap_cap[("met2", "met1")] * onto
+    print(f"met2 1 x 1 um inside met1 1.8 x 1.8 um: {coupling} fF, by hand {hand * 1e-3:.4f} fF", flush=True)
+    assert coupling == {"A B": pytest.approx(hand * 1e-3, abs=1e-4)}
+    assert ground["A"] == pytest.approx(substrate_ff(kit, "met1", 3.24, 7.2), abs=1e-4)
+    past = kit.fringe_cap["met2"] * 4.0 * (1 - share(kit.height["met2"], 0.4)) * 1e-3
+    assert ground["B"] == pytest.approx(past, abs=1e-4)
 
 
 def test_same_net_over_itself(kit):
-    ground, coupling = estimate(kit, [("met1", 0, 0, 2000, 2000, "A"),
-                                      ("met2", 500, 500, 1500, 1500, "A")])
+    ground, coupling = estimate(kit, [("met1", 0, 0, 1800, 1800, "A"),
+                                      ("met2", 400, 400, 1400, 1400, "A")])
     print(f"met2 over met1 of one net: {ground} fF, coupling {coupling}", flush=True)
     assert coupling == {}
-    assert ground["A"] == pytest.approx(substrate_ff(kit, "met1", 4.0, 8.0), abs=1e-4)
+    past = kit.fringe_cap["met2"] * 4.0 * (1 - share(kit.height["met2"], 0.4)) * 1e-3
+    assert ground["A"] == pytest.approx(substrate_ff(kit, "met1", 3.24, 7.2) + past, abs=1e-4)
 
 
 def test_wire_partly_shielded(kit):
-    # li1 crosses under the middle 2 um of a 10 um met1 wire
+    # li1 crosses under the middle 2 um of a 10 um met1 wire and reaches 1 um past both its long edges
     ground, coupling = estimate(kit, [("met1", 0, 0, 10000, 500, "A"),
                                       ("li1", 4000, -1000, 6000, 1500, "B")])
 
-    # area off the li1 and the two end edges, the long edges having a part over li1
-    hand = substrate_ff(kit, "met1", 8.0 * 0.5, 2 * 0.5)
+    # area off the li1, the fringe of the open parts of the long edges and the end edges, and the fringe of the
+    # crossing parts that lands past the halo
+    past = kit.fringe_cap["met1"] * 2 * 2.0 * (1 - share(kit.height["met1"], 1.0)) * 1e-3
+    hand = substrate_ff(kit, "met1", 8.0 * 0.5, 2 * 0.5 + 2 * 8.0) + past
     print(f"met1 wire over li1 in its middle: {ground['A']} fF, by hand {hand:.4f} fF", flush=True)
     assert ground["A"] == pytest.approx(hand, abs=1e-4)
-    assert coupling == {"A B": pytest.approx(2.0 * 0.5 * kit.overlap_cap[("met1", "li1")] * 1e-3, abs=1e-4)}
+
+    # overlap, and the fringe of the crossing parts out to the halo
+    onto = 2 * 2.0 * kit.side_overlap_cap[("met1", "li1")] * share(gap(kit, "met1", "li1"), 1.0)
+    hand = (2.0 * 0.5 * kit.overlap_cap[("met1", "li1")] + onto) * 1e-3
+    print(f"coupling {coupling} fF, by hand {hand:.4f} fF", flush=True)
+    assert coupling == {"A B": pytest.approx(hand, abs=1e-4)}
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a fringe edge with any part over a lower "
-                   "conductor is dropped whole, so the open parts of long edges carry no fringe")
-def test_wire_partly_shielded_fringe_on_open_parts(kit):
-    ground, _ = estimate(kit, [("met1", 0, 0, 10000, 500, "A"),
-                               ("li1", 4000, -1000, 6000, 1500, "B")])
-    hand = substrate_ff(kit, "met1", 8.0 * 0.5, 2 * 0.5 + 2 * 8.0)
-    print(f"met1 wire over li1 in its middle: {ground['A']} fF, fringe on open parts {hand:.4f} fF", flush=True)
-    assert ground["A"] == pytest.approx(hand, abs=1e-4)
+def test_gate_takes_fringe_of_wire_beside_it(kit):
+    # a 200 nm gate G on diffusion, and li1 of S over the diffusion 200 nm left of it
+    ground, coupling = estimate(kit, [("diff", 0, 0, 2000, 1000, None),
+                                      ("poly", 900, -200, 1100, 1200, "G"),
+                                      ("li1", 500, 0, 700, 1000, "S")])
+    hand = 1.0 * kit.side_overlap_cap[("li1", "poly")] * (share(gap(kit, "li1", "poly"), 0.4)
+                                                         - share(gap(kit, "li1", "poly"), 0.2)) * 1e-3
+    print(f"li1 200 nm beside a gate: {coupling} fF, by hand {hand:.4f} fF", flush=True)
+    assert coupling == {"G S": pytest.approx(hand, abs=1e-4)}
+
+
+def test_diagonal_edge_refused():
+    print("taking the line of a diagonal edge", flush=True)
+    with pytest.raises(DrawError, match="neither horizontal nor vertical"):
+        _line_of(kdb.Edge(0, 0, 100, 100))
 
 
 # missing coefficients
 
-@pytest.mark.parametrize("table", ["area_cap", "fringe_cap", "sidewall_cap"])
+@pytest.mark.parametrize("table", ["area_cap", "fringe_cap", "sidewall_cap", "height"])
 def test_missing_coefficient_fails(kit, table):
     partial = dataclasses.replace(kit, **{table: {k: v for k, v in getattr(kit, table).items() if k != "met1"}})
     print(f"estimate with no met1 entry in {table}", flush=True)
@@ -183,10 +239,18 @@ def test_missing_coefficient_fails(kit, table):
         estimate(partial, [("met1", 0, 0, 10000, 300, "A"), ("met1", 0, 600, 10000, 900, "B")])
 
 
-def test_missing_overlap_coefficient_fails(kit):
-    partial = dataclasses.replace(kit, overlap_cap={k: v for k, v in kit.overlap_cap.items()
-                                                    if k != ("met2", "met1")})
-    print("estimate with no met2 over met1 overlap coefficient", flush=True)
+@pytest.mark.parametrize("table", ["overlap_cap", "side_overlap_cap"])
+def test_missing_overlap_coefficient_fails(kit, table):
+    partial = dataclasses.replace(kit, **{table: {k: v for k, v in getattr(kit, table).items()
+                                                  if k != ("met2", "met1")}})
+    print(f"estimate with no met2 over met1 entry in {table}", flush=True)
+    with pytest.raises(KeyError):
+        estimate(partial, [("met1", 0, 0, 2000, 2000, "A"), ("met2", 500, 500, 1500, 1500, "B")])
+
+
+def test_missing_thickness_fails(kit):
+    partial = dataclasses.replace(kit, thickness={k: v for k, v in kit.thickness.items() if k != "met1"})
+    print("estimate of met2 over met1 with no met1 thickness", flush=True)
     with pytest.raises(KeyError):
         estimate(partial, [("met1", 0, 0, 2000, 2000, "A"), ("met2", 500, 500, 1500, 1500, "B")])
 
