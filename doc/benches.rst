@@ -469,10 +469,55 @@ the last column:
      - 1.3
 
 Six of the seven nodes are over budget on every comparator, all 42 of them
-listed misses. The primitives' own wiring estimate, which the sizing loop
-uses before layout, lies within 6 % of the extraction on OP, ON, DP and DN
-and reads 13 % low on TAIL, 22 % low on CLK and 12 % low on PHIC, so on
-CLK it misses the 15 % that the sizing loop asks of it.
+listed misses.
+
+The primitives' wiring estimate (Primitives guide, section The report) is
+what the sizing loop sees before layout. ``make nodecap`` also compares it
+with the extraction of each comparator (``python3 -m kurtile.nodecap
+--prelayout build/prelayout/CELL.spice build/extracted/CELL.spice``), and
+fails on any node more than 15 % off, the tolerance that the sizing loop
+needs. On Q4 of attempt 5 (the build and C-only ``signoff extract`` of
+commit f98f304, the figures of ``tests/test_against_magic.py -s``; Q1 to Q7
+agree within 0.3 points):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Node
+     - Estimate (fF)
+     - Extracted (fF)
+     - Error
+   * - OP, ON
+     - 43.0
+     - 41.6
+     - +3.4 %
+   * - DP, DN
+     - 28.3
+     - 27.7
+     - +2.1 %
+   * - TAIL
+     - 13.4
+     - 14.0
+     - -3.9 %
+   * - CLK
+     - 21.2
+     - 21.4
+     - -1.1 %
+   * - PHIC
+     - 1.30
+     - 1.32
+     - -1.4 %
+   * - OUTP, OUTN
+     - 7.12
+     - 7.48
+     - -4.8 %
+
+The estimate before commit 4e9cf0a read CLK 22 % low, TAIL 13 % and PHIC
+12 %, because it dropped the fringe of every edge that crossed a lower
+conductor, which left the 47 um met4 clock line with no fringe at all. The
+model variants were chosen with the Q4 and pair extractions in view, so this
+agreement is not a held-out test, and Q1 to Q7 are near copies of Q4.
 
 The report also gives a hand estimate of the energy a decision, C x VDD x
 swing summed over the parts, with the swings of the design: VDD on DP and

@@ -72,8 +72,15 @@ how Magic reports it. For every net, the report gives an estimate of the
 wiring capacitance in fF. The estimate contains area and fringe capacitance to
 substrate, sidewall coupling between nets on one layer (coefficient over
 spacing plus offset) and overlap coupling between layers. Poly over diffusion
-counts as gate and is left out. Area and fringe capacitance to substrate are
-counted only where no lower conductor shields the wire. The pre-layout
+counts as gate and adds no wire capacitance, but a gate is a lower conductor
+for the wires above and beside it. Sidewall coupling goes only to the nearest
+facing edge of another net, so a shape between two nets shields them. The
+fringe of every edge is followed out to the nearest shape it faces on its
+layer, or to a 1 um halo, and in each band it lands on the highest conductor
+below or on the substrate, with the share (2/pi)·atan(d/g) of Magic's
+side-overlap model, where g is the gap down to that conductor. The
+coefficients, heights and thicknesses are read from the extract section of
+the kit's Magic tech file. The pre-layout
 netlist (``build/prelayout/CELL.spice``) carries the diffusion on every device
 line and the wiring as capacitors, with coupling kept between its two nets.
 
@@ -81,10 +88,13 @@ line and the wiring as capacitors, with coupling kept between its two nets.
 extract`` and reads Magic's netlist with ``kurtile.extracted``. It must find
 the estimate on DP, DN, TAIL, VUP and VLN between 0.8 and 1.25 times Magic's
 value, the summed AD and AS of DP, DN, TAIL and VSS within 2 % of Magic's, and
-DP within 20 aF of DN. A run of ``python3 -m pytest
-tests/test_against_magic.py -s`` on the present drawing gave ratios of 0.90
-(TAIL) to 1.16 (VLN), the same diffusion as Magic on all four nets, and 8.67 fF
-on both DP and DN.
+DP within 20 aF of DN. It also extracts ``kt_comparator_q4`` and must find the
+estimate of OP, ON, DP, DN, TAIL, CLK, PHIC, OUTP and OUTN within 15 % of
+Magic's wiring. A run of ``python3 -m pytest tests/test_against_magic.py -s``
+on the drawing of attempt 5 (commit f98f304) gave ratios of 0.97 (TAIL) to
+1.01 (DP) on the pair, the same diffusion as Magic on all four nets and
+8.67 fF on both DP and DN, and errors of -4.9 % (OUTP) to +3.4 % (OP) on
+Q4.
 
 Unit MOS
 --------
