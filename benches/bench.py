@@ -243,14 +243,14 @@ def decision(folder, header, text, include, vdd, cells=COMPARATORS):
     return simulated
 
 
-def code_zero(folder, header, text, include, vdd):
-    """Print the code-0 delays, wrong decisions and energy by part of the swept cell, from one run.
+def code_zero(folder, header, text, include, vdd, sensed=True):
+    """Print the code-0 delays, wrong decisions and energy (by part where sensed) of the swept cell, from one run.
 
     The single run of the R and C side-by-side study (Benches guide, section
     R and C extraction), where the decision bench's searches would take hours.
     """
     print(f"bench.py: code-0 run of {SWEPT_CELL}", file=sys.stderr, flush=True)
-    bench = Bench(folder, header, text, SWEPT_CELL, vdd, include, sensed=True)
+    bench = Bench(folder, header, text, SWEPT_CELL, vdd, include, sensed=sensed)
     program = code_zero_cycles()
     run = bench(program, windows=[(0, len(program))])
     signs = [1 if cycle.input_mv > 0 else -1 for cycle in program]
@@ -262,9 +262,11 @@ def code_zero(folder, header, text, include, vdd):
     sources = {"supply": run.charge["ivdd"][0], "clock": run.charge["iclk"][0], "code": run.charge["icode"][0],
                "phic": run.pulse_charge[0] / SHARING}
     total = sum(sources.values()) * vdd / len(program) * 1e12
-    parts = {f"energy_{part}_pj": value for part, value in
-             energy.split({part: values[0] for part, values in run.parts.items()}, sources, vdd,
-                          len(program)).items()}
+    parts = {}
+    if sensed:
+        parts = {f"energy_{part}_pj": value for part, value in
+                 energy.split({part: values[0] for part, values in run.parts.items()}, sources, vdd,
+                              len(program)).items()}
     emit(SWEPT_CELL, {"errors": errors, "energy_pj": total, **parts}, ("errors", "energy_pj", *parts))
     return bench.simulated_ns
 
@@ -299,16 +301,22 @@ BENCHES = {"decision": decision, "trim": trim, "history": history, "code_zero": 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    cells = argv[1:]
-    if not argv or argv[0] not in BENCHES or (cells and argv[0] != "decision") \
-            or any(cell not in COMPARATORS for cell in cells):
-        print(f"usage: bench.py {{{'|'.join(BENCHES)}}}, or bench.py decision [COMPARATOR ...]", file=sys.stderr)
+    name, words = (argv[0], argv[1:]) if argv else (None, [])
+
+    # take the decision bench's comparators, or the code-0 run without its sensing sources
+    if name == "decision" and all(cell in COMPARATORS for cell in words):
+        extra = {"cells": words} if words else {}
+    elif name == "code_zero" and words in ([], ["--unsensed"]):
+        extra = {"sensed": not words}
+    elif name in BENCHES and not words:
+        extra = {}
+    else:
+        print(f"usage: bench.py {{{'|'.join(BENCHES)}}}, bench.py decision [COMPARATOR ...]"
+              " or bench.py code_zero --unsensed", file=sys.stderr)
         return 2
     start = time.monotonic()
     try:
-        # run the decision bench on the named comparators only, where some are named
-        extra = {"cells": cells} if cells else {}
-        simulated = BENCHES[argv[0]](*environment(), **extra)
+        simulated = BENCHES[name](*environment(), **extra)
     except (CycleError, energy.EnergyError, runner.RunError) as error:
         print(f"bench.py: {error}", file=sys.stderr)
         return 1

@@ -97,6 +97,22 @@ def test_code_zero_energy_by_hand(monkeypatch, capsys):
     assert printed["errors"] == "0"
 
 
+def test_code_zero_unsensed_gives_the_total_only(monkeypatch, capsys):
+    print("bench.py code_zero --unsensed on a stand-in", flush=True)
+    made = {}
+
+    def stand(folder, header, text, cell, vdd, include=None, sensed=False):
+        made["sensed"] = sensed
+        return Stand(lambda code: 2.0 * code)
+
+    monkeypatch.setattr(bench, "Bench", stand)
+    monkeypatch.setattr(bench, "environment", lambda: ("folder", [], "", "", VDD))
+    assert bench.main(["code_zero", "--unsensed"]) == 0
+    printed = capsys.readouterr().out
+    print(printed, flush=True)
+    assert made == {"sensed": False} and "energy_pj = 0.09" in printed and "energy_taps_pj" not in printed
+
+
 def test_offset_sign_follows_the_threshold():
     print("thresholds at +0.4 mV and at -0.4 mV at code 0", flush=True)
     up = bench.decision_cell(Stand(lambda code: 0.4 + 2.0 * code))["offset_mv"]
@@ -232,7 +248,8 @@ def test_command_refuses_an_unknown_bench():
 
 
 @pytest.mark.parametrize("words", [["trim", "kt_comparator_q4"], ["decision", "kt_comparator_q8"],
-                                   ["decision", "nokit_comparator"]])
+                                   ["decision", "nokit_comparator"], ["code_zero", "--sensed"],
+                                   ["code_zero", "--unsensed", "kt_comparator_q4"], ["trim", "--unsensed"]])
 def test_command_refuses_a_cell_it_has_no_use_for(words):
     print(f"bench.py {' '.join(words)}", flush=True)
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "bench.py"), *words], capture_output=True,
