@@ -1220,10 +1220,15 @@ Benches guide, section Results.
      - Not run: the bench has no idle case yet.
      - ``planned:case:trim_code_change``
    * - N7
-     - The decision bench's energy at full code was 1.11 to 1.35 pJ; the
-       trim's share is not split out until the energy-by-part report.
-     - ``decision.energy_pj`` (row ``energy``, missed) and
-       ``planned:fix:trim_energy``
+     - The decision bench's energy at full code was 1.11 to 1.35 pJ. On
+       attempt 5 the taps, which carry the branch current and the Y and Z
+       nodes, took 231.0 fJ of the 1358.3 fJ at ff 125 C and 146.1 fJ of
+       1136.4 fJ at ss -40 C, and the bias 28.3 fJ and 23.7 fJ
+       (``signoff sim`` of the decision bench on Q4 at commit 021e388,
+       Benches guide, section Energy by part). At code 0 the taps took 9.7
+       fJ at ff 125 C (``make rc-study``, C only).
+     - ``decision.energy_taps_pj`` and ``decision.energy_bias_pj``, row
+       ``energy`` missed, and ``planned:fix:trim_energy``
    * - N8
      - The 10-finger precharge was kept. The history bench measures the
        memory at codes 0, +31 and -31, and the sizing loop's short form at
@@ -1244,3 +1249,123 @@ reversal at tt -40 C and at tt 125 C, and none at ss -40 C, where the dead
 code still stepped by 0.70 mV. These figures are of the drawing of attempt
 4; on attempt 5 the fault runs at ff -40 C (Benches guide, section Run
 time).
+
+Review of core 2, DP and DN reset through the latch NMOS
+--------------------------------------------------------
+
+The sizing loop is to choose among three cores (architecture, section
+Comparator Qi). Core 2 is the StrongARM of the library without the DP and DN
+precharge switches MR3 and MR4, so that DP and DN reset only through the
+latch NMOS, towards VDD - Vtn, while MR1 and MR2 hold OP and ON at VDD. It
+promised a smaller swing on DP and DN, shorter DP and DN lines (they reach
+into the PMOS block only for MR3 and MR4) and less load on CLK. The review
+read it before anything was drawn and simulated it before layout: Q4's
+pre-layout netlist from the library's own drawing with the sizes of attempt
+5 (core 1), the same with MR3 and MR4 removed (core 2a), and 2a with the
+wiring of DP and DN halved for the shorter lines (core 2b), at tt -40 C,
+ss -40 C and ff 125 C with PHIC from the pre-layout ``kt_pulse``. The decks
+are written and run by ``make core-review`` (``benches/core_review.py``).
+Energy here is the cell's VDD and CLK over one cycle without the PHIC
+generator, and the thresholds are linear readings of OP - ON, so the figures
+compare cores and are not sign-off values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (tt -40 C, ss -40 C, ff 125 C)
+     - Core 1
+     - Core 2a
+     - Core 2b
+   * - memory at code 0 (mV)
+     - 0.003, 0.016, 0.001
+     - 10.6, 30.3, 11.2
+     - 9.2, 1.25, 18.2
+   * - DP - DN at the end of reset after +200 mV (mV)
+     - within 0.07
+     - +9.1, +26.6, -8.9
+     - -11.5, -1.6, -20.9
+   * - energy at code 0 (pJ)
+     - 0.819, 0.848, 0.863
+     - 0.727, 0.735, 0.790
+     - 0.703, 0.714, 0.764
+   * - clock-to-output at 1 mV with DP and DN equalized by an ideal switch
+       (ps)
+     - 445, 805, 311
+     - 450, 842, 307
+     - 432, 808, 295
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60 9 25
+
+   * - \#
+     - Finding
+     - Severity
+     - Case or fix
+   * - D1
+     - DP and DN never settle within the 1.25 ns reset. Both are at VSS
+       after every evaluation, and the output that fell delays the rise of
+       one side's latch NMOS gate, so one of DP and DN lags by about 130 mV
+       and both creep up in subthreshold until CLK rises. The memory is 0.75
+       to 27 mV at code 0 by decision brackets, 3 to 120 times the 0.25 mV
+       of ``trim_memory``.
+     - high
+     - history bench at six corners with histories of ±200 and ±1 mV
+   * - D2
+     - Decisions at ±1 mV after ±200 mV go wrong (core 2a at all three
+       corners, 2b at tt -40 C and ff 125 C).
+     - high
+     - decision bench, ``decision_errors``
+   * - D3
+     - An equalizer between DP and DN does not rescue it at ss -40 C. DP
+       and DN sit near VDD - Vtn, where an NMOS gated to VDD and a PMOS with
+       its well at VDD are both near threshold: a 2 x 1.0/0.15 PMOS on CLK
+       left 28.5 mV and a 2 x 0.42/0.15 NMOS on PHIC 18.9 mV.
+     - high
+     - an equalizer proven at ss -40 C before layout, its CLK and PHIC
+       charge counted
+   * - D4
+     - The reset-tap trim then acts on DP and DN too (29 to 62 mV of DP - DN
+       at ±31, none in core 1), and TAIL differs between histories by 2.5
+       to 6 mV, a larger form of N4.
+     - high
+     - trim and history benches at ±31
+   * - D5
+     - No speed gain. The input pair starts with only about 0.17 V between
+       DP and TAIL, so the integration gain falls 15 to 23 %, and even with
+       an ideal equalizer ss -40 C is no faster.
+     - medium
+     - clock-to-output at ss -40 C and ss 125 C
+   * - D6
+     - The lower integration gain raises the input-referred offset of the
+       latch PMOS (T5) and the noise. The latch NMOS counts a third less,
+       because the reset stores its threshold on DP (reasoned from a 10 mV
+       step on one gate).
+     - medium
+     - mismatch bench, noise bench
+   * - D7
+     - The saving is 0.07 to 0.14 pJ a decision, 8 to 13 %, against about
+       1 pJ that the ``energy`` row needs.
+     - medium
+     - energy by part at ff 125 C
+   * - D8
+     - DP and DN are still rising when CLK rises, so the first decision
+       after an idle clock differs (reasoned).
+     - medium
+     - ``planned:case:trim_code_change`` idle cases
+   * - D9
+     - The drawing needs more than two devices removed: the PMOS row starts
+       and ends on DP strips, the DP track must leave the PMOS block, and an
+       equalizer would cross the axis.
+     - medium
+     - LVS and ``make symmetry``, with DP coupled to OP, ON and TAIL
+       compared one by one, since the memory's sign follows that coupling
+   * - D10
+     - Kickback falls 7 to 18 % at 1.575 V.
+     - low
+     - one-plate kickback bench
+
+Core 2 was therefore not drawn. It is recorded as a core reviewed and set
+aside, not as an attempt on the ``energy`` row, and the remaining distance to
+that row points to the compact floorplan and the double-tail core.

@@ -22,8 +22,13 @@ LATCH_OF_CASES = {"latch_n": circuit.Size(0.5, 0.15, 16), "latch_p": circuit.Siz
                   "reset_out": circuit.Size(0.5, 0.15, 10), "reset_drain": circuit.Size(0.5, 0.15, 2),
                   "inverter_n": circuit.Size(0.5, 0.15, 4), "inverter_p": circuit.Size(0.5, 0.15, 4)}
 
-# the comparator's cases: Q4 with those latch rows, the other default sizes and each trim scheme
-SCHEMES = {scheme: dataclasses.replace(circuit.ComparatorSizes(), trim_scheme=scheme, **LATCH_OF_CASES)
+# the trim devices and bias that the cases were written with, before attempt 5 of the trim rows
+TRIM_OF_CASES = {"inject": circuit.Size(0.42, 0.15, 1), "enable": circuit.Size(0.42, 0.15, 1),
+                 "bias_diode": circuit.Size(0.42, 0.15, 2), "bias_source": circuit.Size(0.42, 4.0, 2)}
+
+# the comparator's cases: Q4 with those latch rows and trim devices, the other default sizes and each trim scheme
+SCHEMES = {scheme: dataclasses.replace(circuit.ComparatorSizes(), trim_scheme=scheme, **LATCH_OF_CASES,
+                                       **TRIM_OF_CASES)
            for scheme in ("mirror_foot", "reset_tap")}
 
 
