@@ -10,7 +10,7 @@ COMPARATORS := $(foreach i,1 2 3 4 5 6 7,kt_comparator_q$(i))
 SOURCES := $(shell find kurtile -name '*.py')
 BUILT := build/.built
 
-.PHONY: all build signoff test pytest sweep rules symmetry nodecap sizing sizing-smoke crosscheck mc rc-study clean
+.PHONY: all build signoff test pytest sweep rules symmetry nodecap sizing sizing-smoke crosscheck mc rc-study core-review clean
 
 all: build
 
@@ -89,6 +89,11 @@ rc-study: $(BUILT)
 		rm -rf build/rc_study/$$corner.$$parasitics; \
 		cp -r build/signoff/kurtile.sim.code_zero build/rc_study/$$corner.$$parasitics; \
 	done; done
+
+# the study of the second core on pre-layout Q4 as drawn, without MR3 and MR4, and also with half the DP and DN
+# wiring, at tt_cold, ss_cold and ff_hot, outside CI; about 23 minutes with JOBS=2
+core-review:
+	$(PYTHON) benches/core_review.py --out build/core_review --jobs $(JOBS)
 
 clean:
 	rm -rf build

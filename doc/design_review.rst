@@ -1264,10 +1264,14 @@ pre-layout netlist from the library's own drawing with the sizes of attempt
 5 (core 1), the same with MR3 and MR4 removed (core 2a), and 2a with the
 wiring of DP and DN halved for the shorter lines (core 2b), at tt -40 C,
 ss -40 C and ff 125 C with PHIC from the pre-layout ``kt_pulse``. The decks
-are written and run by ``make core-review`` (``benches/core_review.py``).
-Energy here is the cell's VDD and CLK over one cycle without the PHIC
-generator, and the thresholds are linear readings of OP - ON, so the figures
-compare cores and are not sign-off values.
+are written and run by ``make core-review`` (``benches/core_review.py``), and
+the table gives its run on the library at commit c29b06e (sizes of attempt
+5, the wiring estimate of that commit), 23 minutes on two cores. Energy here
+is the cell's VDD and CLK over one cycle without the PHIC generator, and the
+thresholds are linear readings of OP - ON, so the figures compare cores and
+are not sign-off values. The review's own first decks, on the wiring
+estimate before commit 4e9cf0a, read within 1.4 mV of the memories below and
+within 0.05 pJ of the energies.
 
 .. list-table::
    :header-rows: 1
@@ -1277,23 +1281,22 @@ compare cores and are not sign-off values.
      - Core 1
      - Core 2a
      - Core 2b
-   * - memory at code 0 (mV)
-     - 0.003, 0.016, 0.001
-     - 10.6, 30.3, 11.2
-     - 9.2, 1.25, 18.2
+   * - memory at code 0, linear reading (mV)
+     - -0.002, -0.015, -0.001
+     - 9.22, 29.35, -11.31
+     - -8.98, -0.93, -17.92
+   * - memory at code 0 from decisions (mV)
+     - 
+     - 5.5 to 8.3, 17.6 to 26.5, 6.8 to 10.2
+     - 5.4 to 8.1, 0.6 to 1.0, 10.8 to 16.2
    * - DP - DN at the end of reset after +200 mV (mV)
-     - within 0.07
-     - +9.1, +26.6, -8.9
-     - -11.5, -1.6, -20.9
+     - -0.012, -0.064, -0.007
+     - 8.78, 27.60, -9.64
+     - 
    * - energy at code 0 (pJ)
-     - 0.819, 0.848, 0.863
-     - 0.727, 0.735, 0.790
-     - 0.703, 0.714, 0.764
-   * - clock-to-output at 1 mV with DP and DN equalized by an ideal switch
-       (ps)
-     - 445, 805, 311
-     - 450, 842, 307
-     - 432, 808, 295
+     - 0.864, 0.845, 0.892
+     - 0.764, 0.737, 0.821
+     - 0.742, 0.717, 0.792
 
 .. list-table::
    :header-rows: 1
@@ -1307,8 +1310,8 @@ compare cores and are not sign-off values.
      - DP and DN never settle within the 1.25 ns reset. Both are at VSS
        after every evaluation, and the output that fell delays the rise of
        one side's latch NMOS gate, so one of DP and DN lags by about 130 mV
-       and both creep up in subthreshold until CLK rises. The memory is 0.75
-       to 27 mV at code 0 by decision brackets, 3 to 120 times the 0.25 mV
+       and both creep up in subthreshold until CLK rises. The memory is 0.6
+       to 26.5 mV at code 0 by decision brackets, 2 to 100 times the 0.25 mV
        of ``trim_memory``.
      - high
      - history bench at six corners with histories of ±200 and ±1 mV
@@ -1366,6 +1369,10 @@ compare cores and are not sign-off values.
      - low
      - one-plate kickback bench
 
-Core 2 was therefore not drawn. It is recorded as a core reviewed and set
+Findings D3 and D5 rest on the review's diagnostic decks (equalizers on DP
+and DN, and an ideal switch between them: 445, 805 and 311 ps for core 1
+against 450, 842 and 307 ps for core 2a at the three corners), which
+``make core-review`` does not rebuild (pending row
+``planned:study:trim_reviews``). Core 2 was therefore not drawn. It is recorded as a core reviewed and set
 aside, not as an attempt on the ``energy`` row, and the remaining distance to
 that row points to the compact floorplan and the double-tail core.
