@@ -10,7 +10,7 @@ COMPARATORS := $(foreach i,1 2 3 4 5 6 7,kt_comparator_q$(i))
 SOURCES := $(shell find kurtile -name '*.py')
 BUILT := build/.built
 
-.PHONY: all build signoff test pytest sweep rules symmetry nodecap sizing sizing-smoke crosscheck mc rc-study core-review clean
+.PHONY: all build signoff test pytest sweep rules symmetry nodecap sizing sizing-smoke crosscheck mc rc-study core-review trim-probes clean
 
 all: build
 
@@ -94,6 +94,29 @@ rc-study: $(BUILT)
 # wiring, at tt_cold, ss_cold and ff_hot, outside CI; about 23 minutes with JOBS=2
 core-review:
 	$(PYTHON) benches/core_review.py --out build/core_review --jobs $(JOBS)
+
+# the size probes of attempt 5 on the trim rows, outside CI: each draws the library in a copy of the tree under
+# build/probes with its trim sizes, signs off DRC and LVS of every cell, and runs Q4's decision bench at three
+# corners, its history bench at three and the mismatch bench; about 25 minutes a probe with JOBS=2
+TRIM_PROBES := branches_050 branches_025 branches_050_bias wide_branches
+PROBE_branches_050 := --set inject=0.42,0.5,1 --set enable=0.42,0.5,1 --set bias_diode=0.42,0.5,2
+PROBE_branches_025 := --set inject=0.42,0.25,1 --set enable=0.42,0.25,1 --set bias_diode=0.42,0.25,4 \
+	--set bias_source=0.42,4.0,4
+PROBE_branches_050_bias := --set inject=0.42,0.5,1 --set enable=0.42,0.5,1 --set bias_diode=0.42,0.5,4 \
+	--set bias_source=0.42,4.0,4
+PROBE_wide_branches := --set inject=0.84,0.25,1 --set enable=0.84,0.25,1 --set bias_diode=0.42,0.25,8 \
+	--set bias_source=0.42,4.0,4
+SIM := $(SIGNOFF) sim signoff/kurtile.toml -D python=$(PYTHON)
+trim-probes: $(foreach probe,$(TRIM_PROBES),probe-$(probe))
+probe-%:
+	rm -rf build/probes/$* && mkdir -p build/probes/$*
+	cp -r kurtile benches rules signoff build/probes/$*/
+	cd build/probes/$* && $(PYTHON) -m kurtile.build --out build --jobs $(JOBS) $(PROBE_$*)
+	cd build/probes/$* && $(SIGNOFF) run signoff/kurtile.toml --only drc,lvs -j $(JOBS) -D python=$(PYTHON)
+	cd build/probes/$* && for corner in ss_cold ff_hot tt_cold; do \
+		$(SIM) decision --corner $$corner -D decision_cells=kt_comparator_q4 || exit 1; done
+	cd build/probes/$* && for corner in tt_cold ss_cold tt_hot; do $(SIM) history --corner $$corner || exit 1; done
+	cd build/probes/$* && $(SIM) mismatch -j $(JOBS)
 
 clean:
 	rm -rf build

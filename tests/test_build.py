@@ -87,3 +87,49 @@ def test_missing_kit_writes_nothing(root, tmp_path):
     done = run_build(root, tmp_path, "--out", "out", CELLS[0], env={"PDK_ROOT": str(tmp_path / "nokit")})
     assert_refused(done, "sky130A")
     assert not (tmp_path / "out").exists()
+
+
+# size probes
+
+def test_set_draws_the_trim_bank_with_the_given_size(root, tmp_path):
+    done = run_build(root, tmp_path, "--out", "out", "--set", "inject=0.42,0.25,1", "--set", "enable=0.42,0.25,1",
+                     "kt_trim_bank")
+    print(done.stdout, flush=True)
+    assert done.returncode == 0, done.stderr
+    schematic = (tmp_path / "out" / "netlists" / "kt_trim_bank.spice").read_text()
+    lengths = {word for word in schematic.split() if word.lower().startswith("l=")}
+    print(f"lengths in the schematic: {sorted(lengths)}", flush=True)
+    assert lengths == {"l=0.25"}
+
+
+def test_sizes_of_sets_only_the_named_devices():
+    from kurtile import build, circuit
+    sizes = build.sizes_of(["bias_diode=0.42,0.25,4", "inject=0.42,0.5,1"])
+    default = circuit.ComparatorSizes()
+    print(sizes, flush=True)
+    assert sizes.bias_diode == circuit.Size(0.42, 0.25, 4) and sizes.inject == circuit.Size(0.42, 0.5, 1)
+    assert sizes.enable == default.enable and sizes.latch_n == default.latch_n
+    assert build.sizes_of([]) == default
+
+
+@pytest.mark.parametrize("setting, words", [
+    ("nokit=0.42,0.25,1", "nokit is not a device"),
+    ("unit_w=0.42,0.25,1", "unit_w is not a device"),
+    ("inject=0.42,0.25", "as w,l,fingers"),
+    ("inject=0.42,0.25,1,2", "as w,l,fingers"),
+    ("inject=wide,0.25,1", "as w,l,fingers"),
+    ("inject=0,0.25,1", "as w,l,fingers"),
+    ("inject=0.42,nan,1", "as w,l,fingers"),
+    ("inject=0.42,0.25,0", "as w,l,fingers"),
+    ("inject", "as w,l,fingers"),
+])
+def test_set_refuses_a_garbled_size(root, tmp_path, setting, words):
+    done = run_build(root, tmp_path, "--out", "out", "--set", setting, "kt_trim_bank")
+    assert_refused(done, words)
+    assert not (tmp_path / "out").exists()
+
+
+def test_set_refuses_a_device_named_twice(root, tmp_path):
+    done = run_build(root, tmp_path, "--out", "out", "--set", "inject=0.42,0.25,1", "--set", "inject=0.42,0.5,1",
+                     "kt_trim_bank")
+    assert_refused(done, "names inject twice")
