@@ -920,6 +920,95 @@ review, T1) and was never drawn again.
        Trimmed delays 356.9 to 704.0 ps, met at tt and ff. From the run of
        the Results table above.
 
+Attempt 5 probed the mismatch rows. On the drawing of attempt 4 the range
+under mismatch fell below 30 mV on 15 of 30 samples, because the injection
+devices and the diode of least size conduct in weak inversion and their
+threshold mismatch moves the current exponentially (Design review, N3). Four
+probes drew the library with longer branches and a larger diode, each DRC
+and LVS clean on all 21 cells, and ran Q4's decision bench at three corners,
+its history bench at tt -40 C (and for two probes at ss -40 C and tt 125 C)
+and the mismatch bench on 30 samples at tt -40 C. They were run by hand on
+2026-12-20 in copies of the tree at commit 2bbd1f4, with the sizes below as
+the library's defaults; ``make trim-probes`` repeats the same steps with
+``kurtile.build --set``, which gives the same GDS of Q4 byte for byte. The
+first column of figures is attempt 4 (the decision bench's ``signoff sim``
+at commit 021e388, the history and mismatch figures of the Results table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Figure
+     - Attempt 4
+     - ``branches_050``
+     - ``branches_025``
+     - ``branches_050_bias``
+     - ``wide_branches``
+   * - branches and diode (um), bias source
+     - 0.42/0.15; diode x 2; source x 2
+     - 0.42/0.5; diode x 2; source x 2
+     - 0.42/0.25; diode x 4; source x 4
+     - 0.42/0.5; diode x 4; source x 4
+     - 0.84/0.25; diode 0.42/0.25 x 8; source x 4
+   * - area of Q4 (um\ :sup:`2`)
+     - 1539.3
+     - 2032.2
+     - 1670.9
+     - 2032.2
+     - 1730.6
+   * - range at ±31, ss -40 C, ff 125 C, tt -40 C (mV)
+     - 35.0, 54.7, 38.6
+     - 41.3, 46.5, 40.3
+     - 40.4, 51.1, 41.0
+     - 41.6, 46.5, 40.5
+     - 30.4, 21.7, not run
+   * - range +31 under mismatch: sigma, least, samples under 30 mV
+     - 12.70, 12.71, 15
+     - 5.51, 26.11, 1
+     - 7.52, 20.93, 5
+     - 3.81, 27.86, 1
+     - not run
+   * - range -31 under mismatch: sigma, least, samples under 30 mV
+     - 12.84, 16.02, 15
+     - 5.04, 26.48, 1
+     - 8.93, 16.33, 6
+     - 3.86, 29.70, 1
+     - not run
+   * - least margin of 0 mV inside the span (mV)
+     - -10.07
+     - 11.01
+     - 7.27
+     - 17.47
+     - not run
+   * - memory at tt -40 C, ss -40 C, tt 125 C (mV)
+     - 0.323, 0.253, 0.327
+     - 1.062, not run, not run
+     - 0.280, 1.795, 0.278
+     - 0.677, 2.091, 0.286
+     - not run
+   * - energy at ff 125 C (pJ)
+     - 1.358
+     - 1.355
+     - 1.391
+     - 1.382
+     - 1.308
+
+The range here is the mean of the thresholds at +31 and -31 of the decision
+bench, whose sign is dropped. The longer branches cut the sigma of the range
+under mismatch by up to three times, and ``branches_050_bias`` misses both
+range rows by one sample of 30 and meets the margin row. Every longer
+branch, though, raised the memory at ss -40 C seven to eight times, to
+1.8 and 2.1 mV, where a 1 mV input would no longer keep half its margin.
+``wide_branches`` gave too little range and was stopped before its
+mismatch run. The library therefore keeps the branches of attempt 4, and the
+longer branches wait for the reset of TAIL and of the Z nodes
+(``planned:fix:trim_tail_reset``, ``planned:fix:trim_z_preset``), whose
+memory they would otherwise worsen. On ``branches_025`` the planted
+``trim_device_open`` fault was still caught at ff -40 C (a reversal at code
++31) and the clean sweep at that corner had no dead code (least step over a
+quarter of the mean, largest 1.82 mV), both by ``benches/monotonic.py
+--corner ff_cold`` on the probe's copy.
+
 On attempt 2 the memory at ss -40 C was the largest miss. The review found
 that TAIL floats through the reset and keeps the previous input's level,
 and that the droop of the trimmed output has not settled when CLK rises; a
