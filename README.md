@@ -42,11 +42,11 @@ To install kurtile with its test extra and pass the tests, run:
 
 `make build` draws each cell once, in `JOBS` parallel processes (2 by default, for example `make build JOBS=4`). It remakes `build/.built`, and with it the cells, only when a file of the library under `kurtile/` changes.
 
-`make test` brings the build up to date, runs pytest, runs `signoff run signoff/kurtile.toml` whole, runs the project's own guard-ring rule (`make rules`), capacitance symmetry check (`make symmetry`) and node-capacitance report (`make nodecap`, each node's extracted wiring against its budget, with the nodes over budget listed in `signoff/nodecap.misses`) on the seven comparators, and prints `signoff/pending`. `make mc` runs the mismatch bench on 300 seeds outside CI. Pytest runs the sizing study's batch loop twice on three workers with a stand-in for the ngspice runs and compares the trials (`tests/test_sizing_study.py::test_study_repeats_with_three_workers`). It does not run the study's ngspice runs, which take about ten minutes a trial, so `make sizing-smoke` is run by hand after a change to the benches. `.ci/run` installs kurtile into the Python that runs the tests and then runs `make test` from a clean clone.
+`make test` brings the build up to date, runs pytest, runs `signoff run signoff/kurtile.toml` whole, runs the project's own guard-ring rule (`make rules`), capacitance symmetry check (`make symmetry`) and node-capacitance report (`make nodecap`, each node's extracted wiring against its budget, with the nodes over budget listed in `signoff/nodecap.misses`, and the pre-layout wiring estimate against the extraction within 15 %) on the seven comparators, and prints `signoff/pending`. `make mc` runs the mismatch bench on 300 seeds outside CI. Pytest runs the sizing study's batch loop twice on three workers with a stand-in for the ngspice runs and compares the trials (`tests/test_sizing_study.py::test_study_repeats_with_three_workers`). It does not run the study's ngspice runs, which take about ten minutes a trial, so `make sizing-smoke` is run by hand after a change to the benches. `.ci/run` installs kurtile into the Python that runs the tests and then runs `make test` from a clean clone.
 
 The Makefile passes its `PYTHON` to `signoff run` as `-D python=...`, so the benches' post-processing and the planted faults run in the same Python as the build.
 
-Measured on 2 cores (`taskset -c 0,1`) in a clean clone, with an empty HOME. The last `.ci/run` is over the 60 minutes that CI allows (pending row `planned:ci:time`).
+Measured on 2 cores (`taskset -c 0,1`) in a clean clone, with an empty HOME, unless the row says otherwise. On this machine `.ci/run` has run over the 60 minutes that CI allows (pending row `planned:ci:time`); the CI of the project's last landing, at commit b14c018, passed in 1438 s.
 
 | Target | Time | Run |
 |---|---|---|
@@ -56,6 +56,8 @@ Measured on 2 cores (`taskset -c 0,1`) in a clean clone, with an empty HOME. The
 | `make sizing` | 41 min for 24 trials on six workers, 8 cores | `make sizing` on 2026-12-20 (Sizing guide) |
 
 `make sweep` draws 24 unit MOS cells of random width, length, finger count and type (fixed seed) and checks that all are DRC and LVS clean. It is not part of CI.
+
+`make rc-study` runs the code-0 decisions of Q4 at ss -40 C and ff 125 C with C-only and with R and C netlists (Benches guide, section R and C extraction), `make core-review` the pre-layout study of the second core (Design review), and `make trim-probes` the trim size probes of attempt 5, each drawn with `python3 -m kurtile.build --set DEVICE=W,L,FINGERS` in a copy of the tree under `build/probes` (Benches guide, section Attempts on the trim rows). None of them is part of CI.
 
 `make sizing` runs the full sizing study of 24 trials and writes its table for the Sizing guide. `make crosscheck` gives the second readings of the trim and decision benches (Benches guide). `python3 -m kurtile.sizing.kickcheck` and `python3 -m kurtile.sizing.offsetcheck` give the second readings of its kickback deck and of its offset screen. `make sizing-smoke` runs three trials of the study on its own. None of them is part of CI.
 
