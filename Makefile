@@ -49,9 +49,10 @@ nodecap: $(BUILT)
 	$(SIGNOFF) extract $(CONFIG) $(COMPARATORS)
 	$(PYTHON) -m kurtile.nodecap --list-misses signoff/nodecap.misses \
 		$(foreach c,$(COMPARATORS),build/extracted/$(c).spice)
-	@for cell in $(COMPARATORS); do \
-		$(PYTHON) -m kurtile.nodecap --prelayout build/prelayout/$$cell.spice build/extracted/$$cell.spice || exit 1; \
-	done
+	@failed=0; for cell in $(COMPARATORS); do \
+		$(PYTHON) -m kurtile.nodecap --prelayout build/prelayout/$$cell.spice build/extracted/$$cell.spice \
+			|| failed=$$((failed + 1)); \
+	done; echo "nodecap: the estimate of $$failed of 7 comparators lies outside 15 %"; test $$failed -eq 0
 
 # random unit MOS draws, each DRC and LVS clean
 sweep:
@@ -86,8 +87,8 @@ rc-study: $(BUILT)
 		echo "rc-study: $$corner with $$parasitics"; \
 		$(SIGNOFF) sim signoff/rc_study.toml code_zero --corner $$corner -D python=$(PYTHON) \
 			-D parasitics=$$parasitics || exit 1; \
-		rm -rf build/rc_study/$$corner.$$parasitics; \
-		cp -r build/signoff/kurtile.sim.code_zero build/rc_study/$$corner.$$parasitics; \
+		rm -rf build/rc_study/$$corner.$$parasitics || exit 1; \
+		cp -r build/signoff/kurtile.sim.code_zero build/rc_study/$$corner.$$parasitics || exit 1; \
 	done; done
 
 # the study of the second core on pre-layout Q4 as drawn, without MR3 and MR4, and also with half the DP and DN
@@ -107,16 +108,20 @@ PROBE_branches_050_bias := --set inject=0.42,0.5,1 --set enable=0.42,0.5,1 --set
 PROBE_wide_branches := --set inject=0.84,0.25,1 --set enable=0.84,0.25,1 --set bias_diode=0.42,0.25,8 \
 	--set bias_source=0.42,4.0,4
 SIM := $(SIGNOFF) sim signoff/kurtile.toml -D python=$(PYTHON)
+# each probe keeps every run's folder under build/probes/PROBE/runs, because signoff empties its own on every run
 trim-probes: $(foreach probe,$(TRIM_PROBES),probe-$(probe))
 probe-%:
-	rm -rf build/probes/$* && mkdir -p build/probes/$*
+	$(if $(PROBE_$*),,$(error no probe named $*; the probes are $(TRIM_PROBES)))
+	rm -rf build/probes/$* && mkdir -p build/probes/$*/runs
 	cp -r kurtile benches rules signoff build/probes/$*/
 	cd build/probes/$* && $(PYTHON) -m kurtile.build --out build --jobs $(JOBS) $(PROBE_$*)
 	cd build/probes/$* && $(SIGNOFF) run signoff/kurtile.toml --only drc,lvs -j $(JOBS) -D python=$(PYTHON)
 	cd build/probes/$* && for corner in ss_cold ff_hot tt_cold; do \
-		$(SIM) decision --corner $$corner -D decision_cells=kt_comparator_q4 || exit 1; done
-	cd build/probes/$* && for corner in tt_cold ss_cold tt_hot; do $(SIM) history --corner $$corner || exit 1; done
-	cd build/probes/$* && $(SIM) mismatch -j $(JOBS)
+		$(SIM) decision --corner $$corner -D decision_cells=kt_comparator_q4 || exit 1; \
+		cp -r build/signoff/kurtile.sim.decision runs/decision.$$corner || exit 1; done
+	cd build/probes/$* && for corner in tt_cold ss_cold tt_hot; do $(SIM) history --corner $$corner || exit 1; \
+		cp -r build/signoff/kurtile.sim.history runs/history.$$corner || exit 1; done
+	cd build/probes/$* && $(SIM) mismatch -j $(JOBS) && cp -r build/signoff/kurtile.sim.mismatch runs/mismatch
 
 clean:
 	rm -rf build

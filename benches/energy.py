@@ -16,6 +16,11 @@ PARTS = SUPPLY_PARTS + (TAP_PART,)
 OPTIONAL_PARTS = ("reset_drains",)
 MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 SUFFIX = "_sensed"
+# elements that the copy may hold besides devices of the two models
+PASSIVE = ("c", "r")
+# The parts are clipped one by one and the supply as a whole, so a part can read slightly negative; a part
+# below this is refused as a split that went wrong.
+LEAST_PART_PJ = -0.001
 
 
 class EnergyError(ValueError):
@@ -100,11 +105,20 @@ def sensed(text, cell):
     copy = [" ".join([header[0], cell + SUFFIX] + header[2:])]
     sources = {part: [] for part in PARTS}
     count = 0
-    for line in lines[1:]:
+    for line in lines[1:-1]:
         words = _words(line)
-        if not words or words[0][0].lower() != "x" or not any(model in words for model in MODELS):
+        if not words or words[0].startswith("*"):
             copy.append(line)
             continue
+
+        # refuse an element that no part can hold, since its charge would fall into the supply's rest unseen
+        kind = words[0][0].lower()
+        if kind in PASSIVE:
+            copy.append(line)
+            continue
+        if kind != "x" or not any(model in words for model in MODELS):
+            raise EnergyError(f"{cell}: {words[0]} is neither a device of {' or '.join(MODELS)} nor a capacitor"
+                              f" or resistor: {line}")
 
         # sense the device's terminal of its part
         drain, gate, source, _, _ = _terminals(words, line)
@@ -121,6 +135,8 @@ def sensed(text, cell):
         copy.append(f"{name} {node} sense{count} 0")
         copy.append(" ".join(words))
         sources[part].append(name)
+
+    copy.append(f".ends {cell}{SUFFIX}")
 
     # refuse a comparator that lacks a part
     missing = [part for part in PARTS if not sources[part] and part not in OPTIONAL_PARTS]
@@ -168,4 +184,8 @@ def split(charges, sources, vdd, decisions):
     energies["supply_rest"] = (sources["supply"] - drawn) * picojoules
     for source in ("clock", "phic", "code"):
         energies[source] = sources[source] * picojoules
+    below = {part: value for part, value in energies.items() if value < LEAST_PART_PJ}
+    if below:
+        text = ", ".join(f"{part} {value * 1000:.2f} fJ" for part, value in below.items())
+        raise EnergyError(f"the split gave negative parts: {text}")
     return energies

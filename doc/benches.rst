@@ -627,6 +627,20 @@ once. The taps, which the hand estimate leaves out, take as much as the
 outputs at full code, so the trim's share is the largest single part after
 the clock.
 
+Each part's current is summed over its devices before only its positive
+part is counted, and the supply is counted as one, so the parts and the
+rest need not each be exact. A part below -1 fJ stops the bench, and so does
+an element of the comparator that is neither a device of the two models nor
+a capacitor or resistor, since its charge would land in the rest unseen. The
+sensing sources are in every run of the decision bench. On Q4 at ff 125 C
+(the same netlists, the bench run by hand with and without them) the code-0
+delays agreed within 0.01 ps and the offset within 2 nV, but the searches
+at codes +31 and -31 took other passes, so the thresholds there differ by up
+to 0.24 mV and the trimmed delays by up to 18 ps, within the spread that the
+0.2 mV landing tolerance leaves. With R and C the sensing sources stopped
+ngspice at ff 125 C 4.4 fs into the run (section R and C extraction), so
+the split is given on C-only netlists only.
+
 The generator's CLK input has a source of its own in the bench, shared by
 seven like its supply. Before commit 021e388 the bench counted that input
 whole against each comparator. On Q4 at ff 125 C that was 6.6 fJ more:

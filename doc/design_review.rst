@@ -1267,7 +1267,8 @@ ss -40 C and ff 125 C with PHIC from the pre-layout ``kt_pulse``. The decks
 are written and run by ``make core-review`` (``benches/core_review.py``), and
 the table gives its run on the library at commit c29b06e (sizes of attempt
 5, the wiring estimate of that commit), 23 minutes on two cores. Energy here
-is the cell's VDD and CLK over one cycle without the PHIC generator, and the
+is the cell's VDD and its CLK source, which also drives the generator's
+input, over one cycle, without the generator's supply, and the
 thresholds are linear readings of OP - ON, so the figures compare cores and
 are not sign-off values. The review's own first decks, on the wiring
 estimate before commit 4e9cf0a, read within 1.4 mV of the memories below and

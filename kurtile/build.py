@@ -18,6 +18,10 @@ from kurtile.primitives import interp_pair, unit_mos
 FOLDERS = ("gds", "netlists", "prelayout", "reports")
 
 
+# devices that a trim scheme does not draw, so that setting their size would change nothing
+UNDRAWN = {"reset_tap": ("hold", "foot"), "mirror_foot": ("tap", "gate")}
+
+
 class BuildError(ValueError):
     """The build was asked for something it can't do, found before any cell is drawn."""
 
@@ -45,7 +49,11 @@ def sizes_of(settings=()):
         if name in changes:
             raise BuildError(f"--set names {name} twice")
         changes[name] = circuit.Size(width, length, fingers)
-    return replace(circuit.ComparatorSizes(), **changes)
+    sizes = replace(circuit.ComparatorSizes(), **changes)
+    undrawn = sorted(set(changes) & set(UNDRAWN.get(sizes.trim_scheme, ())))
+    if undrawn:
+        raise BuildError(f"--set {', '.join(undrawn)}: the {sizes.trim_scheme} trim draws no such device")
+    return sizes
 
 
 def cells(settings=()):
@@ -59,7 +67,7 @@ def cells(settings=()):
     table += [(circuit.diff_pair(sizes), functools.partial(blocks.draw_diff_pair, **drawn)),
               (circuit.latch(sizes), functools.partial(blocks.draw_latch, **drawn)),
               (circuit.trim_bank(sizes), functools.partial(blocks.draw_trim_bank, **drawn)),
-              (circuit.inverter(), pulse.draw)]
+              (circuit.inverter(n=sizes.inverter_n, p=sizes.inverter_p), pulse.draw)]
     return table
 
 

@@ -359,6 +359,9 @@ def compare(prelayout_path, paths, cell=None):
     for path in paths:
         name = Path(path).stem if cell is None else cell
         print(f"comparing {prelayout_path} with {path} as {name}", flush=True)
+        if prelayout["name"] != name:
+            print(f"PRELAYOUT {name}: the pre-layout netlist is of {prelayout['name']}, not of {name} FAIL", flush=True)
+            continue
         try:
             rows, missing = estimate_table(prelayout, extracted.read(path, cell=name))
         except ExtractedError as error:

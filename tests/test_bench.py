@@ -23,9 +23,11 @@ SENSED = {"reset_outputs": 3e-14, "taps": 1e-14, "reset_drains": 2e-14, "latch":
 class Stand:
     """A stand-in comparator: threshold by code, outputs that follow the decision, fixed charge a window."""
 
-    def __init__(self, law, delay_ps=300.0, wrong_cycles=(), charge=1e-13, pulse_charge=7e-13, late=(), parts=None):
+    def __init__(self, law, delay_ps=300.0, wrong_cycles=(), charge=1e-13, pulse_charge=7e-13, late=(), parts=None,
+                 clock=0.0, code=0.0):
         self.law, self.delay_ps, self.wrong_cycles = law, delay_ps, set(wrong_cycles)
         self.charge, self.pulse_charge, self.late = charge, pulse_charge, set(late)
+        self.clock, self.code = clock, code
         self.parts = parts
         self.sense = ("stand", [], []) if parts is not None else None
         self.vdd = VDD
@@ -44,8 +46,8 @@ class Stand:
             readings.append(Reading(difference, delay if positive else 1e12, 1e12 if positive else delay,
                                     VDD if positive else 0.0, 0.0 if positive else VDD))
         run = Run(readings)
-        run.charge = {"ivdd": [self.charge] * len(windows), "iclk": [0.0] * len(windows),
-                      "icode": [0.0] * len(windows)}
+        run.charge = {"ivdd": [self.charge] * len(windows), "iclk": [self.clock] * len(windows),
+                      "icode": [self.code] * len(windows)}
         run.pulse_charge = [self.pulse_charge] * len(windows)
         run.parts = {part: [value] * len(windows) for part, value in (self.parts or {}).items()}
         run.phic_ps = (200.0, 150.0)
@@ -111,6 +113,15 @@ def test_code_zero_unsensed_gives_the_total_only(monkeypatch, capsys):
     printed = capsys.readouterr().out
     print(printed, flush=True)
     assert made == {"sensed": False} and "energy_pj = 0.09" in printed and "energy_taps_pj" not in printed
+
+
+def test_energy_parts_keep_clock_and_code_apart():
+    # 20 fC of clock and 30 fC of code lines a window give 9 and 13.5 fJ a decision
+    figures = bench.decision_cell(Stand(lambda code: 2.0 * code, parts=SENSED, clock=2e-14, code=3e-14))
+    parts = figures["energy_parts_pj"]
+    print(parts, flush=True)
+    assert parts["clock"] == pytest.approx(0.009) and parts["code"] == pytest.approx(0.0135)
+    assert sum(parts.values()) == pytest.approx(figures["energy_pj"])
 
 
 def test_offset_sign_follows_the_threshold():

@@ -92,14 +92,25 @@ def test_missing_kit_writes_nothing(root, tmp_path):
 # size probes
 
 def test_set_draws_the_trim_bank_with_the_given_size(root, tmp_path):
-    done = run_build(root, tmp_path, "--out", "out", "--set", "inject=0.42,0.25,1", "--set", "enable=0.42,0.25,1",
+    done = run_build(root, tmp_path, "--out", "set", "--set", "inject=0.42,0.25,1", "--set", "enable=0.42,0.25,1",
                      "kt_trim_bank")
     print(done.stdout, flush=True)
     assert done.returncode == 0, done.stderr
-    schematic = (tmp_path / "out" / "netlists" / "kt_trim_bank.spice").read_text()
+    schematic = (tmp_path / "set" / "netlists" / "kt_trim_bank.spice").read_text()
     lengths = {word for word in schematic.split() if word.lower().startswith("l=")}
     print(f"lengths in the schematic: {sorted(lengths)}", flush=True)
     assert lengths == {"l=0.25"}
+
+    # the drawing must follow: its gates are longer, so the bank is wider than the default one
+    assert run_build(root, tmp_path, "--out", "default", "kt_trim_bank").returncode == 0
+    import klayout.db as kdb
+    widths = []
+    for folder in ("default", "set"):
+        layout = kdb.Layout()
+        layout.read(str(tmp_path / folder / "gds" / "kt_trim_bank.gds"))
+        widths.append(layout.top_cell().dbbox().width())
+    print(f"bank width default {widths[0]:.3f} um, set {widths[1]:.3f} um", flush=True)
+    assert widths[1] > widths[0] + 31 * 0.1
 
 
 def test_sizes_of_sets_only_the_named_devices():
@@ -122,6 +133,8 @@ def test_sizes_of_sets_only_the_named_devices():
     ("inject=0.42,nan,1", "as w,l,fingers"),
     ("inject=0.42,0.25,0", "as w,l,fingers"),
     ("inject", "as w,l,fingers"),
+    ("foot=0.42,0.15,9", "draws no such device"),
+    ("hold=0.42,0.15,1", "draws no such device"),
 ])
 def test_set_refuses_a_garbled_size(root, tmp_path, setting, words):
     done = run_build(root, tmp_path, "--out", "out", "--set", setting, "kt_trim_bank")

@@ -275,6 +275,32 @@ def test_charge_of_a_triangle_by_hand(tmp_path):
     assert cycles.charge(waves, "ivdd", 0.0, 1.0) == pytest.approx(0.5e-12, rel=1e-3)
 
 
+def test_simulate_shares_the_generator_and_reads_the_parts(tmp_path, monkeypatch):
+    # constant currents over a 2.5 ns window: the supply 1 mA, the generator's supply 2 mA and clock 3 mA,
+    # the clock 4 mA, the code lines 5 mA and one part 6 mA, so each charge is its current times 2.5 ns
+    print("one run of written waveforms with a sensed part", flush=True)
+    times = np.linspace(0, 3.1e-9, 3101)
+    op = np.interp(times, [0, 0.6e-9, 0.8e-9, 3.1e-9], [1.8, 1.8, 0.0, 0.0])
+    outp = np.interp(times, [0, 0.7e-9, 0.9e-9, 3.1e-9], [0, 0, 1.8, 1.8])
+    names = NAMES[:8] + ["ivddp", "iclk", "iclkp", "icode", "part_taps"]
+    rows = [[t, 0, a, 1.8, c, 0, 0, 1e-3, 2e-3, 4e-3, 3e-3, 5e-3, 6e-3] for t, a, c in zip(times, op, outp)]
+
+    def run(text, folder, name):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        write(Path(folder) / cycles.WAVES, names, rows)
+
+    monkeypatch.setattr(cycles.runner, "run", run)
+    start = cycles.rise(0) - cycles.WINDOW_LEAD_NS
+    assert start > 0 and start + 2.5 < 3.1
+    result = cycles.simulate("deck", tmp_path / "run", "run", [Cycle(1.0, phic=False)], 1.8, windows=[(0, 1)], skip=0)
+    print(result.charge, result.pulse_charge, result.parts, flush=True)
+    assert result.charge["ivdd"][0] == pytest.approx(2.5e-12, rel=1e-6)
+    assert result.charge["iclk"][0] == pytest.approx(10e-12, rel=1e-6)
+    assert result.charge["icode"][0] == pytest.approx(12.5e-12, rel=1e-6)
+    assert result.pulse_charge[0] == pytest.approx(12.5e-12, rel=1e-6)
+    assert result.parts == {"taps": [pytest.approx(15e-12, rel=1e-6)]}
+
+
 def test_charge_of_a_vector_not_written_fails(tmp_path):
     print("charge of the generator's clock in a run that did not write it", flush=True)
     waves = cycles.read_waves(one_cycle_waves(tmp_path))

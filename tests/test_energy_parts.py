@@ -121,6 +121,26 @@ def test_sensed_refuses_a_garbled_netlist(text, message):
         energy.sensed(text, "kt_comparator_q4")
 
 
+@pytest.mark.parametrize("element", [
+    f"X20 op CLK VDD VDD sky130_fd_pr__pfet_01v8_hvt {SIZE}",
+    "M1 op CLK VDD VDD pmos w=1 l=0.15",
+    "V1 op VDD 0",
+    "X21 op VDD nokit_cell",
+])
+def test_sensed_refuses_an_element_no_part_holds(element):
+    print(f"comparator holding {element}", flush=True)
+    with pytest.raises(energy.EnergyError, match="neither a device"):
+        energy.sensed(netlist(DEVICES + [element]), "kt_comparator_q4")
+
+
+def test_sensed_copy_ends_under_its_own_name():
+    copy, _ = energy.sensed(netlist(DEVICES + ["* a comment", "R0 op op__1 12.5"]), "kt_comparator_q4")
+    lines = copy.splitlines()
+    print(lines[-3:], flush=True)
+    assert lines[-1] == ".ends kt_comparator_q4_sensed" and "R0 op op__1 12.5" in lines
+    assert sum(line.startswith(".ends") for line in lines) == 1
+
+
 def test_sensed_joins_continuation_lines():
     text = netlist().replace(f"X0 op CLK VDD VDD {PFET} {SIZE}", f"X0 op CLK VDD VDD {PFET}\n+ {SIZE}")
     _, sources = energy.sensed(text, "kt_comparator_q4")
@@ -160,6 +180,29 @@ def test_split_refuses_missing_charge(charges, sources, decisions, message):
     print(message, flush=True)
     with pytest.raises(energy.EnergyError, match=message):
         energy.split(charges, sources, 1.8, decisions)
+
+
+@pytest.mark.parametrize("supply, refused", [(0.75e-12 - 5e-15, False), (0.75e-12 - 6e-15, True)])
+def test_split_refuses_a_negative_part(supply, refused):
+    # the sensed supply parts draw 0.75 pC, so the rest is supply - 0.75 pC: -0.9 fJ is kept, -1.08 fJ refused
+    print(f"supply {supply * 1e12:.5f} pC", flush=True)
+    sources = dict(SOURCES, supply=supply)
+    if refused:
+        with pytest.raises(energy.EnergyError, match="negative parts: supply_rest"):
+            energy.split(CHARGES, sources, 1.8, 10)
+    else:
+        assert energy.split(CHARGES, sources, 1.8, 10)["supply_rest"] == pytest.approx(-0.0009)
+
+
+@pytest.mark.parametrize("taps, reset_outputs", [(3.1e-13, 3e-13), (3e-13, 3.1e-13)])
+def test_split_refuses_taps_over_the_output_switches(taps, reset_outputs):
+    # taps that drew more than the output switches leave the outputs' part at -1.8 fJ; the other order is kept
+    charges = dict(CHARGES, taps=taps, reset_outputs=reset_outputs)
+    if taps > reset_outputs:
+        with pytest.raises(energy.EnergyError, match="outputs -1.80 fJ"):
+            energy.split(charges, SOURCES, 1.8, 10)
+    else:
+        assert energy.split(charges, SOURCES, 1.8, 10)["outputs"] == pytest.approx(0.0018)
 
 
 def test_split_without_drain_precharge():

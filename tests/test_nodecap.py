@@ -458,6 +458,19 @@ def test_prelayout_unreadable_fails(root, tmp_path, broken):
     assert done.stdout.splitlines()[-1] == "nodecap: 0 of 1 files pass"
 
 
+def test_prelayout_of_another_cell_fails(root, tmp_path):
+    print("pre-layout kt_other against an extraction of kt_hand", flush=True)
+    _, netlist = pair_of(tmp_path)
+    other = write_netlist(tmp_path / "other", WIRING)
+    other = other.rename(other.with_name("kt_other.spice"))
+    other.write_text(other.read_text().replace("kt_hand", "kt_other"))
+    done = run(root, "--prelayout", other, netlist)
+    print(done.stdout, flush=True)
+    assert done.returncode == 1
+    assert "PRELAYOUT kt_hand: the pre-layout netlist is of kt_other, not of kt_hand FAIL" in done.stdout
+    assert done.stdout.splitlines()[-1] == "nodecap: 0 of 1 files pass"
+
+
 def test_prelayout_garbled_extraction_fails(root, tmp_path):
     prelayout, _ = pair_of(tmp_path)
     netlist = write_netlist(tmp_path / "extracted", WIRING, value="2.5q-15")

@@ -110,7 +110,7 @@ def test_screen_reads_the_latch_of_the_point():
     assert stronger["offset_latch_p_mv"] < drawn["offset_latch_p_mv"]
 
 
-@pytest.mark.xfail(strict=False, reason="the screen gives 9.57 mV for the drawing of attempt 5 and passes it, while "
+@pytest.mark.xfail(strict=True, reason="the screen gives 9.57 mV for the drawing of attempt 5 and passes it, while "
                    "the mismatch bench gave 11.74 mV over 30 samples at tt -40 C, past the 10 mV limit; its NMOS "
                    "gain was read at ss -40 C and the PMOS gain is not known")
 def test_screen_fails_the_drawing_that_the_mismatch_bench_failed():
