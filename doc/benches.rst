@@ -1014,10 +1014,12 @@ range rows by one sample of 30 and meets the margin row. Every longer
 branch, though, raised the memory at ss -40 C seven to eight times, to
 1.8 and 2.1 mV, where a 1 mV input would no longer keep half its margin.
 ``wide_branches`` gave too little range and was stopped before its
-mismatch run. The library therefore keeps the branches of attempt 4, and the
-longer branches wait for the reset of TAIL and of the Z nodes
-(``planned:fix:trim_tail_reset``, ``planned:fix:trim_z_preset``), whose
-memory they would otherwise worsen. On ``branches_025`` the planted
+mismatch run. The library therefore keeps the branches of attempt 4. A
+pre-layout study of Q4 whose decks were not kept (pending row
+``planned:fix:trim_y_preset``) traced the added memory to the Y node of the
+trimmed side, which the tap recharges late after a decision that pulled its
+output low, rather than to TAIL or the Z nodes, so the longer branches wait
+for a preset of YP and YN before PHIC rises. On ``branches_025`` the planted
 ``trim_device_open`` fault was still caught at ff -40 C (a reversal at code
 +31) and the clean sweep at that corner had no dead code (least step over a
 quarter of the mean, largest 1.82 mV), both by ``benches/monotonic.py
