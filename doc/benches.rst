@@ -865,6 +865,57 @@ attempts below.
      - 7.17
      - 3.24
 
+The ``.ci/run`` of commit 6d522f3 (2 cores, 51 min 27 s) signed off the
+same drawing after the benches' generator got its own clock source and the
+decision bench its energy by part. It gave the same code-0 delays, ranges,
+steps and mismatch figures within 0.1 ps and 0.03 mV, and these others:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure, commit 6d522f3
+     - tt -40 C
+     - tt 125 C
+     - ss -40 C
+     - ss 125 C
+     - ff -40 C
+     - ff 125 C
+   * - clock-to-output, codes ±31 (ps)
+     - 467.2
+     - 440.7
+     - 678.9
+     - 520.6
+     - 352.7
+     - 370.8
+   * - energy (pJ)
+     - 1.191
+     - 1.293
+     - 1.153
+     - 1.200
+     - 1.234
+     - 1.366
+   * - memory (mV)
+     - 0.169
+     - 0.346
+     - 0.571
+     - 0.162
+     - 0.424
+     - 0.292
+
+The trimmed delays move by up to 36 ps between the two runs because the
+timed pair lands anywhere within 0.2 mV of its middle. The memory moves by
+more than its 0.25 mV limit: ``signoff sim signoff/kurtile.toml history
+--corner ss_cold`` on the same drawing gave 0.253 mV at commit b14c018 and
+0.571 mV at commit 6d522f3, whose decks differ only in the source of the
+generator's clock input, an ideal source with the same waveform. The
+thresholds at ±31 are read in runs that hold several codes one after
+another, and a trimmed threshold read right after another code carries that
+code's last reset (Design review, N5 and N6), so the history bench's memory
+is not settled to better than about 0.3 mV at ss -40 C until each history
+pair is read after settling cycles at its own code (pending rows
+``planned:case:trim_code_change`` and ``planned:bench:memory_settling``).
+
 The code-0 offset of every cell stayed within 0.037 mV. On the drawing of
 attempt 4 the largest steps lay next to code 0: at ss -40 C the sweep's
 steps ran at 1.7 to 1.9 mV except 3.84 mV from code 0 to +1 and 0.75 mV from
