@@ -46,12 +46,13 @@ To install kurtile with its test extra and pass the tests, run:
 
 The Makefile passes its `PYTHON` to `signoff run` as `-D python=...`, so the benches' post-processing and the planted faults run in the same Python as the build.
 
-Measured on 2 cores (`taskset -c 0,1`) in a clean clone, with an empty HOME, unless the row says otherwise. On this machine `.ci/run` has run over the 60 minutes that CI allows (pending row `planned:ci:time`); the CI of the project's last landing, at commit b14c018, passed in 1438 s.
+Measured on 2 cores (`taskset -c 0,1`) in a clean clone, with an empty HOME, unless the row says otherwise. The CI of the project's landing at commit b14c018 passed in 1438 s.
 
 | Target | Time | Run |
 |---|---|---|
 | `make build` | 6.8 s (70.1 s for commit e731afc, which drew the cells one after another) | `time make build` after removing `build/gds`, at commit 2c01fc7 |
-| `make test` | 81 min 40 s (4900 s), the whole of `.ci/run`; SIGNOFF OPEN, 884 tests passed and 5 listed misses, faults 4 of 4 (531 s); the benches took 8447 core-seconds (decision 2800, trim 2378, mismatch 2263, history 728, interpolation 278). The machine ran slower than earlier that day: one fixed ngspice run of Q4 took 3.07 s of one core at 16:02 and 6.00 and 4.37 s during this run | `.ci/run` at commit 850de24 on 2026-12-20, 17:54 to 19:18 UTC, nothing else running |
+| `make test` | 51 min 27 s (3087 s), the whole of `.ci/run`; SIGNOFF OPEN, 1079 tests passed and 5 listed misses, faults 4 of 4 (403 s), spec benches 2466 s | `.ci/run` at commit 6d522f3 on 2026-12-20, 21:44 to 22:36 UTC, with R and C runs and helpers' pre-layout studies on the other six cores |
+| `make test`, earlier | 81 min 40 s (4900 s), the whole of `.ci/run`; SIGNOFF OPEN, 884 tests passed and 5 listed misses, faults 4 of 4 (531 s); the benches took 8447 core-seconds (decision 2800, trim 2378, mismatch 2263, history 728, interpolation 278). The machine ran slower than earlier that day: one fixed ngspice run of Q4 took 3.07 s of one core at 16:02 and 6.00 and 4.37 s during this run | `.ci/run` at commit 850de24 on 2026-12-20, 17:54 to 19:18 UTC, nothing else running |
 | `make test`, attempt 4 | 39 min 10 s (2349 s); SIGNOFF OPEN, 730 tests passed and 4 listed misses; no mismatch bench | `.ci/run` at commit fe881ea on 2026-12-20, other jobs on the other cores |
 | `make sizing` | 41 min for 24 trials on six workers, 8 cores | `make sizing` on 2026-12-20 (Sizing guide) |
 
