@@ -747,7 +747,35 @@ core each, 2026-12-20:
 
 R and C extraction is about 50 times slower on the runs that ended, so the
 benches at six corners would take about 80 core-hours, against the 2 core-
-hours that CI has in all. The side-by-side figures of clock-to-output and
+hours that CI has in all.
+
+``make rc-study`` narrows the side-by-side study to the first run of the
+decision bench, the code-0 run of Q4 (``bench.py code_zero``: four warm-up
+cycles, then -200, +1, +200 and -1 mV, 20.6 ns), with six times signoff's
+time-outs (``signoff/rc_study.toml``). Its runs without the energy's sensing
+sources, because with them ngspice stopped on the R and C netlist at ff
+125 C 4.4 fs into the run (timestep too small on a VDD piece). On the
+drawing of attempt 5 at commit 3e6f775, one core each, 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - C only
+     - R and C
+   * - ss -40 C
+     - 7.1 s; 608.6 and 610.6 ps, 1.005 pJ
+     - not ended after 190 minutes, stopped by hand
+   * - ff 125 C
+     - 8.7 s; 349.5 and 350.3 ps, 1.135 pJ
+     - not ended after 190 minutes, stopped by hand
+
+The energy here is that of the four code-0 cycles, not the full-code energy
+of the ``energy`` row. The R and C netlist of Q4 holds 21,254 resistors, as
+on attempt 4, whose first run of the same 20.6 ns ended in 301 to 325 s, so
+the drawing of attempt 5 runs at least 35 times slower again with R and C,
+for a reason not found yet. The side-by-side figures of clock-to-output and
 energy with R and C were therefore not measured, and the item stays open
 (pending row ``planned:extraction:rc``) until the compact floorplan gives a
 netlist with far fewer pieces.
