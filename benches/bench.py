@@ -91,6 +91,12 @@ def wrong(reading, sign, vdd):
     return not (high > vdd / 2 and low < vdd / 2)
 
 
+def window_charges(run, window):
+    """Charge of the supply, clock and code lines and a seventh of the generator's in one window of a run, in C."""
+    return {"supply": run.charge["ivdd"][window], "clock": run.charge["iclk"][window],
+            "code": run.charge["icode"][window], "phic": run.pulse_charge[window] / SHARING}
+
+
 def decision_cell(bench, guesses=None):
     """Figures of one cell: code-0 and trimmed delays, wrong decisions, code-0 offset, energy and thresholds.
 
@@ -117,7 +123,7 @@ def decision_cell(bench, guesses=None):
                                   tolerance_mv=TIMED_TOLERANCE_MV, where=where)
 
     # time the decision above after -200 mV and the one below after +200 mV
-    trimmed, total = [], 0.0
+    trimmed = []
     sources = {"supply": 0.0, "clock": 0.0, "code": 0.0, "phic": 0.0}
     parts = {}
     for k, target in enumerate(targets):
@@ -125,16 +131,14 @@ def decision_cell(bench, guesses=None):
         place, sign = (above, 1) if target.before_above < 0 else (below, -1)
         trimmed += delays(timed, [(place, sign)])
         errors += wrong(timed.readings[place], sign, vdd) + wrong(timed.readings[place - 1], -sign, vdd)
-        total += sum(values[window] for values in timed.charge.values()) + timed.pulse_charge[window] / SHARING
-        for name, source in (("supply", "ivdd"), ("clock", "iclk"), ("code", "icode")):
-            sources[name] += timed.charge[source][window]
-        sources["phic"] += timed.pulse_charge[window] / SHARING
+        for name, value in window_charges(timed, window).items():
+            sources[name] += value
         for part, values in timed.parts.items():
             parts[part] = parts.get(part, 0.0) + values[window]
 
     # energy of the timed pairs at full code: their own sources and a seventh of the generator
     decisions = 4 * len(targets)
-    total_pj = total * vdd / decisions * 1e12
+    total_pj = sum(sources.values()) * vdd / decisions * 1e12
     by_part = energy.split(parts, sources, vdd, decisions) if getattr(bench, "sense", None) else {}
     history = max(abs(thresholds[0] - thresholds[1]), abs(thresholds[2] - thresholds[3]))
     return {"clock_to_output_ps": code_zero, "clock_to_output_trimmed_ps": trimmed, "errors": errors,
@@ -259,8 +263,7 @@ def code_zero(folder, header, text, include, vdd, sensed=True):
         print(f"clock_to_output_ps = {value:.6g}")
 
     # energy of the four cycles, the generator shared by seven as in the decision bench
-    sources = {"supply": run.charge["ivdd"][0], "clock": run.charge["iclk"][0], "code": run.charge["icode"][0],
-               "phic": run.pulse_charge[0] / SHARING}
+    sources = window_charges(run, 0)
     total = sum(sources.values()) * vdd / len(program) * 1e12
     parts = {}
     if sensed:
