@@ -13,7 +13,12 @@ its simulated nanoseconds and its run time.
 
 The common mode of all inputs is 1.575 V, the level the top plates take with
 CM2 sampled at VDD (design review C4). Every output carries 10 fF. The clock
-runs at 400 MHz with 1.22 ns high, so a cycle is 2.5 ns.
+runs at 400 MHz with 1.22 ns high, so a cycle is 2.5 ns. CLK comes from an
+ideal source with 30 ps edges at the comparator's pin, and every figure of
+the guides assumes that edge. A slower edge narrows the trim range, and a
+buffered edge several times slower takes it below the specification's 30 mV
+at tt -40 C and ss -40 C. The array's clock driver must therefore give each
+comparator's CLK pin an edge that fast.
 
 How a run is built
 ------------------

@@ -77,7 +77,8 @@ Ports
      - ground, on the p-tap ring of the tail
    * - CLK
      - met4
-     - comparison clock on the axis: high evaluates, low resets
+     - comparison clock on the axis: high evaluates, low resets. The figures
+       assume 30 ps edges at this pin (Benches guide).
    * - PHIC
      - met4
      - trim pulse on the axis at the column of the PHIC switches (reset tap)
@@ -415,16 +416,16 @@ The Benches guide gives the figures of every attempt, the runs that made
 them and what the next attempt will change. On the reset-tap cells with the
 latch rows of attempt 5, ``signoff run signoff/kurtile.toml -j 6`` of
 2026-12-20 met the four trim rows of the specification at all six corners
-(range 33.5 to 54.6 mV, largest step 3.42 mV, no reversal) and the
-project's PHIC-held-low row (0.19 mV). Clock-to-output was met at both tt
-and both ff corners and missed at ss -40 C (610.8 ps) and ss 125 C
-(511.5 ps), the trimmed decision row likewise (704.0 ps at ss -40 C). The
-memory row was met at three corners and missed at tt -40 C, tt 125 C and
-ss -40 C (up to 0.327 mV against 0.25 mV), and energy was missed at every
-corner (1.376 pJ at ff 125 C). On 30 mismatch seeds at tt -40 C, half the
-samples had less than 30 mV of range on a side and one left its offset
-outside the trimmed span (section Mismatch results of the Benches guide).
-On the drawing of attempt 4, an earlier run of the same day gave 870.8 ps, 2.80 mV of
-memory at ss -40 C and 55.2 to 70.9 mV of range. The mirror-foot cells were
-run only in a preview at ss -40 C (Benches guide, section Attempts on the
-trim rows).
+(range 33.5 to 54.6 mV with 30 ps CLK edges, largest step 3.42 mV, no
+reversal) and the project's PHIC-held-low row (0.19 mV). Clock-to-output was
+met at both tt and both ff corners and missed at ss -40 C (610.8 ps) and
+ss 125 C (511.5 ps), the trimmed decision row likewise (704.0 ps at
+ss -40 C). The memory row was met at three corners and missed at tt -40 C,
+tt 125 C and ss -40 C (up to 0.327 mV against 0.25 mV), and energy was
+missed at every corner (1.376 pJ at ff 125 C). On 30 mismatch seeds at
+tt -40 C, half the samples had less than 30 mV of range on a side and one
+left its offset outside the trimmed span (section Mismatch results of the
+Benches guide). On the drawing of attempt 4, an earlier run of the same day
+gave 870.8 ps, 2.80 mV of memory at ss -40 C and 55.2 to 70.9 mV of range.
+The mirror-foot cells were run only in a preview at ss -40 C (Benches guide,
+section Attempts on the trim rows).

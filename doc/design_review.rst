@@ -1237,6 +1237,11 @@ Benches guide, section Results.
    * - N9
      - Not run.
      - ``planned:case:trim_common_mode``
+   * - N10
+     - A CLK edge several times slower than the benches' 30 ps, outside that
+       run, took the range under 30 mV. The precharge switches set the
+       trimmed output's level until CLK opens them.
+     - The array's clock driver, ``planned:cell:kt_array``
 
 Rule 4 held: with PHIC held low every listed code stayed within 0.19 mV of
 code 0 held steady at all six corners (``history.phic_low_mv``, row
